@@ -1,0 +1,86 @@
+comparator offset, hysteresis, delay and supply current
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vdd_comp vdd_comp 0 {vdd}
+iref vdd iref 1u
+rref vdd iref 20meg
+x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
+
+* differential input around VDD/2: a ramp to +-25 mV and back, then +-1 mV steps that
+* alternate every cycle from cycle 210 to time the latch
+vdiff vd 0 pwl(0n -25m 2000n -25m 102000n 25m 202000n -25m 203000n -1m 204833.9844n -1m 
++ 204834.9844n 1m 205810.5469n 1m 205811.5469n -1m 206787.1094n -1m 206788.1094n 1m 
++ 207763.6719n 1m 207764.6719n -1m 208740.2344n -1m 208741.2344n 1m 209716.7969n 1m 
++ 209717.7969n -1m 210693.3594n -1m 210694.3594n 1m 211669.9219n 1m 211670.9219n -1m 
++ 212646.4844n -1m 212647.4844n 1m 213623.0469n 1m 213624.0469n -1m 214599.6094n -1m 
++ 214600.6094n 1m 215576.1719n 1m 215577.1719n -1m)
+vcenter center 0 {vdd/2}
+einp inp_source center vd 0 0.5
+einn inn_source center vd 0 -0.5
+rinp inp_source inp 10k
+rinn inn_source inn 10k
+cinp inp 0 5p
+cinn inn 0 5p
+
+* 1.024 MHz clock, 1 ns edges through 50 Ohm
+vclk clk_source 0 pulse(0 {vdd} 1n 1n 1n 487.28125n 976.5625n)
+rclk clk_source clk 50
+
+x_dut vdd_comp 0 clk inp inn q qb strix_comp
+
+* load: the drivers of twelve DAC cells and the wires of q and qb
+vsink sink 0 {vdd/2}
+x_dac_0 vdd 0 q qb sink sink nbias ncas strix_dac
+x_dac_1 vdd 0 q qb sink sink nbias ncas strix_dac
+x_dac_2 vdd 0 q qb sink sink nbias ncas strix_dac
+x_dac_3 vdd 0 q qb sink sink nbias ncas strix_dac
+x_dac_4 vdd 0 q qb sink sink nbias ncas strix_dac
+x_dac_5 vdd 0 q qb sink sink nbias ncas strix_dac
+x_dac_6 vdd 0 q qb sink sink nbias ncas strix_dac
+x_dac_7 vdd 0 q qb sink sink nbias ncas strix_dac
+x_dac_8 vdd 0 q qb sink sink nbias ncas strix_dac
+x_dac_9 vdd 0 q qb sink sink nbias ncas strix_dac
+x_dac_10 vdd 0 q qb sink sink nbias ncas strix_dac
+x_dac_11 vdd 0 q qb sink sink nbias ncas strix_dac
+cwq q 0 20f
+cwqb qb 0 20f
+
+.control
+set num_threads=1
+save vd clk q inp inn vdd_comp vdd_comp#branch
+tran 0.5n 217u 0 1n
+
+let vsup = vdd_comp[0]
+let qn = v(q) / vsup
+let clkn = v(clk) / vsup
+let vin = v(inp) - v(inn)
+
+* switching points on the way up and on the way down
+meas tran t_up when qn = 0.5 rise = 1 from = 3u to = 102u
+meas tran t_down when qn = 0.5 fall = 1 from = 102u to = 202u
+if t_up > 3u & t_down > 102u
+  meas tran v_up find vin at = $&t_up
+  meas tran v_down find vin at = $&t_down
+  let offset_mv = (v_up + v_down) / 2 * 1e3
+  let hysteresis_mv = (v_up - v_down) * 1e3
+  print offset_mv hysteresis_mv
+end
+
+* clock to q at 1 mV overdrive, both edges of q
+meas tran delay_rise trig clkn val = 0.5 rise = 1 td = 205u targ qn val = 0.5 rise = 1 td = 205u
+meas tran delay_fall trig clkn val = 0.5 rise = 1 td = 206u targ qn val = 0.5 fall = 1 td = 206u
+if delay_rise > 0 & delay_rise < 400n & delay_fall > 0 & delay_fall < 400n
+  let delay_ns = delay_rise * 1e9
+  if delay_fall > delay_rise
+    let delay_ns = delay_fall * 1e9
+  end
+  print delay_ns
+end
+
+* mean supply current over eight cycles that each flip q
+meas tran idd avg vdd_comp#branch from = 206.0547u to = 213.8672u
+let idd_ua = -idd * 1e6
+print idd_ua
+.endc
+.end

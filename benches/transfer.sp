@@ -1,0 +1,3 @@
+Strix DC transfer
+.include benches/lib/convert.sp
+.end

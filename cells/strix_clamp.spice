@@ -1,0 +1,60 @@
+* Strix saturation clamp
+
+.subckt strix_clamp vdd vss v1p v1n vgp vgn vmid nbias ncas pbias pcas
+
+* v1n side: Mb sinks from vgp, Ma feeds the mirror into vgn
+XMAN drain_n clamp_gate v1n vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, W/L=8 keeps 0.5 uA near weak inversion
+XMBN vgp clamp_gate v1n vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ k = 8 units
+XPDN drain_n drain_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror input, regular Vth so the output leaks nothing at zero gate drive
+XPON vgn drain_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror 1:k
+
+* v1p side
+XMAP drain_p clamp_gate v1p vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit
+XMBP vgn clamp_gate v1p vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ k = 8 units
+XPDP drain_p drain_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror input
+XPOP vgp drain_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror 1:k
+
+* replica diode
+XPRE clamp_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.04 uA knee current
+XMRE clamp_gate clamp_gate knee vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 15 units, so a unit sees a fifteenth of the knee current
+XCG clamp_gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds the clamp gate against the outputs' swing
+
+* knee reference
+* The knee drop is the core's current times a matched poly resistor, so it ignores the resistor
+* corner and rises with temperature like the clamp's slope. It also carries the core's mismatch,
+* about seven times the core's VGS error, and that sets most of the leak spread.
+XPKN1 top pbias stack1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four unit sources in series, 0.125 uA
+XPKN2 stack1 pbias stack2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full-size units match the core's mirror
+XPKN3 stack2 pbias stack3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPKN4 stack3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRK1 top r1 vss sky130_fd_pr__res_high_po w=0.35 l=367 $ 7 x 0.37 MOhm
+XRK2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=367
+XRK3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=367
+XRK4 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=367
+XRK5 r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=367
+XRK6 r5 r6 vss sky130_fd_pr__res_high_po w=0.35 l=367
+XRK7 r6 knee vss sky130_fd_pr__res_high_po w=0.35 l=367
+XMKS knee error vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the knee node, gate from the error amplifier
+
+* error amplifier, holds top at vmid
+XPT tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.04 uA tail
+XPA sense top tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair leaves the tail room at 1.62 V, 16 um2 for offset
+XPB error vmid tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XPA
+XNA sense sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, 8 um2 for offset
+XNB error sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
+XCE error vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the reference loop
+
+* estimated wire loads
+Cw_drain_n drain_n vss 2f
+Cw_drain_p drain_p vss 2f
+Cw_clamp_gate clamp_gate vss 5f
+Cw_knee knee vss 2f
+Cw_top top vss 2f
+Cw_tail tail vss 1f
+Cw_stack1 stack1 vss 1f
+Cw_stack2 stack2 vss 1f
+Cw_stack3 stack3 vss 1f
+Cw_sense sense vss 1f
+Cw_error error vss 1f
+
+.ends strix_clamp

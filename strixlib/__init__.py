@@ -1,0 +1,1 @@
+"""Strix design and measurement helpers."""

@@ -1,0 +1,300 @@
+"""Bitstream measurements
+
+Turns the waveforms that the whole-circuit benches write into bits and
+figures: ones density, the virtual ground's hold, stuck and recovery cycles,
+and start-up time. Run as a bench's post script:
+python3 -m strixlib.bitstream BENCH (reads $SIGNOFF_DIR).
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+PERIOD = 1 / 1.024e6
+FULL_SCALE_UA = 4.0
+WINDOW_MAX = 64
+WINDOW_SLOPE = 0.02
+
+
+class MeasureError(Exception):
+    """A waveform or record that cannot give the figure."""
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file as {name: array}, plus 'time'.
+
+    wrdata writes a (time, value) pair for each vector; every pair must
+    share its time column.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path} cannot be read: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path} has {table.shape[1]} columns, expected {2 * len(names)}")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds values that are not numbers")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    columns = {"time": time}
+    for index, name in enumerate(names):
+        columns[name] = table[:, 2 * index + 1]
+    return columns
+
+
+def sample_bits(time, value, first, count, threshold, period=PERIOD):
+    """Logic level of value at first + n * period for n in range(count)."""
+    instants = first + period * np.arange(count)
+    if count <= 0:
+        raise MeasureError("no cycles asked for")
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasureError(f"record {time[0]:.3g} to {time[-1]:.3g} s does not span the cycles asked for")
+    levels = np.interp(instants, time, value)
+    margin = 0.25 * threshold
+    if np.any(np.abs(levels - threshold) < margin):
+        raise MeasureError("a sampled bit is neither high nor low")
+    return (levels > threshold).astype(np.int8)
+
+
+def ideal_density(idc_ua, full_scale_ua=FULL_SCALE_UA):
+    return (1 + idc_ua / full_scale_ua) / 2
+
+
+def density_error(bits, idc_ua):
+    bits = np.asarray(bits)
+    if bits.size == 0:
+        raise MeasureError("no bits")
+    return abs(bits.mean() - ideal_density(idc_ua))
+
+
+def stuck_cycles(bits):
+    """Length of the run of equal bits that the record starts with."""
+    bits = np.asarray(bits)
+    if bits.size == 0:
+        raise MeasureError("no bits")
+    changes = np.nonzero(bits != bits[0])[0]
+    return int(changes[0]) if changes.size else int(bits.size)
+
+
+def worst_window_excess(bits, density, start=0, window_max=WINDOW_MAX, slope=WINDOW_SLOPE):
+    """Largest abs(ones - density m) - slope m over windows from start on."""
+    counts = np.concatenate([[0], np.cumsum(np.asarray(bits[start:], dtype=float))])
+    worst = -math.inf
+    for m in range(1, min(window_max, len(counts) - 1) + 1):
+        ones = counts[m:] - counts[:-m]
+        worst = max(worst, float(np.max(np.abs(ones - density * m) - slope * m)))
+    return worst
+
+
+def longest_run(bits):
+    bits = np.asarray(bits)
+    edges = np.nonzero(np.diff(bits))[0]
+    bounds = np.concatenate([[-1], edges, [bits.size - 1]])
+    return int(np.max(np.diff(bounds)))
+
+
+def recovery_cycles(bits, density, allowance, steady_run=0, window_max=WINDOW_MAX, slope=WINDOW_SLOPE):
+    """Cycles after the step down until the density is right again.
+
+    The larger of the stuck run (where it is longer than steady_run, the
+    longest run of the steady pattern) and the first n after which every stretch of
+    m <= window_max cycles holds abs(ones - density m) <= allowance + slope m.
+    Recovery needs one whole window of clean record behind it; otherwise the
+    record length is returned.
+    """
+    bits = np.asarray(bits)
+    if bits.size < window_max:
+        raise MeasureError(f"{bits.size} cycles after the step are fewer than one window of {window_max}")
+    counts = np.concatenate([[0], np.cumsum(bits.astype(float))])
+    last_bad = -1
+    for m in range(1, window_max + 1):
+        ones = counts[m:] - counts[:-m]
+        bad = np.nonzero(np.abs(ones - density * m) > allowance + slope * m + 1e-9)[0]
+        if bad.size:
+            last_bad = max(last_bad, int(bad[-1]))
+    stuck = stuck_cycles(bits)
+    recovered = max(stuck if stuck > steady_run else 0, last_bad + 1)
+    return int(bits.size) if recovered > bits.size - window_max else recovered
+
+
+def steady_pattern(k1=1.0, k2=1.0, k3=1.5, density=0.75, starts=64, cycles=600, settle=100):
+    """Allowance and longest run of the ideal loop's own steady patterns.
+
+    The ideal loop runs from a fixed grid of starting states at this input.
+    The allowance is the worst window excess that a correct bitstream shows,
+    rounded up to the next quarter; the run is its longest run of equal bits.
+    """
+    from model.strix_model import modulate
+
+    level = 2 * density - 1
+    worst = 0.0
+    run = 0
+    for index in range(starts):
+        x1 = -1 + 2 * ((index * 0.618034) % 1)
+        x2 = -2 + 4 * ((index * 0.381966) % 1)
+        bits = modulate(np.full(cycles, level), k1=k1, k2=k2, k3=k3, state=(x1, x2))
+        worst = max(worst, worst_window_excess(bits, density, start=settle))
+        run = max(run, longest_run(bits[settle:]))
+    return math.ceil(worst * 4) / 4, run
+
+
+def settle_time(time, conditions, hold_from=None):
+    """First time after which every condition (a boolean array over time) stays true."""
+    ok = np.ones_like(time, dtype=bool)
+    for condition in conditions:
+        ok &= condition
+    if not ok[-1]:
+        raise MeasureError("the conditions do not hold at the end of the record")
+    failing = np.nonzero(~ok)[0]
+    return float(time[0] if failing.size == 0 else time[failing[-1] + 1])
+
+
+# bench post scripts
+
+def _run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def _vdd():
+    value = os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def _timing(folder):
+    """first_cycle and cycles written by the deck as 'name value' lines."""
+    path = folder / "cycles.txt"
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    values = {}
+    for line in path.read_text().split("\n"):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise MeasureError(f"{path}: cannot read {line!r}")
+        values[fields[0]] = float(fields[1])
+    return values
+
+
+def post_density(folder, vdd, idc_ua=1.0):
+    timing = _timing(folder)
+    wave = read_wrdata(folder / "bits.dat", ["bs", "v1p", "v1n"])
+    first = timing["first_sample_s"]
+    count = int(timing["cycles"])
+    bits = sample_bits(wave["time"], wave["bs"], first, count, vdd / 2)
+    ones = int(bits.sum())
+    error = density_error(bits, idc_ua)
+    start = first - 0.5 * PERIOD
+    span = wave["time"] >= start
+    v1_peak = float(np.max(np.abs(wave["v1p"][span] - wave["v1n"][span])))
+    return {"ones": ones, "density": ones / count, "error": error, "v1_peak_mv": 1e3 * v1_peak}
+
+
+def post_step(folder, vdd):
+    timing = _timing(folder)
+    allowance, steady_run = steady_pattern(density=timing["final_density"])
+    results = []
+    for run in (0, 1):
+        wave = read_wrdata(folder / f"step{run}.dat", ["bs", "vgp", "vgn"])
+        first = timing["first_sample_s"]
+        count = int(timing["cycles"])
+        bits = sample_bits(wave["time"], wave["bs"], first, count, vdd / 2)
+
+        # the bit latched in the cycle where the step lands
+        step_cycle = int(timing[f"step_cycle{run}"])
+        landing = int(bits[step_cycle - int(timing["first_cycle"])])
+        after = wave["time"] >= timing[f"step_s{run}"]
+        hold = float(np.max(np.abs(wave["vgp"][after] - wave["vgn"][after])))
+        down = int(timing[f"down_cycle{run}"]) - int(timing["first_cycle"])
+        tail = bits[down:]
+        results.append({
+            "landing": landing,
+            "hold_mv": 1e3 * hold,
+            "stuck": stuck_cycles(tail),
+            "recovery": recovery_cycles(tail, timing["final_density"], allowance, steady_run),
+        })
+    landings = sorted(result["landing"] for result in results)
+    if landings != [0, 1]:
+        raise MeasureError(f"both steps landed in {landings[0]}-bit cycles; the bench must cover both")
+    return {
+        "hold_mv": max(result["hold_mv"] for result in results),
+        "stuck_cycles": max(result["stuck"] for result in results),
+        "recovery_cycles": max(result["recovery"] for result in results),
+        "allowance": allowance,
+    }
+
+
+def post_startup(folder, vdd):
+    timing = _timing(folder)
+    wave = read_wrdata(folder / "startup.dat", ["bs", "vmid", "v1p", "v1n", "v2p", "v2n", "vgp", "vgn"])
+    time = wave["time"]
+    tolerance = 0.05
+    target = vdd / 2
+    conditions = [
+        np.abs(wave["vmid"] - target) < tolerance,
+        np.abs((wave["v1p"] + wave["v1n"]) / 2 - target) < tolerance,
+        np.abs((wave["v2p"] + wave["v2n"]) / 2 - target) < tolerance,
+        np.abs((wave["vgp"] + wave["vgn"]) / 2 - target) < tolerance,
+    ]
+    analog = settle_time(time, conditions)
+
+    # 16-cycle ones counts at +1 uA: 10 expected, within 2
+    first = timing["first_sample_s"]
+    count = int(timing["cycles"])
+    bits = sample_bits(time, wave["bs"], first, count, vdd / 2)
+    window = 16
+    expected = ideal_density(timing["idc_ua"]) * window
+    counts = np.convolve(bits, np.ones(window, dtype=int), mode="valid")
+    wrong = np.nonzero(np.abs(counts - expected) > 2)[0]
+    if wrong.size and wrong[-1] == counts.size - 1:
+        raise MeasureError("the ones count is still wrong at the end of the record")
+    digital = first + PERIOD * (0 if wrong.size == 0 else wrong[-1] + window)
+    return {"settle_us": 1e6 * (max(analog, digital) - timing["ramp_end_s"])}
+
+
+BENCHES = {
+    "density": post_density,
+    "transfer": None,
+    "step": post_step,
+    "startup": post_startup,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m strixlib.bitstream {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    try:
+        folder = _run_dir()
+        vdd = _vdd()
+        if bench == "transfer":
+            idc = float(os.environ.get("SIGNOFF_IDC_UA", "nan"))
+            if math.isnan(idc):
+                raise MeasureError("SIGNOFF_IDC_UA is not set")
+            figures = post_density(folder, vdd, idc_ua=idc)
+        else:
+            figures = BENCHES[bench](folder, vdd)
+    except (MeasureError, KeyError) as error:
+        print(f"{bench}: measurement failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,65 @@
+# Strix
+
+Strix is a microwatt current-input telemetry front end for a processor die, in SKY130 at 1.8 V. It digitises the mirrored load current of a power-gated core with a second-order continuous-time delta-sigma modulator clocked at 1.024 MHz, for a 4 kHz band and a differential full scale of ±4 µA. Its first integrator carries the source-coupled saturation clamp of the saturation-control paper (1.2 V, 90 nm), so that a load step several times past full scale neither winds the integrator up nor moves its virtual ground.
+
+```
+                 vgp/vgn              v1p/v1n              v2p/v2n
+ iin_p/iin_n ──► [ INT1 ]─────────────►[ INT2 ]─────────────►[ COMP + SR ]──► q ──► [ LOGIC ]──► bs
+  (virtual        OTA1, C1 27 pF        OTA2 Gm-C,             StrongARM,     │       retiming,
+   ground)        ICMFB, clamp          C2 5 pF                NAND latch     │       reset sync
+     ▲                                    ▲                                   │
+     └────── DAC1, 8 × 0.5 µA ◄───────────┼───────────────────────────────────┤
+                                          └──── DAC2, 4 × 0.175 µA ◄──────────┘
+ BIAS: constant-gm core with start-up, iref mirror, cascode biases, vmid = VDD/2
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| iin_p, iin_n | current in | sense pair, I_cm ± I_d/2 into the virtual grounds, I_d within ±4 µA |
+| iref | current in | 1 µA reference sunk by the IP; sets the DAC1 full scale |
+| clk | in | 1.024 MHz, CMOS levels |
+| rst_n | in | low holds both integrators at zero and the logic in reset |
+| bs | out | bitstream, retimed on the falling clock edge; ones density = (1 + I_d / 4 µA) / 2 |
+
+## Getting started
+
+The project needs ngspice, Yosys (with read_slang), the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and **signoff**, the project's sign-off tool. signoff judges every row of the specification; its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`.
+
+Run the whole modulator at the typical corner (a quarter-scale DC input over 200 cycles, printing its ones density, density error and supply current):
+
+```
+make sim
+```
+
+Run the tests (unit tests, then `signoff run` on every configuration in `signoff/`):
+
+```
+make check
+```
+
+`.ci/run` installs the Python packages, checks that the tools are present, compares the locked limits with `signoff lock` and then runs `make check`.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| cells/ | one SPICE subcircuit per block, with the reason for each size beside the device |
+| benches/ | ngspice decks, one per figure; benches/lib holds the sense-mirror model and the conversion run |
+| rtl/ | strix_logic.sv, synthesised by `make logic` onto sky130_fd_sc_hd and written as SPICE of kit cells |
+| strixlib/ | gm/ID tables, the gate-netlist writer and the bitstream measurements |
+| sizing/ | sizing scripts that read the gm/ID tables (`make tables`) |
+| model/ | the behavioural model of the loop |
+| signoff/ | the sign-off configuration, the project's copy of the locked limits, and the pending list |
+| doc/ | design review, failure log |
+| tests/ | unit tests of the project's own measurements |
+
+## Signoff
+
+`signoff/strix.toml` includes `signoff/strix.limits.toml`, the locked limits, and lists the leaf blocks, the benches and the kit's standard-cell SPICE for the logic. It adds one row of its own, the step at 100 C with high capacitance. Every row that is not met, and every part of the design that is not built yet, stands on `signoff/pending` with its best figure and its reason; `make check` prints that list before the verdict.
