@@ -4,7 +4,7 @@ bias start-up and unit currents
 vdd vdd 0 pwl(0 0 10u {vdd})
 vddu vddu 0 pwl(0 0 10u {vdd})
 iref vddu iref 1u
-rref vddu iref 20meg
+rref vddu iref 1g
 
 x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
 

@@ -4,7 +4,7 @@ clamp loop phase margin
 * supply and bias
 vsupply vdd 0 {vdd}
 iref vdd iref 1u
-rref vdd iref 20meg
+rref vdd iref 1g
 x_bias vdd vss iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
 vss vss 0 0
 

@@ -3,7 +3,7 @@ ota2 output common-mode loop
 * supply and bias
 vdd vdd 0 {vdd}
 iref vdd iref 1u
-rref vdd iref 20meg
+rref vdd iref 1g
 x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
 
 * inputs at vmid, through the first integrator's output resistance
@@ -35,11 +35,12 @@ iinjn 0 v2n dc 0 ac 1
 * so T = Ycm / Ydm - 1 is the return ratio of the common-mode sink.
 .control
 set num_threads=1
-save v2p v2n
+save v2p v2n vmid
 
 * common-mode drive
 op
-print v(v2p) v(v2n)
+let cm_error_mv = ((v(v2p) + v(v2n)) / 2 - v(vmid)) * 1e3
+print cm_error_mv
 ac dec 20 1 1g
 
 * differential drive

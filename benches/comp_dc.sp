@@ -4,7 +4,7 @@ comparator offset, hysteresis, delay and supply current
 vdd vdd 0 {vdd}
 vdd_comp vdd_comp 0 {vdd}
 iref vdd iref 1u
-rref vdd iref 20meg
+rref vdd iref 1g
 x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
 
 * differential input around VDD/2: a ramp to +-25 mV and back, then +-1 mV steps that

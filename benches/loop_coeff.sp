@@ -23,7 +23,7 @@ v_clk_idle clk_idle_source 0 0
 
 * first state unit: bias
 i_ref_unit vdd iref_unit 1u
-r_ref_unit vdd iref_unit 20meg
+r_ref_unit vdd iref_unit 1g
 x_bias_unit vdd 0 iref_unit vmid_unit nbias_unit ncas_unit pbias_unit pcas_unit nbias_ref_unit ndac2_unit strix_bias
 
 * first state unit: zero input from the sense mirror
@@ -68,7 +68,7 @@ c_wire_v2n_unit v2n_unit 0 10f
 
 * second state: bias
 i_ref_state vdd iref_state 1u
-r_ref_state vdd iref_state 20meg
+r_ref_state vdd iref_state 1g
 x_bias_state vdd 0 iref_state vmid_state nbias_state ncas_state pbias_state pcas_state nbias_ref_state ndac2_state strix_bias
 
 * second state: first state held at +-half a unit about vmid
@@ -137,7 +137,7 @@ c_wire_v2n_m0 v2n_m0 0 10f
 
 * loop delay: bias
 i_ref_delay vdd iref_delay 1u
-r_ref_delay vdd iref_delay 20meg
+r_ref_delay vdd iref_delay 1g
 x_bias_delay vdd 0 iref_delay vmid_delay nbias_delay ncas_delay pbias_delay pcas_delay nbias_ref_delay ndac2_delay strix_bias
 
 * loop delay: clock and reset through 50 Ohm with 1 ns edges
@@ -188,8 +188,11 @@ c_wire_v1n_delay v1n_delay 0 10f
 c_wire_v2p_delay v2p_delay 0 10f
 c_wire_v2n_delay v2n_delay 0 10f
 
-* Gear integration, because the trapezoidal rule rings in the current of the sense sources
-.option method=gear
+* solver
+* Gear integration, because the trapezoidal rule rings in the current of the sense sources.
+* The tighter tolerances put the delay within 0.05 ns of a run at 0.1 ns steps; at the
+* defaults it moved by up to 0.8 ns with the order of the netlist.
+.option method=gear reltol=1e-4 trtol=1
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@
 vsup vdd 0 {vdd}
 v_ota vdd_ota 0 {vdd}
 i_ref vdd iref 1u
-r_ref vdd iref 20meg
+r_ref vdd iref 1g
 x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
 
 * ota under test

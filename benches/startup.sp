@@ -10,8 +10,11 @@ Strix start-up from a supply ramp
 
 * supply ramp over 10 us, reset tied high
 vsup vdd 0 pwl(0 0 10u {vdd})
-i_ref 0 iref 1u
-r_ref iref 0 20meg
+
+* reference current from a cascoded mirror on its own supply
+v_ref ref_supply 0 {vdd}
+i_ref ref_supply iref 1u
+r_ref ref_supply iref 1g
 
 * clock from the end of the ramp, through 50 Ohm with 1 ns edges
 v_clk clk_src 0 pulse(0 {vdd} 10.01u 1n 1n {tclk/2-1n} {tclk})
@@ -24,6 +27,8 @@ x_mirror iin_p iin_n 0 sense_mirror
 
 xdut vdd 0 iin_p iin_n iref clk vdd bs strix_top
 
+* the StrongARM regenerates in a few ns; a tight truncation error keeps its decisions right
+.option reltol=1e-4 trtol=1
 .tran 10n 120u 0 10n
 
 .control

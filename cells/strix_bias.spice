@@ -32,7 +32,8 @@ XMPD ndac2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 XMND ndac2 ndac2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three units, so a unit sink carries a third of the unit source
 
 * reference mirror
-XMR iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, so one unit carries half of iref
+XMRC iref ncas reference_drain vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two unit cascodes, so the diode's drain sits where a DAC cell's sink does
+XMR reference_drain iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, so one unit carries half of iref
 XRREF iref nbias_ref vss sky130_fd_pr__res_high_po w=0.35 l=100 $ with the gate loads, filters the reference's noise
 
 * vmid divider
@@ -41,6 +42,7 @@ XMV2 vss vss vmid vmid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 p
 
 * estimated wire loads
 Cw_start start vss 1f
+Cw_reference_drain reference_drain vss 1f
 Cw_pull_mid pull_mid vss 1f
 Cw_core_source core_source vss 2f
 Cw_ncas_source ncas_source vss 2f

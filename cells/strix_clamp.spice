@@ -42,7 +42,7 @@ XPA sense top tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8
 XPB error vmid tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XPA
 XNA sense sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, 8 um2 for offset
 XNB error sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
-XCE error vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the reference loop
+XCE error vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dominant pole of the reference loop, 1.8 pF, well below the clamp gate corner
 
 * estimated wire loads
 Cw_drain_n drain_n vss 2f

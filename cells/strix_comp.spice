@@ -16,13 +16,13 @@ XM6 drain_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 p
 XM7 drain_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XM6
 
 * regeneration
-* Gate area on the latch nodes slows regeneration to a time constant near 0.3 ns, so a
-* transient step of 2 ns or less resolves a 1 mV decision; with minimum devices the
+* Gate area on the latch nodes slows regeneration enough that a transient step of 1 ns
+* or less resolves a 1 mV decision at every corner; with minimum devices the
 * simulator's implicit steps damped or reversed it.
-XM8 latch_p latch_n drain_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=0.5 for matching and node capacitance
-XM9 latch_n latch_p drain_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XM8
-XM10 latch_p latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice XM8 for the hole mobility
-XM11 latch_n latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XM10
+XM8 latch_p latch_n drain_p vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=1 for matching and node capacitance
+XM9 latch_n latch_p drain_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XM8
+XM10 latch_p latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice XM8 for the hole mobility
+XM11 latch_n latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XM10
 
 * precharge
 XM12 latch_p clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum

@@ -23,10 +23,10 @@ xclamp vdd vss v1p v1n vgp vgn vmid nbias ncas pbias pcas strix_clamp
 * reset switches
 XMRI rst_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 XMRIP rst_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nmos width
-XSNP vgp rst v1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 keeps the off leakage below the clamp's
-XSPP vgp rst_b v1n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to XSNP
-XSNN vgn rst v1p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to XSNP
-XSPN vgn rst_b v1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to XSNP
+XSNP vgp rst v1n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt and W=2 for a few kOhm at ss, since DAC1 keeps steering during reset
+XSPP vgp rst_b v1n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ helps when vmid is high
+XSNN vgn rst v1p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XSNP
+XSPN vgn rst_b v1p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XSPP
 
 * estimated wire loads
 Cw_vgp vgp vss 20f

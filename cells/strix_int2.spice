@@ -9,6 +9,11 @@ x_ota2 vdd vss v1p v1n v2p v2n vmid nbias ncas pbias pcas strix_ota2
 XC2P v2p vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=4 $ 4 units of 1.25 pF, 5 pF
 XC2N v2n vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=4 $ matched to XC2P
 
+* output limiter
+* A copy of the first integrator's clamp across v2p and v2n. Its knee sits near vmid +- 0.45 V,
+* so the state saturates there instead of at the rails, and it leaks under 2 nA at 0.25 V.
+x_limiter vdd vss v2p v2n v2p v2n vmid nbias ncas pbias pcas strix_clamp
+
 * reset switch
 * The switch shorts v2p to v2n and leaves the common mode to the OTA's own cmfb.
 XMI1 rst_bar rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter

@@ -74,20 +74,25 @@ XM35 cmfb1_dump cmfb1_dump vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.
 XM16 cmfb1_top cmfb1_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit mirror
 XM17 cmfb1_top cmfb1_top vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode, 1:8 into XM4 and XM5
 
+* output common-mode sense
+* Resistors, not the sense pairs' gates, take the outputs' mean, so the loop holds with one
+* output at the clamp and the other 0.55 V above vmid. The capacitors across them keep the
+* sense flat past the corner that the resistors make with the gates.
+XR9 outp output_cm vss sky130_fd_pr__res_high_po w=0.35 l=2150 $ about 2 MOhm, 0.25 uA at full clamp
+XR10 outn output_cm vss sky130_fd_pr__res_high_po w=0.35 l=2150 $ matched to XR9
+XC5 outp output_cm sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF, several times the sense node's own load
+XC6 outn output_cm sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ matched to XC5
+
 * output cmfb
-* Two degenerated pairs compare each output with vmid. Target gets the vmid halves' current
-* less half the output halves', in one finger of the output nmos, so a high output common
-* mode raises target.
+* Two degenerated pairs compare the output mean with vmid. Target gets the vmid halves'
+* current less half the sense halves', in one finger of the output nmos, so a high output
+* common mode raises target.
 XM36 cmfb2_tail_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
-XR5 cmfb2_tail_p cmfb2_sense_p vss sky130_fd_pr__res_high_po w=0.35 l=215 $ about 0.2 MOhm a leg, linear to 0.2 V a side
-XR6 cmfb2_tail_p cmfb2_ref_p vss sky130_fd_pr__res_high_po w=0.35 l=215 $ matched to XR5
-XM37 cmfb2_dump outp cmfb2_sense_p vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ 0.25 uA, gm/ID 16
-XM38 target vmid cmfb2_ref_p vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ matched to XM37
+XM37 cmfb2_dump output_cm cmfb2_tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ 0.25 uA, gm/ID 16
+XM38 target vmid cmfb2_tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ matched to XM37
 XM39 cmfb2_tail_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
-XR7 cmfb2_tail_n cmfb2_sense_n vss sky130_fd_pr__res_high_po w=0.35 l=215 $ matched to XR5
-XR8 cmfb2_tail_n cmfb2_ref_n vss sky130_fd_pr__res_high_po w=0.35 l=215 $ matched to XR5
-XM40 cmfb2_dump outn cmfb2_sense_n vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ matched to XM37
-XM41 target vmid cmfb2_ref_n vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ matched to XM37
+XM40 cmfb2_dump output_cm cmfb2_tail_n vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ matched to XM37
+XM41 target vmid cmfb2_tail_n vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ matched to XM37
 XM42 target target vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ one finger of XM19, 0.25 uA at balance
 XM43 cmfb2_dump cmfb2_dump vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 m=2 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ two fingers, 0.5 uA at balance
 XM44 target cmfb2_dump vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ takes half the sense current from target, three times the gain
@@ -115,12 +120,9 @@ Cw_cmfb1_top cmfb1_top vss 6f
 Cw_cmfb1_tail_p cmfb1_tail_p vss 1f
 Cw_cmfb1_tail_n cmfb1_tail_n vss 1f
 Cw_target target vss 4f
+Cw_output_cm output_cm vss 3f
 Cw_cmfb2_tail_p cmfb2_tail_p vss 2f
 Cw_cmfb2_tail_n cmfb2_tail_n vss 2f
-Cw_cmfb2_sense_p cmfb2_sense_p vss 2f
-Cw_cmfb2_sense_n cmfb2_sense_n vss 2f
-Cw_cmfb2_ref_p cmfb2_ref_p vss 2f
-Cw_cmfb2_ref_n cmfb2_ref_n vss 2f
 
 .ends strix_ota1_core
 
