@@ -7,7 +7,7 @@ LIBERTY = $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE = $(HD)/spice/sky130_fd_sc_hd.spice
 CONFIG = signoff/strix.toml
 
-.PHONY: all tables logic sim test signoff check clean
+.PHONY: all tables logic sim blocks test signoff check clean
 
 all: tables logic
 
@@ -25,7 +25,18 @@ build/logic/strix_logic.spice: rtl/strix_logic.sv scripts/synth_logic.tcl strixl
 
 # the whole modulator at the typical corner
 sim: logic
-	signoff sim $(CONFIG) density --corner tt
+	signoff sim $(CONFIG) density --corner tt --samples 0
+
+# block benches that carry no locked row, at each corner
+BLOCK_BENCHES = bias_op ota1_hold ota2_dc comp_dc loop_coeff
+CORNERS = tt ss ff
+blocks: all
+	mkdir -p build/blocks
+	for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
+		log=build/blocks/$$bench.$$corner.log; \
+		signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 > $$log 2>&1; status=$$?; \
+		head -1 $$log; [ $$status -eq 0 ] || exit $$status; \
+	done; done
 
 test: tables
 	$(PYTHON) -m pytest -q tests

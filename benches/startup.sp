@@ -3,6 +3,7 @@ Strix start-up from a supply ramp
 .include cells/strix_int1.spice
 .include cells/strix_int2.spice
 .include benches/lib/sense_mirror.sp
+.include benches/lib/reference.sp
 
 .param tclk=976.5625n
 .param icm=8u
@@ -11,10 +12,8 @@ Strix start-up from a supply ramp
 * supply ramp over 10 us, reset tied high
 vsup vdd 0 pwl(0 0 10u {vdd})
 
-* reference current from a cascoded mirror on its own supply
-v_ref ref_supply 0 {vdd}
-i_ref ref_supply iref 1u
-r_ref ref_supply iref 1g
+* reference current from a cascoded mirror on the same ramping supply
+x_ref iref vdd reference_source
 
 * clock from the end of the ramp, through 50 Ohm with 1 ns edges
 v_clk clk_src 0 pulse(0 {vdd} 10.01u 1n 1n {tclk/2-1n} {tclk})

@@ -123,3 +123,60 @@ Reference source impedance took 3% of full scale (density, tt)
    With 20 MOhm to ground across the 1 uA reference, the 0.64 V at iref took
    32 nA from it. The benches now feed iref from a cascoded source (1 GOhm),
    and the datasheet states that requirement.
+
+Loop coefficients
+-----------------
+
+DAC1 current hidden by trapezoidal ringing (loop_coeff)
+   The current read through the sense sources alternated by +-1.5 uA at
+   every time step. The bench integrates with Gear.
+
+First state far from zero at the end of reset (loop_coeff, ss)
+   The reset switches of the first integrator carry DAC1's differential
+   current, so the state rested at 1.5 units at tt and 4.3 units at ss,
+   past L. The bench holds q and qb low during reset, and the reset
+   switches of strix_int1 are now lvt devices with W=2 for a few kOhm at ss.
+
+Excess delay moved by 0.8 ns with the time step (loop_coeff)
+   The bench runs with reltol=1e-4 and trtol=1, which agrees within 0.01 ns
+   with a run at 0.1 ns steps.
+
+Step recovery
+-------------
+
+Each attempt is a run of the step bench at tt on the schematic, except where
+a scratch copy is named.
+
+Attempt 1: 35 cycles (stuck 29, hold 16.9 mV)
+   With v1n clamped, v1p ran to the rail: the output CMFB's sense pairs
+   cannot follow an output above about VDD - VSG - Vdsat. The first state
+   reached about 10 units instead of 7. The second integrator wound up to
+   the rails (v2p 1.74 V, v2n 0 V), and unwound only after the first state
+   crossed zero.
+
+Attempt 2: 25 cycles (stuck 24, hold 16.9 mV)
+   OTA1's output CMFB senses the outputs' mean through two 2 MOhm
+   res_high_po resistors, each bridged by about 0.5 pF, and the sense pairs'
+   degeneration was removed for loop gain (32.7 dB). v1p now rests at 1.51 V
+   against v1n at 0.39 V in clamp_loop at tt. The first-stage CMFB's margin
+   at ss fell from 79 to 48.5 degrees.
+
+Attempt 3: 19 cycles in a scratch copy (stuck 18)
+   Once the burst kicked it, the loop that holds the clamp's knee oscillated
+   near 0.5 MHz and the replica diode rectified it, dragging the clamp gate
+   from 1.00 to 0.67 V and v1n from 0.39 to 0.28 V. Its dominant-pole
+   capacitor went from 0.2 pF to 1.8 pF. No block bench saw this, because
+   clamp_loop and clamp_leak run operating-point and AC analyses only.
+
+Attempt 4: 17 cycles (stuck 16, hold 17.4 mV)
+   A second strix_clamp across v2p and v2n stops the second integrator at
+   1.18 V differential. Its leakage at 6 units is 10.4 nA at tt and 1.8 nA
+   at ff (4.5% and 0.8% of Gm2 times one unit of v1), and it pushes
+   common-mode current that OTA2's CMFB absorbs only partly. At 100 C the
+   recovery is 18 cycles. One of three mismatch samples held the inputs
+   to 21.9 mV.
+
+Step landings missed in mismatch samples (step)
+   The two steps landed in fixed cycles 26 and 27, and in some samples both
+   cycles carried a 0. The second step now lands in the latest cycle before
+   26 whose bit differs from cycle 26's, read from the first run.

@@ -3,6 +3,7 @@
 .include cells/strix_int1.spice
 .include cells/strix_int2.spice
 .include benches/lib/sense_mirror.sp
+.include benches/lib/reference.sp
 
 .param tclk=976.5625n
 .param icm=8u
@@ -12,8 +13,7 @@ vsup vdd 0 {vdd}
 
 * reference current from a cascoded mirror on its own supply
 v_ref ref_supply 0 {vdd}
-i_ref ref_supply iref 1u
-r_ref ref_supply iref 1g
+x_ref iref ref_supply reference_source
 
 * clock and reset through 50 Ohm with 1 ns edges
 v_clk clk_src 0 pulse(0 {vdd} 10n 1n 1n {tclk/2-1n} {tclk})

@@ -15,7 +15,30 @@ Strix is a microwatt current-input telemetry front end for a processor die, in S
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), from the `signoff run` of `signoff/strix.toml` that CI makes (`make check`); the worst case over the row's corners and mismatch samples is given. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 100 C, low R and C).
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| ones-density error, +1 µA DC, 200 cycles | ≤ 0.02 | 0 | tt, ss, ff | met |
+| the same, 5 mismatch samples | ≤ 0.02 | 0.01 | tt | met |
+| DC transfer error at −3, −1, 0, 2, 3 µA | ≤ 0.02 | 0 | tt | met |
+| supply current while converting | ≤ 60 µA | 34.1 µA | tt | met |
+| input hold during the 3× full-scale step | ≤ 20 mV | 14.1 mV | ss | met |
+| the same, 3 mismatch samples | ≤ 20 mV | 21.8 mV | tt | **missed**, pending |
+| recovery after the step to half scale | ≤ 20 cycles | 17 | tt | met |
+| the same at 100 C with high R and C (project row) | ≤ 20 cycles | 21 | ss, 100 C | **missed**, pending |
+| clamp leak at the linear swing limit, 5 samples | ≤ 2 nA | 1.34 nA | ff | met |
+| clamp loop phase margin | ≥ 55° | 95.7° | ss | met on the schematic; extraction pending |
+| first OTA DC gain | ≥ 55 dB | 70.0 dB | ff | met on the schematic; extraction pending |
+| first OTA differential loop margin | ≥ 45° | 52.8° | ss | met |
+| first OTA common-mode loops' margin | ≥ 45° | 48.5° | ss | met |
+| input common-mode loop margin | ≥ 45° | 58.2° | ff | met |
+| second OTA common-mode loop margin | ≥ 45° | 90.4° | ss | met |
+| start-up after a 10 µs supply ramp | ≤ 100 µs | 49.0 µs at ss; no value at ff | ss, ff | **open** at ff, pending |
+| peak SNDR, burst loss, model agreement | | | | model not built, pending |
+| logic bench, reset test, flow slack | | | | not built, pending |
+
+During the burst the clamp holds the first state near 1.1 V differential (about 8 units of 0.145 V, clamp_loop at tt), and a second copy of the clamp limits the second integrator near 1.2 V differential, so the bits come back 16 cycles after the step down at tt. `signoff/pending` lists everything that is not met or not built, with its best figure.
 
 ## Ports
 
