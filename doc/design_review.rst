@@ -52,7 +52,8 @@ not exist yet and stands on ``signoff/pending``.
      - blocks sndr_peak
      - Every Gm is i_side / v_id; Gm2 and DAC2 both come from the
        constant-gm core; the model reads measured coefficients.
-     - ``loop_coeff`` (*not built*)
+     - ``loop_coeff`` block bench (``make blocks``), which prints k3_ratio
+       at each corner; it carries no locked row
    * - R6
      - A running count within +-1.5 reported recovery while the stream was
        still stuck; 26 stuck cycles would read as 20.
@@ -101,7 +102,9 @@ not exist yet and stands on ``signoff/pending``.
        allows; no locked corner pairs 100 C with high capacitance.
      - step_recovery unchecked where it is worst
      - A project row runs ``step`` at the ss corner (high R and C) at
-       100 C. Resizing C1, L and the second integrator waits on its result.
+       100 C. OTA1's output common mode now holds while one side is clamped,
+       and the second integrator is limited; the row gives 21 cycles and
+       stays on ``signoff/pending``.
      - row ``step_recovery_hot_high_cap`` in ``signoff/strix.toml``
    * - S3
      - With an allowance of 1 the recovery measure rejects correct
