@@ -180,3 +180,16 @@ Step landings missed in mismatch samples (step)
    The two steps landed in fixed cycles 26 and 27, and in some samples both
    cycles carried a 0. The second step now lands in the latest cycle before
    26 whose bit differs from cycle 26's, read from the first run.
+
+Start-up aborted with a time step too small (startup, tt, ss, ff)
+   While the supply ramped, the bias core was not yet up and the cascode
+   of the reference mirror was off, so the bench's ideal 1 uA reference
+   drove the iref pin through 1 GOhm towards hundreds of volts. The
+   bench's reference source now carries the drain junction of its output
+   device, which bounds the pin a diode above the source's supply, as a
+   real mirror does.
+
+Input common mode 68 mV low at ff (startup, ff)
+   The start-up bench holds every common mode within 50 mV of vmid. At ff
+   the input common-mode loop leaves the virtual grounds 68 mV low, so the
+   row gives no value there. It stays open.
