@@ -1,12 +1,5 @@
 Strix start-up from a supply ramp
-.include cells/strix_top.spice
-.include cells/strix_int1.spice
-.include cells/strix_int2.spice
-.include benches/lib/sense_mirror.sp
-.include benches/lib/reference.sp
-
-.param tclk=976.5625n
-.param icm=8u
+.include benches/lib/modulator.sp
 .param idc_ua=1
 
 * supply ramp over 10 us, reset tied high

@@ -1,12 +1,5 @@
 Strix load step to three times full scale
-.include cells/strix_top.spice
-.include cells/strix_int1.spice
-.include cells/strix_int2.spice
-.include benches/lib/sense_mirror.sp
-.include benches/lib/reference.sp
-
-.param tclk=976.5625n
-.param icm=8u
+.include benches/lib/modulator.sp
 .param step_cycle=26
 .param tstep={10n + step_cycle*tclk + 20n}
 

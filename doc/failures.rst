@@ -191,5 +191,17 @@ Start-up aborted with a time step too small (startup, tt, ss, ff)
 
 Input common mode 68 mV low at ff (startup, ff)
    The start-up bench holds every common mode within 50 mV of vmid. At ff
-   the input common-mode loop leaves the virtual grounds 68 mV low, so the
-   row gives no value there. It stays open.
+   the constant-gm tail of the input common-mode loop is 35% above its tt
+   value, so the sinks took about 7.1 uA at balance against the 6 uA
+   needed, and the loop's DC gain left the virtual grounds 68 mV low. The
+   sense pair now runs in weak inversion (lvt W=2 L=4) and carries a fifth
+   of the tail at balance against eight reference units, and the PMOS
+   mirror is 3:16 at L=1. icmfb_loop gives -21.7 mV and 48.1 degrees at ff
+   (4.2 mV and 53.1 degrees at tt), and start-up settles at ff.
+
+More ICMFB loop gain cost phase margin (icmfb_loop, ff)
+   Raising the gain alone gave -23.8 mV but 40.4 degrees: the pole of the
+   sinks' gate node, about 4 pF on the 0.8 uA diode, sat near the new
+   crossover. The shorter PMOS mirror moved its own pole up, and a slightly
+   lower mirror ratio gave back about a degree. A 1:5 diode at 1.2 uA gave
+   55.5 degrees but drew 1.63 uA, over the cell's budget.

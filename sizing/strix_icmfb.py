@@ -11,6 +11,8 @@ SINK_AREA_UM2 = 300
 SINK_GM_ID = 7
 TABLE_L_UM = 8            # longest table; W/L at a given gm/ID is taken as independent of L above it
 TAIL_A = 0.5e-6
+INPUT_SHARE = 0.2         # of the tail at balance: two input units against eight reference units
+SENSE_GM_ID = 24
 MIRROR_RATIO = 7.5
 
 
@@ -36,10 +38,9 @@ def main():
     # cascodes near weak inversion, so they need little headroom
     row("cascode", gmid.size("nfet_01v8", 1, 20, SINK_A), count=2)
 
-    # sense pair at moderate gm/ID, which sets the loop's unity gain
-    sense = gmid.size("nfet_01v8_lvt", 8, 10, TAIL_A / 4)
-    row("sense", sense, max(sense["w_um"], 0.42), count=4)
-    print("sense: held at the kit's 0.42 um minimum width where the table asks for less")
+    # sense pair in weak inversion for DC gain, a fifth of the tail at balance
+    sense = gmid.size("nfet_01v8_lvt", 4, SENSE_GM_ID, TAIL_A * INPUT_SHARE / 2)
+    row("sense", sense, count=10)
     return 0
 
 

@@ -1,12 +1,5 @@
 * DC conversion run of strix_top
-.include cells/strix_top.spice
-.include cells/strix_int1.spice
-.include cells/strix_int2.spice
-.include benches/lib/sense_mirror.sp
-.include benches/lib/reference.sp
-
-.param tclk=976.5625n
-.param icm=8u
+.include benches/lib/modulator.sp
 
 * supply
 vsup vdd 0 {vdd}
