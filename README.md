@@ -23,18 +23,18 @@ Every figure below is from the schematic (no block is drawn yet), from the `sign
 | the same, 5 mismatch samples | ≤ 0.02 | 0.015 | tt | met |
 | DC transfer error at −3, −1, 0, 2, 3 µA | ≤ 0.02 | 0 | tt | met |
 | supply current while converting | ≤ 60 µA | 34.1 µA | tt | met |
-| input hold during the 3× full-scale step | ≤ 20 mV | 14.1 mV | ss | met |
-| the same, 3 mismatch samples | ≤ 20 mV | 19.999 mV | tt | met, with no margin |
+| input hold during the 3× full-scale step | ≤ 20 mV | 14.0 mV | ss | met |
+| the same, 3 mismatch samples | ≤ 20 mV | 19.98 mV | tt | met, with almost no margin |
 | recovery after the step to half scale | ≤ 20 cycles | 17 | tt | met |
 | the same at 100 C with high R and C (project row) | ≤ 20 cycles | 21 | ss, 100 C | **missed**, pending |
 | clamp leak at the linear swing limit, 5 samples | ≤ 2 nA | 1.34 nA | ff | met |
-| clamp loop phase margin | ≥ 55° | 95.7° | ss | met on the schematic; extraction pending |
+| clamp loop phase margin | ≥ 55° | 82.1° | ss | met on the schematic; extraction pending |
 | first OTA DC gain | ≥ 55 dB | 70.0 dB | ff | met on the schematic; extraction pending |
 | first OTA differential loop margin | ≥ 45° | 52.8° | ss | met |
-| first OTA common-mode loops' margin | ≥ 45° | 48.5° | ss | met |
-| input common-mode loop margin | ≥ 45° | 58.2° | ff | met |
+| first OTA common-mode loops' margin | ≥ 45° | 55.4° | ss | met |
+| input common-mode loop margin | ≥ 45° | 48.1° | ff | met |
 | second OTA common-mode loop margin | ≥ 45° | 90.4° | ss | met |
-| start-up after a 10 µs supply ramp | ≤ 100 µs | STARTUP_WORST | STARTUP_WHERE | met |
+| start-up after a 10 µs supply ramp | ≤ 100 µs | 38.4 µs | ss | met |
 | peak SNDR, burst loss, model agreement | | | | model not built, pending |
 | logic bench, reset test, flow slack | | | | not built, pending |
 
@@ -67,7 +67,9 @@ Run the tests (unit tests, then `signoff run` on every configuration in `signoff
 make check
 ```
 
-`.ci/run` installs the Python packages, checks that the tools are present, compares the locked limits with `signoff lock` and then runs `make check`.
+`.ci/run` installs the Python packages, checks that the tools are present, compares the locked limits with `signoff lock` and then runs `make check`. The whole run takes about 15 minutes on 8 cores. `make blocks` runs the block benches that carry no locked row (bias_op, ota1_hold, ota2_dc, comp_dc, loop_coeff) at tt, ss and ff.
+
+The reference current must come from a source of high output resistance, such as a cascoded mirror: the benches model it as 1 µA with 1 GΩ. With 20 MΩ, the 0.64 V at iref moves the full scale by about 3%.
 
 ## Layout of the project
 
