@@ -9,7 +9,7 @@ Strix is a microwatt current-input telemetry front end for a processor die, in S
    ground)        ICMFB, clamp          C2 5 pF                NAND latch     │       reset sync
      ▲                                    ▲                                   │
      └────── DAC1, 8 × 0.5 µA ◄───────────┼───────────────────────────────────┤
-                                          └──── DAC2, 4 × 0.175 µA ◄──────────┘
+                                          └──── DAC2, 4 × 0.17 µA  ◄──────────┘
  BIAS: constant-gm core with start-up, iref mirror, cascode biases, vmid = VDD/2
 ```
 
@@ -38,7 +38,7 @@ Every figure below is from the schematic (no block is drawn yet), from the `sign
 | peak SNDR, burst loss, model agreement | | | | model not built, pending |
 | logic bench, reset test, flow slack | | | | not built, pending |
 
-During the burst the clamp holds the first state near 1.1 V differential (about 8 units of 0.145 V, clamp_loop at tt), and a second copy of the clamp limits the second integrator near 1.2 V differential, so the bits come back 16 cycles after the step down at tt. `signoff/pending` lists everything that is not met or not built, with its best figure.
+During the burst the clamp holds the first state at 1.12 V differential (v1p 1.51 V, v1n 0.39 V in clamp_loop at tt, about 8 units of 0.145 V), and a second copy of the clamp limits the second integrator near 1.18 V differential (a scratch copy of the step run at tt), so the bits come back 16 cycles after the step down (stuck_cycles of the step run at tt). `signoff/pending` lists everything that is not met or not built, with its best figure.
 
 ## Ports
 
