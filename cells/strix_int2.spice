@@ -10,8 +10,8 @@ XC2P v2p vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=4 $ 4 units of 1.25 pF
 XC2N v2n vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=4 $ matched to XC2P
 
 * output limiter
-* A copy of the first integrator's clamp across v2p and v2n. Its knee sits near vmid +- 0.45 V,
-* so the state saturates there instead of at the rails, and it leaks under 2 nA at 0.25 V.
+* A copy of the first integrator's clamp across v2p and v2n, so the state stops near 1.2 V
+* differential instead of at the rails. At 0.27 V a side it leaks about 10 nA at tt and 2 nA at ff.
 x_limiter vdd vss v2p v2n v2p v2n vmid nbias ncas pbias pcas strix_clamp
 
 * reset switch

@@ -84,9 +84,9 @@ XC5 outp output_cm sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF, several 
 XC6 outn output_cm sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ matched to XC5
 
 * output cmfb
-* Two degenerated pairs compare the output mean with vmid. Target gets the vmid halves'
-* current less half the sense halves', in one finger of the output nmos, so a high output
-* common mode raises target.
+* Two pairs compare the output mean with vmid; the degeneration of the first cut was removed
+* for loop gain. Target gets the vmid halves' current less half the sense halves', in one
+* finger of the output nmos, so a high output common mode raises target.
 XM36 cmfb2_tail_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
 XM37 cmfb2_dump output_cm cmfb2_tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ 0.25 uA, gm/ID 16
 XM38 target vmid cmfb2_tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ matched to XM37
