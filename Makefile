@@ -6,10 +6,11 @@ HD = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY = $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE = $(HD)/spice/sky130_fd_sc_hd.spice
 CONFIG = signoff/strix.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables logic sim blocks test signoff check clean
+.PHONY: all tables logic layout sim blocks crossings test signoff check clean
 
-all: tables logic
+all: tables logic layout
 
 tables: build/gmid/nfet_01v8.csv
 
@@ -22,6 +23,12 @@ build/logic/strix_logic.spice: rtl/strix_logic.sv scripts/synth_logic.tcl strixl
 	mkdir -p build/logic
 	TMPDIR=/tmp LIBERTY=$(LIBERTY) OUT=build/logic yosys -q -l build/logic/yosys.log -c scripts/synth_logic.tcl
 	$(PYTHON) -m strixlib.netlist build/logic/strix_logic.json $(KIT_SPICE) $@
+
+# the first integrator's core as drawn so far, and its picture
+layout: build/gds/strix_int1_core.gds
+
+build/gds/strix_int1_core.gds: layout/strix_int1.py
+	$(PYTHON) layout/strix_int1.py --out build/gds
 
 # the whole modulator at the typical corner
 sim: logic
@@ -38,17 +45,21 @@ blocks: all
 		head -1 $$log; [ $$status -eq 0 ] || exit $$status; \
 	done; done
 
+# each block's shortest bench at the crossings, outside CI
+crossings: all
+	$(PYTHON) scripts/crossings.py
+
 test: tables
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# the project's test command: unit tests, then the whole sign-off
+# the project's test command: unit tests, then the whole sign-off of every configuration
 check: all test
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -1,10 +1,10 @@
-bias start-up and unit currents
+Strix bias start-up and unit currents
+.include benches/lib/reference.sp
 
 * supplies
 vdd vdd 0 pwl(0 0 10u {vdd})
 vddu vddu 0 pwl(0 0 10u {vdd})
-iref vddu iref 1u
-rref vddu iref 1g
+x_ref iref vddu reference_source
 
 x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
 
@@ -13,8 +13,7 @@ vsn sink_n 0 {vdd/2}
 XCN sink_n ncas mid_n 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUN mid_n nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vsr sink_r 0 {vdd/2}
-XCR sink_r ncas mid_r 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XUR mid_r nbias_ref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+x_unit vddu 0 vddu 0 sink_r sink_r nbias_ref ncas strix_dac1
 vsd sink_d 0 {vdd/2}
 XCD sink_d ncas mid_d 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUD mid_d ndac2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

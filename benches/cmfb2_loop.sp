@@ -6,9 +6,12 @@ iref vdd iref 1u
 rref vdd iref 1g
 x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
 
-* inputs at vmid, through the first integrator's output resistance
-rinp vmid inp 1k
-rinn vmid inn 1k
+* inputs about vmid, through the first integrator's output resistance
+vfirst first 0 0
+einp inp_source vmid first 0 1
+einn inn_source vmid first 0 -1
+rinp inp_source inp 1k
+rinn inn_source inn 1k
 
 * second integrator out of reset: OTA2 with C2
 .include cells/strix_int2.spice
@@ -29,6 +32,10 @@ x_comp vdd 0 clk v2p v2n q_comp qb_comp strix_comp
 * test currents into the outputs
 iinjp 0 v2p dc 0 ac 1
 iinjn 0 v2n dc 0 ac 1
+
+* output difference for the swing run, left open until then
+vforce v2p force 0
+rforce force v2n 1e15
 
 * The common-mode sense sits on the output nets inside the cell, so the loop is read at the
 * outputs: the differential drive sees the same node without the common-mode feedback,
@@ -62,5 +69,28 @@ if dc_real > 0
   let pm_deg = 180 + phase_ugf
   print ugf_hz pm_deg
 end
+
+* common mode with the outputs forced 0.6 V either side of vmid
+* The first sweep holds the first state at zero, the second at the clamp's 0.56 V a side
+* with the second state of the same sign, as when the limiter holds it after a step.
+alter rforce = 1
+dc vforce -1.2 1.2 0.1
+let cm_rest = abs((v(v2p) + v(v2n)) / 2 - v(vmid)) * 1e3
+let worst_rest = vecmax(cm_rest)
+let rest_points = length(cm_rest)
+set worst_rest = "$&worst_rest"
+set rest_points = "$&rest_points"
+alter vfirst dc = 0.56
+dc vforce 0 1.2 0.1
+let cm_clamped = abs((v(v2p) + v(v2n)) / 2 - v(vmid)) * 1e3
+let worst_clamped = vecmax(cm_clamped)
+let cm_swing_mv = 1e3
+if length(cm_clamped) = 13 & $rest_points = 25
+  let cm_swing_mv = $worst_rest
+  if worst_clamped > cm_swing_mv
+    let cm_swing_mv = worst_clamped
+  end
+end
+print cm_swing_mv
 .endc
 .end

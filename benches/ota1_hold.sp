@@ -1,60 +1,111 @@
-* OTA1 virtual ground under an input step
+* OTA1 virtual ground under DAC edges and a step
 
 .include cells/strix_int1.spice
+.include cells/strix_int2.spice
 .include benches/lib/sense_mirror.sp
+.include benches/lib/reference.sp
 
 .param tclk=976.5625n
 .param icm=8u
-.param tstep=20u
-.param istep=8u
+.param istep=6u
+.param tedge={10n + 21*tclk}
+.param tstep={tedge + 20n}
+.csparam tclk={tclk}
+.csparam tedge={tedge}
 
 * supply and bias
 vsup vdd 0 {vdd}
 v_int vdd_int 0 {vdd}
-i_ref vdd iref 1u
-r_ref vdd iref 1g
+v_ref ref_supply 0 {vdd}
+x_ref iref ref_supply reference_source
 x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
 
-* reset released at 5 us through 50 Ohm
-v_rst rst_src 0 pwl(0 {vdd} 5u {vdd} 5.001u 0)
+* Reset is released in the middle of a 1-bit cycle, so the state then swings about zero.
+v_rst rst_src 0 pwl(0 {vdd} {10n + 4.5*tclk} {vdd} {10n + 4.5*tclk + 1n} 0)
 r_rst rst_src rst 50
 
-* sense mirror with the step
+* sense mirror with the step, 20 ns after the DAC edge of a 0-bit cycle
+* The 6 uA step and DAC1's 2 uA a side in that cycle put 8 uA a side on the integrator.
 i_p 0 vgp pwl(0 {icm} {tstep} {icm} {tstep+1n} {icm+istep})
 i_n 0 vgn pwl(0 {icm} {tstep} {icm} {tstep+1n} {icm-istep})
 x_mirror vgp vgn 0 sense_mirror
 
+* DAC1 toggling every cycle, all eight cells on one bit
+v_q q_src 0 pulse(0 {vdd} 10n 1n 1n {tclk-1n} {2*tclk})
+r_q q_src q 50
+v_qb qb_src 0 pulse({vdd} 0 10n 1n 1n {tclk-1n} {2*tclk})
+r_qb qb_src qb 50
+x_dac1_0 vdd 0 q qb vgp vgn nbias_ref ncas strix_dac1
+x_dac1_1 vdd 0 q qb vgp vgn nbias_ref ncas strix_dac1
+x_dac1_2 vdd 0 q qb vgp vgn nbias_ref ncas strix_dac1
+x_dac1_3 vdd 0 q qb vgp vgn nbias_ref ncas strix_dac1
+x_dac1_4 vdd 0 q qb vgp vgn nbias_ref ncas strix_dac1
+x_dac1_5 vdd 0 q qb vgp vgn nbias_ref ncas strix_dac1
+x_dac1_6 vdd 0 q qb vgp vgn nbias_ref ncas strix_dac1
+x_dac1_7 vdd 0 q qb vgp vgn nbias_ref ncas strix_dac1
+
 * integrator under test
 xdut vdd_int 0 vgp vgn v1p v1n rst vmid nbias ncas pbias pcas strix_int1
 
-* next stage input pair
-* Stands in for the lvt pair of the second OTA: its gates and its two unit tails.
-xnext_p vdd v1p next_source_p 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnext_n vdd v1n next_source_n 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnext_tail_p next_source_p nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnext_tail_n next_source_n nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* second integrator as load, held at mid-scale
+x_int2 vdd 0 v1p v1n v2p v2n rst vmid nbias ncas pbias pcas strix_int2
+r_hold_2 v2p v2n 100meg
 
-.tran 1n {tstep+tclk} 0 2n
+* DAC2 split two and two, comparator idle
+v_q2 q2 0 {vdd}
+v_qb2 qb2 0 0
+x_dac2_0 vdd 0 q2 qb2 v2p v2n ndac2 ncas strix_dac
+x_dac2_1 vdd 0 q2 qb2 v2p v2n ndac2 ncas strix_dac
+x_dac2_2 vdd 0 qb2 q2 v2p v2n ndac2 ncas strix_dac
+x_dac2_3 vdd 0 qb2 q2 v2p v2n ndac2 ncas strix_dac
+v_clk clk_source 0 0
+r_clk clk_source clk 50
+x_comp vdd 0 clk v2p v2n q_comp qb_comp strix_comp
+
+.tran 1n {tedge+tclk} 0 2n
 
 .control
 set num_threads=1
-save v(vgp) v(vgn) v(v1p) v(v1n) v_int#branch
 let peak_mv = -1
+let dac_edge_mv = -1
+let offset_mv = -999
 let idd_int1_ua = -1
+let gm1_us = -1
+
+* first stage's transconductance at the operating point
+* One output side of the first stage moves gm/2 per volt of differential input.
+save @m.xdut.xcore.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+op
+let gm1_us = @m.xdut.xcore.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]/2*1e6
+print gm1_us
+
+save v(vgp) v(vgn) v(v1p) v(v1n) v_int#branch
 run
+let error = v(vgp) - v(vgn)
 
-* idle current of the integrator before the step
-meas tran idd_avg avg v_int#branch from=15u to=19.9u
+* rest window of ten cycles, DAC1 toggling
+let rest_start = 10n + 10*tclk
+let rest_stop = 10n + 20*tclk
+meas tran idd_avg avg v_int#branch from=$&rest_start to=$&rest_stop
+meas tran offset avg error from=$&rest_start to=$&rest_stop
 let idd_int1_ua = -idd_avg*1e6
+let offset_mv = offset*1000
 
-* peak input difference over one period after the step
-let error = abs(v(vgp) - v(vgn))
-meas tran error_max max error from=19.999u to=20.97u
+* largest excursion from the offset at a DAC edge
+let excursion = abs(error - offset)
+meas tran excursion_max max excursion from=$&rest_start to=$&rest_stop
+let dac_edge_mv = excursion_max*1000
+
+* The step cycle: the DAC edge into the 0-bit cycle, then the step 20 ns later.
+let error_abs = abs(error)
+let step_start = tedge - 1n
+let step_stop = tedge + tclk - 2n
+meas tran error_max max error_abs from=$&step_start to=$&step_stop
 let peak_mv = error_max*1000
-meas tran v1_end find v(v1p) at=20.97u
-meas tran v1n_end find v(v1n) at=20.97u
-let state_mv = (v1_end - v1n_end)*1000
-print peak_mv idd_int1_ua state_mv
+meas tran v1p_end find v(v1p) at=$&step_stop
+meas tran v1n_end find v(v1n) at=$&step_stop
+let state_mv = (v1p_end - v1n_end)*1000
+print peak_mv dac_edge_mv offset_mv idd_int1_ua state_mv
 .endc
 
 .end

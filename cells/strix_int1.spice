@@ -1,24 +1,34 @@
 * Strix first integrator
 
-.subckt strix_int1 vdd vss vgp vgn v1p v1n rst vmid nbias ncas pbias pcas
+.include strix_ota1.spice
+.include strix_icmfb.spice
+.include strix_clamp.spice
+
+* The core is the drawn block. Besides its signal ports it brings out the break point of
+* every loop that closes inside it: C1's driven plates, the clamp's source terminals, the
+* input common-mode loop's connection to the virtual grounds, both ends of OTA1's two
+* common-mode nets and the clamp's knee loop. strix_int1 ties them.
+.subckt strix_int1_core vdd vss vgp vgn v1p v1n rst vmid nbias ncas pbias pcas
++ c1_outp c1_outn clamp_p clamp_n icmfb_p icmfb_n cmfb1_top cmfb1_gate target target_gate
++ knee_error knee_gate
 
 * ota
-xota vdd vss vgp vgn v1p v1n vmid nbias ncas pbias pcas strix_ota1
+xota vdd vss vgp vgn v1p v1n vmid nbias ncas pbias pcas cmfb1_top cmfb1_gate target target_gate strix_ota1
 
 * integrating capacitors
-XC1P vgp v1n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15 $ 15 units of 1.8 pF, 27 pF
-XC1N vgn v1p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15 $ matched to XC1P
+XC1P vgp c1_outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15 mult=15 $ 15 units of 1.8 pF, 27 pF
+XC1N vgn c1_outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15 mult=15 $ matched to XC1P
 
 * differential input capacitor
 * Slows the input difference under a current step while the output stage turns on; the
 * ota's nulling resistors are set for the load it adds.
-XCD vgp vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 $ 6 units of 1.8 pF, 10.8 pF
+XCD vgp vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=18 mult=18 $ 18 units of 1.8 pF, 32.4 pF, sized with the output stage for the DAC edge and the step
 
 * input common-mode loop
-xicmfb vdd vss vgp vgn vmid nbias ncas pbias pcas strix_icmfb
+xicmfb vdd vss icmfb_p icmfb_n vmid nbias ncas pbias pcas strix_icmfb
 
 * saturation clamp
-xclamp vdd vss v1p v1n vgp vgn vmid nbias ncas pbias pcas strix_clamp
+xclamp vdd vss clamp_p clamp_n vgp vgn vmid nbias ncas pbias pcas knee_error knee_gate strix_clamp
 
 * reset switches
 XMRI rst_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
@@ -35,4 +45,10 @@ Cw_v1p v1p vss 20f
 Cw_v1n v1n vss 20f
 Cw_rst_b rst_b vss 2f
 
+.ends strix_int1_core
+
+.subckt strix_int1 vdd vss vgp vgn v1p v1n rst vmid nbias ncas pbias pcas
+xcore vdd vss vgp vgn v1p v1n rst vmid nbias ncas pbias pcas
++ v1p v1n v1p v1n vgp vgn cmfb1_top cmfb1_top target target
++ knee_error knee_error strix_int1_core
 .ends strix_int1

@@ -6,13 +6,11 @@
 x_ota2 vdd vss v1p v1n v2p v2n vmid nbias ncas pbias pcas strix_ota2
 
 * integrating capacitors
-XC2P v2p vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=4 $ 4 units of 1.25 pF, 5 pF
-XC2N v2n vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=4 $ matched to XC2P
+XC2P v2p vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=4 mult=4 $ 4 units of 1.25 pF, 5 pF
+XC2N v2n vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=4 mult=4 $ matched to XC2P
 
 * output limiter
-* A copy of the first integrator's clamp across v2p and v2n, so the state stops near 1.2 V
-* differential instead of at the rails. At 0.27 V a side it leaks about 10 nA at tt and 2 nA at ff.
-x_limiter vdd vss v2p v2n v2p v2n vmid nbias ncas pbias pcas strix_clamp
+x_limiter vdd vss v2p v2n vmid pbias limiter_knee limiter_knee strix_limiter
 
 * reset switch
 * The switch shorts v2p to v2n and leaves the common mode to the OTA's own cmfb.

@@ -1,25 +1,23 @@
 * Strix first OTA
 
-* The core brings out both ends of the two common-mode feedback nets, so the loop benches
-* can break them; strix_ota1 closes them.
-.subckt strix_ota1_core vdd vss inp inn outp outn vmid nbias ncas pbias pcas cmfb1_top cmfb1_gate target target_gate
+* Both ends of the two common-mode feedback nets are ports, so the loop benches can break
+* them; the level above ties cmfb1_top to cmfb1_gate and target to target_gate.
+.subckt strix_ota1 vdd vss inp inn outp outn vmid nbias ncas pbias pcas cmfb1_top cmfb1_gate target target_gate
 
 * input pair
-XM1 fold_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=1 m=2 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ 3 uA, gm/ID 22, L=1 for matching
-XM2 fold_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=1 m=2 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ matched to XM1
+XM1 top_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=2 m=4 mult=4 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ 3 uA, gm/ID 22, 51 um2 holds the offset near 1 mV rms
+XM2 top_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=2 m=4 mult=4 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ matched to XM1
 
 * tail sink
-XM3 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 12 units, 6 uA
+XM3 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 12 units, 6 uA
 
 * folding sources
 * The first-stage cmfb sets these sources, so they can starve a branch whose pair is off;
-* with fixed sources the integrator could latch with both inputs low.
-XM4 fold_p cmfb1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 units, 4 uA, leaves 1 uA for the branch
-XM5 fold_n cmfb1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 units
-
-* pmos cascodes
-XM6 top_p pcas fold_p vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 unit cascodes for the 1 uA branch
-XM7 top_n pcas fold_n vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 unit cascodes
+* with fixed sources the integrator could latch with both inputs low. They drive the output
+* gates without a cascode: the lvt output pmos keeps only about 0.28 V of VSG at ff and 100 C,
+* which holds one saturated device but not two.
+XM4 top_p cmfb1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 units, 4 uA, leaves 1 uA for the branch
+XM5 top_n cmfb1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 units
 
 * class-ab control
 XM8 top_p float_n bottom_p vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ 0.5 uA, gm/ID 22
@@ -28,18 +26,18 @@ XM10 top_n float_n bottom_n vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 ad=0.35 
 XM11 bottom_n float_p top_n vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.5 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ matched to XM9
 
 * nmos cascodes
-XM12 bottom_p ncas sink_p vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 unit cascodes
-XM13 bottom_n ncas sink_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 unit cascodes
+XM12 bottom_p ncas sink_p vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 unit cascodes
+XM13 bottom_n ncas sink_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 unit cascodes
 
 * branch sinks
-XM14 sink_p nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 units, 1 uA
-XM15 sink_n nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 units
+XM14 sink_p nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 units, 1 uA
+XM15 sink_n nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 units
 
 * output stage
-XM18 outp top_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.5 m=6 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ 3 uA design, about 4 uA idle at tt; VSG 0.5 keeps the pmos cascode saturated
-XM19 outp bottom_p vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 m=12 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ 3 uA design, gm/ID 21
-XM20 outn top_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.5 m=6 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ matched to XM18
-XM21 outn bottom_n vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 m=12 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ matched to XM19
+XM18 outp top_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.5 m=9 mult=9 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ 4.5 uA design, about 6 uA idle at tt, sized for the hold under a step; weak inversion keeps the gate swing small
+XM19 outp bottom_p vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 m=18 mult=18 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ 4.5 uA design, gm/ID 21
+XM20 outn top_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.5 m=9 mult=9 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ matched to XM18
+XM21 outn bottom_n vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 m=18 mult=18 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ matched to XM19
 
 * miller compensation
 XC1 miller_top_p outp sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF, half of Cc
@@ -52,23 +50,23 @@ XR3 miller_top_n top_n vss sky130_fd_pr__res_high_po w=0.5 l=300 $ about 0.2 MOh
 XR4 miller_bottom_n bottom_n vss sky130_fd_pr__res_high_po w=0.5 l=300 $ about 0.2 MOhm
 
 * class-ab bias
-* Each stack repeats an output device at a sixth of its width over a control device,
+* Each stack repeats an output device at a ninth of its width over a control device,
 * so the translinear loop sets the output stage's idle current.
-XM22 replica_top replica_top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.5 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ XM18 at 1/6
+XM22 replica_top replica_top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.5 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ XM18 at 1/9
 XM23 float_p float_p replica_top vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.5 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ replica of XM9
 XM24 float_p nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink
-XM25 replica_bottom replica_bottom vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 m=2 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ XM19 at 1/6
+XM25 replica_bottom replica_bottom vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 m=2 mult=2 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ XM19 at 1/9
 XM26 float_n float_n replica_bottom vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ replica of XM8
 XM27 float_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
 
 * first-stage cmfb
 * Holds the output gates' common mode at target, which the output cmfb moves.
 XM28 cmfb1_tail_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
-XM29 cmfb1_sense bottom_p cmfb1_tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ 0.25 uA, gm/ID 16, lvt leaves the tail room at 1.62 V
-XM30 cmfb1_dump target_gate cmfb1_tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ matched to XM29
+XM29 cmfb1_sense bottom_p cmfb1_tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 0.25 uA, lvt leaves the tail room at 1.62 V; W/L=0.25 lowers gm/ID for the loop margin
+XM30 cmfb1_dump target_gate cmfb1_tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ matched to XM29
 XM31 cmfb1_tail_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
-XM32 cmfb1_sense bottom_n cmfb1_tail_n vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ matched to XM29
-XM33 cmfb1_dump target_gate cmfb1_tail_n vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ matched to XM29
+XM32 cmfb1_sense bottom_n cmfb1_tail_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ matched to XM29
+XM33 cmfb1_dump target_gate cmfb1_tail_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ matched to XM29
 XM34 cmfb1_sense cmfb1_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit diode, 0.5 uA at balance
 XM35 cmfb1_dump cmfb1_dump vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the drain voltage of XM34
 XM16 cmfb1_top cmfb1_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit mirror
@@ -94,13 +92,11 @@ XM39 cmfb2_tail_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 
 XM40 cmfb2_dump output_cm cmfb2_tail_n vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ matched to XM37
 XM41 target vmid cmfb2_tail_n vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ matched to XM37
 XM42 target target vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ one finger of XM19, 0.25 uA at balance
-XM43 cmfb2_dump cmfb2_dump vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 m=2 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ two fingers, 0.5 uA at balance
+XM43 cmfb2_dump cmfb2_dump vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 m=2 mult=2 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ two fingers, 0.5 uA at balance
 XM44 target cmfb2_dump vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ takes half the sense current from target, three times the gain
 
 * estimated wire loads
 Cw_tail tail vss 3f
-Cw_fold_p fold_p vss 3f
-Cw_fold_n fold_n vss 3f
 Cw_top_p top_p vss 3f
 Cw_top_n top_n vss 3f
 Cw_bottom_p bottom_p vss 3f
@@ -124,8 +120,4 @@ Cw_output_cm output_cm vss 3f
 Cw_cmfb2_tail_p cmfb2_tail_p vss 2f
 Cw_cmfb2_tail_n cmfb2_tail_n vss 2f
 
-.ends strix_ota1_core
-
-.subckt strix_ota1 vdd vss inp inn outp outn vmid nbias ncas pbias pcas
-xcore vdd vss inp inn outp outn vmid nbias ncas pbias pcas cmfb1_top cmfb1_top target target strix_ota1_core
 .ends strix_ota1

@@ -12,14 +12,14 @@ x_int2 vdd vss v1p v1n v2p v2n rst vmid nbias ncas pbias pcas strix_int2
 x_comp vdd vss clk v2p v2n q qb strix_comp
 
 * DAC1, eight 0.5 uA cells from iref
-x_dac1_0 vdd vss q qb iin_p iin_n nbias_ref ncas strix_dac
-x_dac1_1 vdd vss q qb iin_p iin_n nbias_ref ncas strix_dac
-x_dac1_2 vdd vss q qb iin_p iin_n nbias_ref ncas strix_dac
-x_dac1_3 vdd vss q qb iin_p iin_n nbias_ref ncas strix_dac
-x_dac1_4 vdd vss q qb iin_p iin_n nbias_ref ncas strix_dac
-x_dac1_5 vdd vss q qb iin_p iin_n nbias_ref ncas strix_dac
-x_dac1_6 vdd vss q qb iin_p iin_n nbias_ref ncas strix_dac
-x_dac1_7 vdd vss q qb iin_p iin_n nbias_ref ncas strix_dac
+x_dac1_0 vdd vss q qb iin_p iin_n nbias_ref ncas strix_dac1
+x_dac1_1 vdd vss q qb iin_p iin_n nbias_ref ncas strix_dac1
+x_dac1_2 vdd vss q qb iin_p iin_n nbias_ref ncas strix_dac1
+x_dac1_3 vdd vss q qb iin_p iin_n nbias_ref ncas strix_dac1
+x_dac1_4 vdd vss q qb iin_p iin_n nbias_ref ncas strix_dac1
+x_dac1_5 vdd vss q qb iin_p iin_n nbias_ref ncas strix_dac1
+x_dac1_6 vdd vss q qb iin_p iin_n nbias_ref ncas strix_dac1
+x_dac1_7 vdd vss q qb iin_p iin_n nbias_ref ncas strix_dac1
 
 * DAC2, four cells from the constant-gm core
 x_dac2_0 vdd vss q qb v2p v2n ndac2 ncas strix_dac

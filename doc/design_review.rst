@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed twice before design work by readers who had no part in
-it, working from the requirements and the plan alone. The first review found
+it, working from the requirements and the plan alone, and the first cut was
+reviewed once more as a whole circuit. The first review found
 R1 to R10 and the plan was fixed before any circuit was drawn. The second
 review found S1 to S4 against the fixed plan; each was checked here with the
 shortest run that shows it. The table gives each failing case, its severity,
@@ -124,3 +125,127 @@ not exist yet and stands on ``signoff/pending``.
        ota1_ac on the extracted netlist at every locked corner, with DRC
        and LVS.
      - ``signoff/strix_int1.toml`` (*not built*; on ``signoff/pending``)
+
+Review of the first cut
+-----------------------
+
+The first cut was read cell by cell and checked with runs that no bench made
+then: a .noise of the front end, a static operating point of the converting
+core at the corners and crossings, the kit's mismatch scaling, and the whole
+modulator near full scale. F1 to F8 are its findings. Figures are from the
+schematic and name the bench and corner that gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - DAC1's unit sinks and the reference diode made about 2.4 nA rms of 1/f
+       current in band. A 1-bit DAC multiplies it by the bitstream, so it
+       acts as gain noise and caps the SNR near 64.5 dB at any amplitude.
+     - blocks sndr_peak and the 80 dB stretch
+     - Each DAC1 unit and each reference copy sinks through 440 kOhm of
+       res_high_po under a 48 um2 device; the ICMFB sinks sit over 65 kOhm.
+       The noise bench gives i_dac 0.128 nA and i_floor 0.076 nA, and 86.1,
+       86.9 and 85.0 dB at tt, ss and ff. iref may carry 0.148 nA rms in band
+       for 76 dB and 43 pA for 83 dB.
+     - ``noise`` at every corner, row ``noise_snr`` (76 dB) and the stretch
+       row ``noise_snr_stretch`` (83 dB)
+   * - F2
+     - OTA1's PMOS cascodes were in triode at ff and at the hot crossings,
+       and OTA1's DC gain fell from 106 dB (tt) to 70 dB (ff).
+     - ota1_gain margin; hold and leak at ff
+     - OTA1's PMOS cascodes are removed, since the lvt output PMOS's
+       VSG at ff and 100 C cannot hold two saturated devices, and the output
+       stage is 1.5 times wider. The least margin is 130, 75 and 123 mV at
+       tt, ss and ff, and OTA1's DC gain 70 to 73 dB at every corner.
+     - ``headroom`` at every corner, row ``headroom`` (50 mV), and its
+       crossing runs in doc/crossings.rst
+   * - F3
+     - With strix_int2 as OTA1's load, the output common-mode loop gained a
+       resonance near 0.8 to 1 MHz that circles -1 (cmfb1_loop, tt and ff).
+       The bench read the first unity crossing only.
+     - a ringing or unstable loop could pass
+     - Every int1 bench loads OTA1 with strix_int2. The resonance is the
+       input common-mode loop's, left closed with v1's common mode free when
+       the output loop is opened. A lower-gm first-stage CMFB pair moves the
+       resonance's phase through 0 degrees, so no crossing nears -1; the
+       resonance itself is still in the return ratio.
+     - every int1 bench loads OTA1 with strix_int2 (benches/lib/int1_bench.sp);
+       ``benches/lib/loop_margin.sp`` judges every crossing
+   * - F4
+     - The loop benches built an integrator without XCD, and the clamp's
+       knee reference loop had no bench. Its margin was 26 to 33 degrees.
+     - clamp_pm on the wrong circuit; a loop unshown
+     - The loop benches instantiate strix_int1_core, whose ports open each
+       loop (C1's driven plates, the clamp's sources, the input common-mode
+       connection, both CMFB nets, the knee loop), and strix_int1 ties them.
+       A zero resistor in the knee loop gives 77 to 79 degrees.
+     - ``clamp_loop``, ``int1_loop``, ``cmfb1_loop``, ``icmfb_loop``,
+       ``knee_loop`` (row ``knee_pm``, 45 degrees); the planted fault
+       ``knee_inputs_swapped``
+   * - F5
+     - Kit devices written with m=N drew one finger's mismatch for the
+       whole array, and step_hold_mismatch read 19.98 mV against 20.
+     - mismatch rows misread; no hold margin for layout
+     - Every kit device with m=N carries mult=N. XCD went from 10.8 to 32.4 pF, the output stage 1.5 times wider and the
+       input pair four times larger; the input offset sigma is 1.1 mV.
+     - ``density_quarter_mismatch``, ``step_hold_mismatch``, ``clamp_leak``
+       re-run in the signoff run; ``ota1_hold`` prints offset_mv
+   * - F6
+     - Recovery at 100 C with high R and C took 21 cycles.
+     - blocks step_recovery where it is worst
+     - Three further attempts are recorded in doc/failures.rst. The best
+       is 22 cycles at ss and 100 C (20 at tt and 100 C). The loop model
+       shows that the second state's limit in units, which grows with R and
+       C, keeps it above 20.
+     - row ``step_recovery_hot_high_cap``; *open*, on ``signoff/pending``
+   * - F7
+     - clamp_pm and ota1_gain were judged in a configuration of kind models.
+     - two binding rows on the wrong netlist
+     - ``signoff/strix_int1.toml`` of kind analog includes the locked
+       strix_int1 limits, with DRC, LVS and extraction of the drawn core.
+       C1, XCD, the clamp and the reset switches are drawn; OTA1 and the
+       input common-mode loop are not.
+     - ``signoff/strix_int1.toml``; the rows on the extracted core are
+       *open* until the core is drawn whole
+   * - F8
+     - The second integrator's limiter conducted inside the normal range and
+       pushed OTA2's common mode up 180 to 200 mV while it limited. Every
+       DAC1 edge moved the virtual ground by 8 to 10 mV.
+     - distortion near full scale; v2 near the rail; hold margin
+     - The limiter is a cell of its own, two source-coupled devices that
+       add no common-mode current, with a knee held to 2 nA at 3.5 uA DC
+       (0.875 of full scale). Near 0.94 of full scale the second state grows
+       towards the overload edge and the limiter acts there by design. OTA2
+       senses its common mode with complementary degenerated followers, odd
+       about vmid, so v2's common mode moves 8 mV while limited at tt and
+       ss, and 33 to 40 mV where the limiter lets v2 past 0.6 V a side (ff,
+       100 C). The DAC edge is 2.7 to 4.9 mV after the OTA1 changes.
+     - ``limiter_leak`` at every corner (row ``limiter_leak``, 2 nA at
+       3.5 uA); ``step`` prints v2_cm_mv and v2_peak_mv; ``cmfb2_loop``
+       prints cm_swing_mv at +-0.6 V a side; ``ota1_hold`` prints
+       dac_edge_mv
+
+Risks found while fixing
+------------------------
+
+These are not findings of the review, and no row holds them yet. Each stands
+on ``signoff/pending``.
+
+- clamp_leak's five locked samples give 1.06 nA at ff, but twenty samples
+  reach 2.46 nA (sample 6, schematic), so the row passes with little yield
+  margin. Most of the spread is the bias core's mismatch, which the knee drop
+  multiplies by about seven.
+- Step recovery over mismatch samples at tt reaches 29 cycles (schematic,
+  scratch runs of the step bench), although the nominal run gives 17. The
+  locked mismatch row holds the step's hold only.
+- OTA2's sense followers have their bodies on their sources, so the nmos
+  followers need a deep n-well when the second integrator is drawn.
+- In the core drawn so far, vgp carries 1005 fF of wiring and vgn 1326 fF
+  (signoff extraction of the partial core), from the array and the clamp.

@@ -7,6 +7,38 @@ Figures are from schematic runs of the named bench through ``signoff sim``.
 OTA1 and the first integrator
 -----------------------------
 
+PMOS cascodes in triode at ff (headroom, ff: -150 mV)
+   The cascode sat between the folding source's 0.24 V and the gate of the
+   lvt output PMOS, whose VSG falls from 0.47 V at tt to 0.28 V at ff and
+   100 C, less than two vdsat with margin, so no cascode bias could mend
+   it. A strong-inversion output PMOS (VSG 0.50 to 0.82 V) gave the room but
+   raised the hold from 17 to 26 mV (ota1_hold, tt). The cascode is removed.
+   OTA1's least margin is 111 mV at ff and 1.62 V, and its DC gain 70 to
+   73 dB at every corner.
+
+Output common-mode loop read -27 to -29 degrees near 1.1 MHz (cmfb1_loop, tt and ff)
+   Opening the output loop at target leaves the input common-mode loop
+   closed with v1's common mode free. That loop's gain assumes C1 as its
+   load, so it resonates near 1.1 MHz with the few pF left at the
+   common-mode node, and the return ratio crossed -180 degrees at 27 dB.
+   With every loop closed, the common-mode impedance at v1 stays within 2 dB
+   of its DC value from 1 kHz to 10 MHz. A lower-gm first-stage CMFB pair
+   (lvt W=0.5 L=2) gives 58 to 59 degrees at every corner, and the
+   resonance now sweeps through 0 degrees, not 180.
+
+Hold 17 mV when a DAC edge precedes the step by 20 ns (ota1_hold, tt)
+   With DAC1 toggling, the step into a 0-bit cycle follows a 4 uA-a-side
+   edge. XCD went from 10.8 to 32.4 pF, the output stage 1.5 times wider
+   and the input pair four times larger. The hold is 10.4 mV at tt and
+   13.3 mV at ss, with DAC edges of 3.6 and 4.9 mV and an input offset
+   sigma of 1.1 mV.
+
+int1_loop read -66 to -87 degrees with the first OTA (int1_loop, tt and ss)
+   The loop through C1 is blocked at DC, so its gain rises through one near
+   1 kHz, and the margin script judged that rising crossing first. With the
+   final OTA the first crossing is the falling one; the bench reads 57, 54
+   and 59 degrees.
+
 Output common mode 137 mV low (ota1_ac, tt)
    The output CMFB's half-width tail sources carried 0.4 uA instead of
    0.25 uA, so the control net did not sit at the replica's current density
@@ -37,6 +69,22 @@ Common-mode loop read at about -95 dB (cmfb1_loop)
    loops close inside the OTA. The OTA is now a core subcircuit that brings
    out both ends of its two CMFB nets and a wrapper that closes them, so the
    bench can break each loop at one point.
+
+Output common-mode loop unstable with the second integrator as load (cmfb1_loop, ff)
+   With strix_int2 itself on OTA1's outputs, the output CMFB's return ratio
+   rises again from 2 dB near 316 kHz to 30 dB near 800 kHz and crosses the
+   negative real axis near -15, which circles -1. The bench read only the
+   first unity crossing and printed 57 degrees. Every loop bench now takes
+   its margin from benches/lib/loop_margin.sp, which judges every unity
+   crossing and turns a crossing of the negative real axis outside -1 into
+   a negative margin.
+
+Loop benches measured another integrator (clamp_loop, int1_loop, icmfb_loop)
+   The loop benches built the integrator from its blocks without XCD, with
+   one square capacitor a side, and loaded OTA1 with two small devices. The
+   benches now instantiate strix_int1_core, the cell that converts and that
+   is drawn, with each loop opened at its own ports, and strix_int2 with
+   DAC2 and the comparator as the load (benches/lib/int1_bench.sp).
 
 Phase margin of 413 degrees at ss (int1_loop)
    The unwrapped phase had turned a whole cycle. The phase is now wrapped
@@ -70,6 +118,53 @@ ICMFB phase margin of 45 degrees at ff (icmfb_loop)
    unity-gain frequency. A lower-gm/ID sense pair (L=8), a 1:7.5 sink mirror
    with 0.8 uA in the diode and a 5:14 PMOS ratio moved it out.
 
+Gain noise of 2.48 nA referred to I_d (noise, tt)
+   DAC1's W=1 L=2 unit sinks and the 2 um2 reference diode carried 1/f
+   noise, which the bitstream turns into gain noise, capping the SNR near
+   64.5 dB. Each unit and each reference copy now sink through 440 kOhm of
+   res_high_po with a 48 um2 device, and an lvt cascode on ncas lifts the
+   tail above the drop. i_dac is 0.128 nA at tt.
+
+Input floor of 0.29 nA from the ICMFB sinks (noise, tt)
+   The W=15 L=20 sinks ran undegenerated at gm/ID near 7. They now sit over
+   65 kOhm with no cascode, so their drains are at the virtual grounds, and
+   the diode is one finger over four times the resistor. The floor is
+   0.076 nA at tt.
+
+Input common mode 48 mV high at ss (noise, mid-scale)
+   With the PMOS mirror at 3:30, the degenerated mirror chain's gain fell
+   and the sense pair carried 0.17 uA against 0.1 uA at balance. 3:36 gives
+   7, 28 and -24 mV at tt, ss and ff (icmfb_loop).
+
+DAC1 sink at 67 mV of headroom at ss (headroom)
+   The W=2 lvt cascode left the tail at 0.357 V at ss and 0 C. W=4 gives
+   98 mV.
+
+First state clamped at the noise bench's DC point (noise, tt)
+   With 10 GOhm holds across C1, DAC1's 6 nA excess put v1 at -0.56 V, in
+   the clamp. The deck trims the input while it tightens the holds from
+   1 MOhm to 10 GOhm, and prints no figure unless v1 is within 10 mV.
+
+Resistor noise read 3.3 times low (noise)
+   Scaling output-referred shares by the ratio of input- to output-referred
+   totals misweights white sources, because the integrator's output noise
+   is mostly 1/f. The bench sums ngspice's per-device input-referred noise,
+   whose squares add up to the total.
+
+bias_op stopped with a time step too small (bias_op, tt)
+   The bench's ideal 1 uA reference drove the iref pin to 166 V while the
+   supply ramped, and its bare reference unit no longer matched the
+   degenerated DAC1 unit. The bench now feeds iref from the benches'
+   reference source and measures a strix_dac1 cell.
+
+Knee reference loop at 26 to 33 degrees (knee_loop, tt, ss, ff)
+   The knee and top nodes are fed by current sources, so with the error
+   amplifier's output node they make two low poles, and the margin was 30
+   degrees at tt and 26 at ss. Attempt 3 of the step recovery had already
+   seen this loop ring once the burst kicked it. A 0.8 MOhm res_high_po in
+   series with XCE puts a zero near 110 kHz, which gives 77 to 79 degrees
+   at the three corners (79 degrees and 115 to 150 kHz of crossover).
+
 Clamp leak spread across mismatch samples (clamp_leak, ff)
    The knee drop is the core's current times a poly resistor, about seven
    times the core's VGS error, so core mismatch moves the knee by about
@@ -94,6 +189,47 @@ Second OTA's output common mode 124 mV low at ff (cmfb2_loop)
 Second OTA's Gm rose 20% at 0.25 V per side at ss (ota2_dc)
    The low side's source fell to about 0.11 V and pushed its tail towards
    triode. A wider lvt pair lowered VGS; the rise is now 7%.
+
+Second integrator's limiter pushed its common mode up (step, tt)
+   The limiter was a copy of the first integrator's clamp, whose mirror
+   sources (1 + k) times the Ma current into the low output, so OTA2's
+   common-mode loop saw 180 to 200 mV of excursion while it limited. The
+   limiter is now its own cell, two source-coupled devices across v2p and
+   v2n that pass current from the high output to the low one, with a knee
+   of eleven poly segments against the clamp's seven.
+
+Limiter conducting in normal operation (limiter_leak, ff)
+   At 3.75 uA DC (0.94 of full scale) the second state is near the loop's
+   overload edge: without a limiter it swings 0.42 V differential at 3.2 uA,
+   0.66 V at 3.5 uA and 1.01 V at 3.75 uA (tt), and 1.36 V at 3.75 uA at ff.
+   No knee fits below the rails there and above that swing, so the limiter
+   is held to 2 nA at 3.5 uA (0.875 of full scale). With ten segments it
+   passed 5.6 nA at ff; eleven give 1.3 nA.
+
+Second OTA's common mode 115 to 125 mV off while limited (step, tt and ss)
+   The triode sense left triode once an output fell below about 0.65 V and
+   gave only 1.7 uS a side. At the first state's clamp, one tail of OTA2's
+   pair starved and one fold emptied, which added about 0.45 uA a side of
+   common-mode current. The sense is now a pair of complementary degenerated
+   followers whose difference stays odd about vmid, with gain-three mirrors,
+   and the replica is a quarter-scale copy of both branches driven by the
+   real inputs. v2_cm_mv is 8 mV at tt and ss.
+
+Sense halves unequal by 7% (cmfb2_loop sense curves, tt)
+   The nmos and pmos followers had different body effects, and the
+   four-device tail stacks missed a quarter unit by 6%. The follower bodies
+   now follow their sources, and both quarter units come from one mirror
+   chain.
+
+Replica half unit 7% low (cmfb2_loop, tt)
+   A pfet_01v8 W=2 L=4 carried 0.464 of a unit, which left a 13 mV rest
+   offset. Two units in series carry 0.489.
+
+DAC1 built from the second DAC's cell (loop_coeff, tt)
+   The bench still built DAC1 from strix_dac on nbias_ref, which now biases
+   the degenerated DAC1 unit, so its cells carried about 21 uA and no slope
+   had its expected sign. The bench now uses strix_dac1 and the benches'
+   reference source.
 
 Comparator decisions reversed or lost near zero (comp_dc)
    With minimum latch devices regeneration outran the simulator's steps:
@@ -144,8 +280,8 @@ Excess delay moved by 0.8 ns with the time step (loop_coeff)
 Step recovery
 -------------
 
-Each attempt is a run of the step bench at tt on the schematic, except where
-a scratch copy is named.
+Each attempt is a run of the step bench on the schematic, at tt unless a
+corner is named, except where a scratch copy is named.
 
 Attempt 1: 35 cycles (stuck 29, hold 16.9 mV)
    With v1n clamped, v1p ran to the rail: the output CMFB's sense pairs
@@ -176,6 +312,28 @@ Attempt 4: 17 cycles (stuck 16, hold 17.4 mV)
    recovery is 18 cycles. One of three mismatch samples held the inputs
    to 21.9 mV.
 
+Attempt 5: 22 cycles at ss and 100 C (stuck 21, hold 14.4 mV)
+   The second integrator's limiter became two source-coupled devices with a
+   knee of eleven poly segments, so it adds no common-mode current and stays
+   under 2 nA at 3.5 uA DC, and the knee loop got its zero resistor. At tt
+   and at ss the recovery is 17 cycles, at tt and 100 C 20, and at ss and
+   100 C 22, where the second state stops at 1.45 V differential.
+
+Attempt 6: 22 cycles at ss and 100 C (stuck 21), limiter leak 5.6 nA at ff
+   Ten segments instead of eleven lowered the second state's limit to
+   1.40 V differential at ss and 100 C without moving the recovery, and
+   broke the limiter's leak row at ff. Eleven segments are kept.
+
+Where the recovery is lost
+   The ideal loop with both states clipped (model/strix_model.py) gives 22
+   to 23 cycles with the first state clamped at 8.8 units and the second at
+   11, as the circuit does at ss and 100 C. Twenty cycles need the second
+   state stopped near 6 units there. The limiter's knee is a drop of the
+   core's current across poly, so it is fixed in volts over the resistor
+   corner, while the second state's unit scales as 1/(R C2). The knee that
+   ff's normal swing needs (0.98 V differential at 3.5 uA) is therefore
+   1.7 times as many units at ss, high R and C. The row stays open.
+
 Step landings missed in mismatch samples (step)
    The two steps landed in fixed cycles 26 and 27, and in some samples both
    cycles carried a 0. The second step now lands in the latest cycle before
@@ -205,3 +363,49 @@ More ICMFB loop gain cost phase margin (icmfb_loop, ff)
    crossover. The shorter PMOS mirror moved its own pole up, and a slightly
    lower mirror ratio gave back about a degree. A 1:5 diode at 1.2 uA gave
    55.5 degrees but drew 1.63 uA, over the cell's budget.
+
+Layout of the first integrator
+------------------------------
+
+Each entry is a DRC, LVS or extraction result of signoff on a test cell or
+the core drawn by layout/strix_int1.py.
+
+Poly contact 0.19 um from p+ diffusion (Magic DRC, device test cell)
+   Magic asks 0.235 um between a poly contact and p+ diffusion, where
+   0.19 um holds for n+. Every gate contact now sits 0.235 um from the
+   diffusion.
+
+Drain strap short of via1 enclosure (KLayout m2.5, device test cell)
+   A 0.26 um met2 strap left 0.055 um round each via1, but two adjacent
+   edges need 0.085 um. The strap is now 0.32 um and starts 0.085 um
+   before the first via.
+
+C1 4.3% high in the extracted array (pex, capacitor array)
+   Magic counted met4 over met3 inside every capm as wiring, 77 fF a unit,
+   where the capm shields the plates. The top plate is now a spine and
+   three fingers, 22 fF a unit.
+
+Virtual grounds loaded unequally by the bottom-plate buses (pex, capacitor array)
+   With vgn's bus nearest the row channel's floor, c1_outp to vgn came to
+   0.47 pF against 0.37 pF for c1_outn to vgp. Reordering the row buses
+   brought the difference from 0.10 to 0.037 pF.
+
+MIM top plates open (LVS, clamp test cell)
+   The met4 straps to XCG and XCE started at the capm edge, but the MIM's
+   own met4 spine ends 0.1 um inside it. The straps now start at the
+   spine's end.
+
+Implant spacing in the clamp rows (nsdm.1 and psdm.1, clamp test cell)
+   Each diffusion island had its own implant, which left 0.25 um between
+   islands placed 0.5 um apart, under the 0.38 um rule. One implant now
+   covers each ring's row of islands.
+
+Stray via2 under the MIM straps (via2.4, clamp test cell)
+   The met3 spines put a via2 at every connection point, including those
+   where a met4 strap lands over no met2. Strap landings now get a via3
+   only.
+
+23 fF from a mirror gate to a virtual ground (pex, clamp test cell)
+   The drain_p track ran beside vgp along the whole clamp row. The
+   clamp_gate track now lies between them, which leaves 10.5 fF (drain_p to
+   vgp) and 10.2 fF (drain_n to vgn), matched.

@@ -207,7 +207,7 @@ def post_step(folder, vdd):
     allowance, steady_run = steady_pattern(density=timing["final_density"])
     results = []
     for run in (0, 1):
-        wave = read_wrdata(folder / f"step{run}.dat", ["bs", "vgp", "vgn"])
+        wave = read_wrdata(folder / f"step{run}.dat", ["bs", "vgp", "vgn", "v2p", "v2n", "vmid"])
         first = timing["first_sample_s"]
         count = int(timing["cycles"])
         bits = sample_bits(wave["time"], wave["bs"], first, count, vdd / 2)
@@ -217,11 +217,17 @@ def post_step(folder, vdd):
         landing = int(bits[step_cycle - int(timing["first_cycle"])])
         after = wave["time"] >= timing[f"step_s{run}"]
         hold = float(np.max(np.abs(wave["vgp"][after] - wave["vgn"][after])))
+
+        # the second state's common mode and size while the limiter holds it
+        v2_cm = (wave["v2p"][after] + wave["v2n"][after]) / 2 - wave["vmid"][after]
+        v2_peak = float(np.max(np.abs(wave["v2p"][after] - wave["v2n"][after])))
         down = int(timing[f"down_cycle{run}"]) - int(timing["first_cycle"])
         tail = bits[down:]
         results.append({
             "landing": landing,
             "hold_mv": 1e3 * hold,
+            "v2_cm_mv": 1e3 * float(np.max(np.abs(v2_cm))),
+            "v2_peak_mv": 1e3 * v2_peak,
             "stuck": stuck_cycles(tail),
             "recovery": recovery_cycles(tail, timing["final_density"], allowance, steady_run),
         })
@@ -230,6 +236,8 @@ def post_step(folder, vdd):
         raise MeasureError(f"both steps landed in {landings[0]}-bit cycles; the bench must cover both")
     return {
         "hold_mv": max(result["hold_mv"] for result in results),
+        "v2_cm_mv": max(result["v2_cm_mv"] for result in results),
+        "v2_peak_mv": max(result["v2_peak_mv"] for result in results),
         "stuck_cycles": max(result["stuck"] for result in results),
         "recovery_cycles": max(result["recovery"] for result in results),
         "allowance": allowance,

@@ -117,12 +117,20 @@ def test_read_wrdata_fails_on_missing_and_garbled(tmp_path):
         bs.read_wrdata(short, ["bs", "v1p"])
 
 
-def write_step_run(folder, run, bits, first, step_s, hold):
+def write_step_run(folder, run, bits, first, step_s, hold, v2_cm=0.0, v2_peak=0.5):
     time, level = bit_wave(bits, first)
     vgp = np.full_like(time, 0.9)
     vgn = vgp.copy()
     vgp[np.argmin(np.abs(time - step_s - 1e-7))] += hold
-    write_wave(folder / f"step{run}.dat", [time, level, vgp, vgn])
+
+    # the second state opens to v2_peak with its common mode raised by v2_cm, after the step
+    vmid = np.full_like(time, 0.9)
+    after = time >= step_s
+    v2p = vmid + np.where(after, v2_cm + v2_peak / 2, 0.0)
+    v2n = vmid + np.where(after, v2_cm - v2_peak / 2, 0.0)
+    before = np.argmin(np.abs(time - step_s + 1e-7))
+    v2p[before] += 2.0
+    write_wave(folder / f"step{run}.dat", [time, level, vgp, vgn, v2p, v2n, vmid])
 
 
 def step_record(landing, stuck, first_cycle=6):
@@ -136,6 +144,8 @@ def test_post_step_takes_the_worse_run_in_either_order(tmp_path, order):
     timing = {"first_sample_s": first, "first_cycle": 6, "final_density": 0.75}
     holds = {0: 0.012, 1: 0.019}
     stucks = {0: 4, 1: 9}
+    common = {0: 0.12, 1: -0.05}
+    peaks = {0: 1.1, 1: 0.7}
     total = 140
     for run, landing in enumerate(order):
         bits = np.zeros(total, dtype=np.int8)
@@ -148,7 +158,7 @@ def test_post_step_takes_the_worse_run_in_either_order(tmp_path, order):
         bits[down + stucks[landing]:] = steady(0.75, total, state=(-0.5, -1.0))[:total - down - stucks[landing]]
         bits[down + stucks[landing]] = 0
         step_s = first + step_index * PERIOD - 0.25 * PERIOD
-        write_step_run(tmp_path, run, bits, first, step_s, holds[landing])
+        write_step_run(tmp_path, run, bits, first, step_s, holds[landing], common[landing], peaks[landing])
         timing[f"step_cycle{run}"] = 6 + step_index
         timing[f"step_s{run}"] = step_s
         timing[f"down_cycle{run}"] = 6 + down
@@ -157,6 +167,8 @@ def test_post_step_takes_the_worse_run_in_either_order(tmp_path, order):
 
     figures = bs.post_step(tmp_path, 1.8)
     assert figures["hold_mv"] == pytest.approx(19.0, abs=0.01)
+    assert figures["v2_cm_mv"] == pytest.approx(120.0, abs=0.01)
+    assert figures["v2_peak_mv"] == pytest.approx(1100.0, abs=0.01)
     assert figures["stuck_cycles"] == 9
     assert figures["recovery_cycles"] >= 9
 

@@ -1,0 +1,141 @@
+Strix front-end noise
+.include cells/strix_int1.spice
+.include cells/strix_int2.spice
+.include benches/lib/sense_mirror.sp
+.include benches/lib/reference.sp
+
+* supply and bias
+vsupply vdd 0 {vdd}
+vss vss 0 0
+x_ref iref vdd reference_source
+x_bias vdd vss iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
+
+* sense mirror at I_cm = 8 uA, +4 uA differential against DAC1 at q = 1
+* i_trim takes up the DAC's own error, so that v1 sits near zero.
+i_p 0 vgp 10u
+i_n 0 vgn 6u
+i_trim 0 vgp 0
+x_mirror vgp vgn vss sense_mirror
+
+* noise input between the virtual grounds
+* A current x from this source changes I_d by 2x.
+i_test vgn vgp dc 0 ac 1
+
+* integrators out of reset
+v_rst rst 0 0
+x_int1 vdd vss vgp vgn v1p v1n rst vmid nbias ncas pbias pcas strix_int1
+x_int2 vdd vss v1p v1n v2p v2n rst vmid nbias ncas pbias pcas strix_int2
+
+* DC point across C1
+r_hold_p vgp v1n 10g noisy=0
+r_hold_n vgn v1p 10g noisy=0
+
+* DAC1 held at q = 1
+* All units steer to vgp. Split four and four, the DAC's common noise would cancel and
+* hide its gain noise.
+vq q 0 {vdd}
+vqb qb 0 0
+x_dac0 vdd vss q qb vgp vgn nbias_ref ncas strix_dac1
+x_dac1 vdd vss q qb vgp vgn nbias_ref ncas strix_dac1
+x_dac2 vdd vss q qb vgp vgn nbias_ref ncas strix_dac1
+x_dac3 vdd vss q qb vgp vgn nbias_ref ncas strix_dac1
+x_dac4 vdd vss q qb vgp vgn nbias_ref ncas strix_dac1
+x_dac5 vdd vss q qb vgp vgn nbias_ref ncas strix_dac1
+x_dac6 vdd vss q qb vgp vgn nbias_ref ncas strix_dac1
+x_dac7 vdd vss q qb vgp vgn nbias_ref ncas strix_dac1
+
+* poly resistor beside an ideal one of the same value
+i_poly 0 poly dc 1n ac 1
+x_poly poly vss vss sky130_fd_pr__res_high_po w=1 l=200
+r_plain poly vss 1e15
+
+.control
+set num_threads=1
+let i_dac_na = -1
+let i_floor_na = -1
+let snr_noise_db = -1
+let poly_noise_ratio = -1
+let noise_sq = -1
+let signal_na = -1
+
+* trim the input until v1 sits near zero, tightening the hold resistors in steps
+set trim_value = 0
+foreach r_value 1e6 1e8 1e10 1e10
+  alter r_hold_p = $r_value
+  alter r_hold_n = $r_value
+  op
+  let trim_now = $trim_value - (v(v1p) - v(v1n))/$r_value
+  set trim_value = $&trim_now
+  alter i_trim dc = $trim_value
+end
+op
+let v1_mv = 1000*(v(v1p) - v(v1n))
+let trim_na = 1e9*$trim_value
+let r_poly = v(poly)/1n
+set r_poly_value = $&r_poly
+set v1_value = $&v1_mv
+print v1_mv trim_na
+
+* noise of the front end, 10 Hz to 4 kHz
+noise v(v1p,v1n) i_test dec 20 10 4k 1
+
+* sum DAC1's units, the reference mirror and the reference source
+* Each device's share is taken as ngspice refers it to i_test, band by band. Scaling the
+* output shares by inoise_total/onoise_total instead would weigh white sources about three
+* times low, because the integrator's output holds mostly the 1/f part.
+set body = .xrs.rbody
+set head = .xrs.rhead
+let dac_sq = 0
+foreach k 0 1 2 3 4 5 6 7
+  foreach part .xms.msky130_fd_pr__nfet_01v8 .xmc.msky130_fd_pr__nfet_01v8_lvt .xmp.msky130_fd_pr__nfet_01v8 .xmn.msky130_fd_pr__nfet_01v8
+    let term = inoise_total.m.x_dac$k$part
+    let dac_sq = dac_sq + term*term
+  end
+  let term = inoise_total_r.x_dac$k$body
+  let dac_sq = dac_sq + term*term
+  let term = inoise_total_r.x_dac$k$head
+  let dac_sq = dac_sq + term*term
+end
+set reference = ( inoise_total.m.x_bias.xmr.msky130_fd_pr__nfet_01v8 inoise_total.m.x_bias.xmrc.msky130_fd_pr__nfet_01v8_lvt )
+set reference = ( $reference inoise_total_r.x_bias.xrr1.rbody inoise_total_r.x_bias.xrr1.rhead )
+set reference = ( $reference inoise_total_r.x_bias.xrr2.rbody inoise_total_r.x_bias.xrr2.rhead )
+set reference = ( $reference inoise_total_r.x_bias.xrref.rbody inoise_total_r.x_bias.xrref.rhead )
+set reference = ( $reference inoise_total_r.x_ref.r_ref inoise_total.m.x_ref.xmo.msky130_fd_pr__pfet_01v8 )
+foreach name $reference
+  let term = $name
+  let dac_sq = dac_sq + term*term
+end
+
+* The floor is the whole input noise less the DAC sum above, which is the same as the
+* front end with DAC1 and its reference taken out. The factor 2 refers i_test to I_d.
+* A first state that missed its trim would read the clamp's noise, so it reads nothing.
+let floor_sq = inoise_total*inoise_total - dac_sq
+let trimmed = abs($v1_value) lt 10
+if floor_sq > 0 & trimmed
+  let i_dac_na = 2e9*sqrt(dac_sq)
+  let i_floor_na = 2e9*sqrt(floor_sq)
+  let signal_na = 4000*10^(-3/20)/sqrt(2)
+  let noise_sq = (signal_na/4000)^2*i_dac_na^2 + i_floor_na^2
+  let snr_noise_db = 10*log10(signal_na^2/noise_sq)
+end
+print i_dac_na i_floor_na snr_noise_db
+
+* in-band noise that iref may carry on top, as gain noise like DAC1's own
+let iref_76_na = -1
+let iref_83_na = -1
+if snr_noise_db > 76
+  let iref_76_na = 1000*sqrt(10^(-7.6) - noise_sq/signal_na^2)
+end
+if snr_noise_db > 83
+  let iref_83_na = 1000*sqrt(10^(-8.3) - noise_sq/signal_na^2)
+end
+print iref_76_na iref_83_na
+
+* poly resistor against 4kT/R
+alter r_plain = $r_poly_value
+noise v(poly) i_poly dec 5 10 4k 1
+let poly_noise_ratio = (onoise_total_r.x_poly.rbody/onoise_total_r_plain)^2
+let r_poly_kohm = $r_poly_value/1000
+print r_poly_kohm poly_noise_ratio
+.endc
+.end

@@ -1,0 +1,1362 @@
+#!/usr/bin/env python3
+# Strix first integrator layout
+
+import argparse
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import gdstk
+
+# kit layers
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+POLYRES = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+RPM = (86, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+LVTN = (125, 44)
+BOUNDARY = (235, 4)
+PIN = {LI: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
+
+# design rules, um
+GRID = 0.005
+CONTACT = 0.17              # licon and mcon
+LICON_PITCH = 0.34
+MCON_PITCH = 0.36
+DIFF_OVER_CONTACT = 0.06
+SOURCE_DRAIN = 0.29         # contact with 0.06 to the diffusion edge and to the gate
+CONTACT_END_GAP = 0.065     # contact column to the diffusion's ends
+ENDCAP = 0.13               # poly past the diffusion
+GATE_CONTACT_GAP = 0.235    # poly contact to diffusion, the p+ rule
+POLY_OVER_CONTACT = 0.05
+END_OVER_CONTACT = 0.08     # poly and li past a contact along one direction
+LI_OVER_CONTACT = 0.085
+NPC_OVER_CONTACT = 0.1
+MET1_OVER_MCON = 0.03
+MET1_END_OVER_MCON = 0.06
+MET1_STRIP = 0.26           # holds a via1 with 0.055 each side
+MET1_MIN_LENGTH = 0.4       # met1 area 0.083 um2 at that width
+MET1_TO_GATE_BAR = 0.2
+SOURCE_BAR = 0.26
+DRAIN_STRAP = 0.32          # met2 past via1 by 0.085
+STUB = 0.5                  # terminals reach past the ring
+IMPLANT_OVER_DIFF = 0.125
+TAP_GAP = 0.34              # diffusion to tap ring
+TAP_WIDTH = 0.17
+TAP_OVER_CONTACT = 0.12
+RING_TO_GATE_BAR = 0.26
+WELL_OVER_TAP = 0.18
+LVTN_OVER_GATE = 0.18
+VIA1_SIZE = 0.15
+VIA2_SIZE = 0.2
+VIA2_PITCH = 0.4
+VIA3_SIZE = 0.2
+VIA3_PITCH = 0.4
+
+# precision poly resistor
+RES_SLOT = 0.19
+RES_SLOT_LENGTH = 2.0
+RES_HEAD = RES_SLOT_LENGTH + END_OVER_CONTACT
+RES_PAD = 0.25              # met1 over the slot's mcon column
+RPM_OVER_POLY = 0.2
+RPM_MIN_WIDTH = 1.27
+PSDM_OVER_RES = 0.11
+NPC_OVER_RES = 0.095
+RES_SPACE = 0.5            # between the segments of a chain, clear of the 0.35 um slot spacing
+
+# capacitor array
+UNIT = 30.0                 # cap_mim_m3_1 unit, 1.8 pF
+SITES = 6                   # units a side
+PLATE_OVER_CAPM = 0.2
+TOP_INSET = 0.1
+VIA3_INSET = 0.2
+FINGER = 1.0
+FINGER_PITCH = 14
+CAPM_TO_METAL3 = 1.4        # unrelated metal3 keeps 1.34 from capm in Magic's rules
+COLUMN_CHANNEL = 5.4
+ROW_CHANNEL = 6.0
+BUS = 1.0
+BUS_PITCH = 1.5
+VIA2_OVER = 0.085           # metal past via2 along a bus
+VIA3_OVER = 0.09
+TIE_TO_CAPM = 0.4           # dummy tie vias stay clear of the capm
+GAP = 1.0
+DUMMY = 5.0
+DUMMY_TIE = 1.6
+COLLECTOR = 1.5
+TAB = 2.0
+
+# core frame
+RAIL = 4.0
+PIN_LENGTH = 2.0
+PIN_WIDTH = 1.0
+PIN_PITCH = 4.0
+EDGE = 6.0
+COLUMN_WIDTH = 250.0
+COLUMN_GAP = 8.0
+REGION_GAP = 5.0
+# device regions from the top of the column: the top row is as tall as the input common-mode
+# block, OTA1 takes the rest of TOP_ROWS, and the clamp keeps its place at the foot
+RESET_WIDTH = 24.0
+TOP_ROWS = 130.0
+CLAMP_HEIGHT = 70.0
+PORTS = ("vdd vss vgp vgn v1p v1n rst vmid nbias ncas pbias pcas c1_outp c1_outn clamp_p clamp_n "
+         "icmfb_p icmfb_n cmfb1_top cmfb1_gate target target_gate knee_error knee_gate").split()
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    box = gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                          layer=layer[0], datatype=layer[1])
+    cell.add(box)
+    return (layer, (snap(x0), snap(y0), snap(x1), snap(y1)))
+
+
+def grow(box, margin):
+    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
+
+
+def bounds(*boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def ring(cell, layer, inner, width):
+    x0, y0, x1, y1 = inner
+    rect(cell, layer, x0 - width, y0 - width, x1 + width, y0)
+    rect(cell, layer, x0 - width, y1, x1 + width, y1 + width)
+    rect(cell, layer, x0 - width, y0, x0, y1)
+    rect(cell, layer, x1, y0, x1 + width, y1)
+
+
+def cuts(cell, layer, box, size, pitch, margin):
+    """Fill a box with as many cuts as fit inside the margin (one value or x and y), centred."""
+    x0, y0, x1, y1 = box
+    mx, my = margin if isinstance(margin, tuple) else (margin, margin)
+    columns = math.floor((x1 - x0 - 2 * mx - size) / pitch + 1e-6) + 1
+    rows = math.floor((y1 - y0 - 2 * my - size) / pitch + 1e-6) + 1
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no room for a cut of layer {layer} in {box}")
+    left = snap((x0 + x1 - (columns - 1) * pitch - size) / 2)
+    bottom = snap((y0 + y1 - (rows - 1) * pitch - size) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            x = left + i * pitch
+            y = bottom + j * pitch
+            rect(cell, layer, x, y, x + size, y + size)
+
+
+def label(cell, layer, box, name):
+    """Put a port label on a pin shape over drawn metal."""
+    x0, y0, x1, y1 = box
+    pin = PIN[layer]
+    rect(cell, pin, x0, y0, x1, y1)
+    cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=pin[0], texttype=pin[1]))
+
+
+# devices
+
+def mosfet(cell, kind, x, y, w, l, fingers=1):
+    """Draw a kit MOS with its tap ring at (x, y), the lower left of its diffusion.
+
+    Returns the terminals as metal boxes: gate and source on met1, drain on met2, body on met1.
+    """
+    if w < 0.42 or l < 0.15:
+        raise ValueError(f"{kind} w={w} l={l} is below the kit's smallest modelled size")
+    pmos = kind.startswith("pfet")
+    pitch = l + SOURCE_DRAIN
+    width = fingers * pitch + SOURCE_DRAIN
+    diff = rect(cell, DIFF, x, y, x + width, y + w)[1]
+    rect(cell, PSDM if pmos else NSDM, *grow(diff, IMPLANT_OVER_DIFF))
+
+    # gates, joined by a contacted poly bar above the diffusion
+    gate_bottom = y + w + GATE_CONTACT_GAP
+    gate_top = gate_bottom + CONTACT
+    contacts = [snap(x + SOURCE_DRAIN + k * pitch + (l - CONTACT) / 2) for k in range(fingers)]
+    first, last = contacts[0], contacts[-1] + CONTACT
+    for k in range(fingers):
+        gx = x + SOURCE_DRAIN + k * pitch
+        rect(cell, POLY, gx, y - ENDCAP, gx + l, gate_bottom)
+    rect(cell, POLY, min(x + SOURCE_DRAIN, first - END_OVER_CONTACT), gate_bottom - POLY_OVER_CONTACT,
+         max(x + width - SOURCE_DRAIN, last + END_OVER_CONTACT), gate_top + POLY_OVER_CONTACT)
+    for c in contacts:
+        rect(cell, LICON, c, gate_bottom, c + CONTACT, gate_top)
+        rect(cell, MCON, c, gate_bottom, c + CONTACT, gate_top)
+    rect(cell, NPC, *grow((first, gate_bottom, last, gate_top), NPC_OVER_CONTACT))
+    rect(cell, LI, first - END_OVER_CONTACT, gate_bottom, last + END_OVER_CONTACT, gate_top)
+    gate = rect(cell, MET1, min(x, first - END_OVER_CONTACT), gate_bottom - MET1_OVER_MCON,
+                max(x + width, last + END_OVER_CONTACT), gate_top + MET1_OVER_MCON)
+
+    # source and drain strips, sources joined below on met1, drains on a met2 strap
+    licons = math.floor((w - 2 * CONTACT_END_GAP - CONTACT) / LICON_PITCH + 1e-6) + 1
+    licon_span = licons * LICON_PITCH - (LICON_PITCH - CONTACT)
+    li_span = licon_span + 2 * LI_OVER_CONTACT
+    mcons = math.floor((min(li_span, w - MET1_TO_GATE_BAR) - CONTACT) / MCON_PITCH + 1e-6) + 1
+    mcon_span = mcons * MCON_PITCH - (MCON_PITCH - CONTACT)
+    metal_span = max(mcon_span + 2 * MET1_END_OVER_MCON, MET1_MIN_LENGTH)
+    source_bar = (y - MET1_TO_GATE_BAR - SOURCE_BAR, y - MET1_TO_GATE_BAR)
+    margin = (MET1_STRIP - CONTACT) / 2
+    drains = []
+    for k in range(fingers + 1):
+        sx = x + k * pitch + DIFF_OVER_CONTACT
+        licon_y = snap(y + (w - licon_span) / 2)
+        for i in range(licons):
+            rect(cell, LICON, sx, licon_y + i * LICON_PITCH, sx + CONTACT, licon_y + i * LICON_PITCH + CONTACT)
+        rect(cell, LI, sx, licon_y - LI_OVER_CONTACT, sx + CONTACT, licon_y + licon_span + LI_OVER_CONTACT)
+        mcon_y = snap(y + (w - mcon_span) / 2)
+        for i in range(mcons):
+            rect(cell, MCON, sx, mcon_y + i * MCON_PITCH, sx + CONTACT, mcon_y + i * MCON_PITCH + CONTACT)
+        top = snap(y + (w + metal_span) / 2)
+        bottom = source_bar[0] if k % 2 == 0 else snap(y + (w - metal_span) / 2)
+        strip = rect(cell, MET1, sx - margin, bottom, sx + CONTACT + margin, top)[1]
+        if k % 2:
+            drains.append(sx + CONTACT / 2)
+        else:
+            source_right = strip[2]
+
+    # tap ring
+    inner = (x - TAP_GAP, y - TAP_GAP, x + width + TAP_GAP, gate_top + POLY_OVER_CONTACT + RING_TO_GATE_BAR)
+    outer = grow(inner, TAP_WIDTH)
+    ring(cell, TAP, inner, TAP_WIDTH)
+    ring(cell, LI, inner, TAP_WIDTH)
+    ring(cell, NSDM if pmos else PSDM, grow(inner, -IMPLANT_OVER_DIFF), TAP_WIDTH + 2 * IMPLANT_OVER_DIFF)
+    for side in (inner[0] - TAP_WIDTH, inner[2]):
+        cuts(cell, LICON, (side, inner[1], side + TAP_WIDTH, inner[3]), CONTACT, LICON_PITCH, (0, TAP_OVER_CONTACT))
+    cuts(cell, MCON, (inner[2], inner[1], outer[2], inner[3]), CONTACT, MCON_PITCH, (0, MET1_END_OVER_MCON))
+    body = rect(cell, MET1, inner[2] - MET1_OVER_MCON, outer[1], outer[2] + MET1_OVER_MCON, outer[3])
+    if pmos:
+        rect(cell, NWELL, *grow(outer, WELL_OVER_TAP))
+    if kind.endswith("lvt"):
+        rect(cell, LVTN, *grow((x + SOURCE_DRAIN, y, x + width - SOURCE_DRAIN, y + w), LVTN_OVER_GATE))
+
+    # terminals
+    source = rect(cell, MET1, outer[0] - STUB, source_bar[0], source_right, source_bar[1])
+    drain = None
+    if drains:
+        strap = (y + (w - DRAIN_STRAP) / 2, y + (w + DRAIN_STRAP) / 2)
+        drain = rect(cell, MET2, drains[0] - DRAIN_STRAP / 2, strap[0], outer[2] + STUB, strap[1])
+        for dx in drains:
+            rect(cell, VIA1, *grow((dx, y + w / 2, dx, y + w / 2), VIA1_SIZE / 2))
+    extent = bounds(grow(outer, WELL_OVER_TAP if pmos else 0), source[1], *([drain[1]] if drain else []))
+    return {"g": gate, "s": source, "d": drain, "b": body, "box": extent}
+
+
+def resistor(cell, x, y, w, l, implants=True):
+    """Draw a res_high_po of body w by l, upright, its body starting at height y.
+
+    Returns the two ends as met1 boxes.
+    """
+    body = (x, y, x + w, y + l)
+    poly = (x, y - RES_HEAD, x + w, y + l + RES_HEAD)
+    rect(cell, POLY, *poly)
+    rect(cell, POLYRES, *body)
+    if implants:
+        resistor_implants(cell, poly)
+    ends = []
+    cx = x + w / 2
+    for slot_bottom in (y - RES_SLOT_LENGTH, y + l):
+        slot_top = slot_bottom + RES_SLOT_LENGTH
+        rect(cell, LICON, cx - RES_SLOT / 2, slot_bottom, cx + RES_SLOT / 2, slot_top)
+        rect(cell, LI, x, slot_bottom - END_OVER_CONTACT, x + w, slot_top + END_OVER_CONTACT)
+        pad = (cx - RES_PAD / 2, slot_bottom - END_OVER_CONTACT, cx + RES_PAD / 2, slot_top + END_OVER_CONTACT)
+        cuts(cell, MCON, pad, CONTACT, MCON_PITCH, (0.04, MET1_END_OVER_MCON))
+        ends.append(rect(cell, MET1, *pad))
+    return {"a": ends[0], "b": ends[1], "box": grow(poly, max(RPM_OVER_POLY, (RPM_MIN_WIDTH - w) / 2) + RPM_OVER_POLY)}
+
+
+def resistor_implants(cell, poly):
+    side = max(RPM_OVER_POLY, (RPM_MIN_WIDTH - (poly[2] - poly[0])) / 2)
+    rect(cell, RPM, poly[0] - side, poly[1] - RPM_OVER_POLY, poly[2] + side, poly[3] + RPM_OVER_POLY)
+    rect(cell, PSDM, *grow(poly, PSDM_OVER_RES))
+    rect(cell, NPC, *grow(poly, NPC_OVER_RES))
+
+
+def resistor_chain(cell, x, y, w, l, segments):
+    """Draw a long res_high_po as equal segments side by side, joined in series on met1."""
+    length = snap(l / segments)
+    if abs(length * segments - l) > 1e-6:
+        raise ValueError(f"{l} um does not split into {segments} segments on the grid")
+    pitch = w + RES_SPACE
+    parts = [resistor(cell, x + i * pitch, y, w, length, implants=False) for i in range(segments)]
+    resistor_implants(cell, (x, y - RES_HEAD, x + (segments - 1) * pitch + w, y + length + RES_HEAD))
+    for i in range(segments - 1):
+        end = "b" if i % 2 == 0 else "a"
+        left, right = parts[i][end][1], parts[i + 1][end][1]
+        rect(cell, MET1, left[0], left[1], right[2], left[3])
+    last = "a" if segments % 2 == 0 else "b"
+    return {"a": parts[0]["a"], "b": parts[-1][last], "box": bounds(*(part["box"] for part in parts))}
+
+
+def mim(cell, x, y, w, l):
+    """Draw a cap_mim_m3_1 of capm w by l at (x, y): met3 bottom plate, met4 top plate.
+
+    The top plate is a spine and fingers over an eighth of the capm, because Magic counts met4
+    over met3 inside the capm as wiring (84 aF/um2 on top of the device) where capm shields it.
+    """
+    capm = rect(cell, CAPM, x, y, x + w, y + l)[1]
+    rect(cell, MET3, *grow(capm, PLATE_OVER_CAPM))
+    inside = grow(capm, -TOP_INSET)
+    rect(cell, MET4, inside[0], inside[1], inside[0] + FINGER, inside[3])
+    fingers = math.floor((inside[3] - inside[1] - FINGER) / FINGER_PITCH + 1e-6) + 1
+    bottom = snap((inside[1] + inside[3] - (fingers - 1) * FINGER_PITCH - FINGER) / 2)
+    for i in range(fingers):
+        finger = rect(cell, MET4, inside[0], bottom + i * FINGER_PITCH, inside[2], bottom + i * FINGER_PITCH + FINGER)[1]
+        cuts(cell, VIA3, finger, VIA3_SIZE, VIA3_PITCH, VIA3_INSET - TOP_INSET)
+    return capm
+
+
+# unit rows
+
+UNIT_GAP = 0.5              # diffusion islands side by side
+GROUP_GAP = 2.0             # rings side by side, clear of 1.27 um between wells
+HEAD = 0.33                 # contacted poly head on a gate shorter than that
+TRACK = 0.32                # met2 track, past via1 by 0.085 above and below
+TRACK_PITCH = 0.62
+TRACK_CLEAR = 0.5
+SPINE = 0.5
+SPINE_PITCH = 1.1
+
+
+def via_stack(cell, x, y, low, high):
+    """Join metal levels low to high at one point with one cut each."""
+    levels = [MET1, MET2, MET3, MET4]
+    cut = {MET1: (VIA1, VIA1_SIZE), MET2: (VIA2, VIA2_SIZE), MET3: (VIA3, VIA3_SIZE)}
+    pad = {MET1: 0.32, MET2: 0.4, MET3: 0.5, MET4: 0.5}
+    for layer in levels[levels.index(low):levels.index(high) + 1]:
+        rect(cell, layer, x - pad[layer] / 2, y - pad[layer] / 2, x + pad[layer] / 2, y + pad[layer] / 2)
+        if layer != high:
+            layer_cut, size = cut[layer]
+            rect(cell, layer_cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def path(cell, layer, points, width):
+    """Draw a Manhattan wire through the points, square at its ends and corners."""
+    half = width / 2
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        rect(cell, layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+def via(cell, layer, x, y):
+    size = {VIA1: VIA1_SIZE, VIA2: VIA2_SIZE, VIA3: VIA3_SIZE}[layer]
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def band(cell, groups, x, y, above, below, left=None, trim=()):
+    """Draw groups of MOS units side by side, each group in its own tap ring, over shared met2 tracks.
+
+    A group is (kind, body, units) or (kind, body, units, shared) and a unit is (w, l, drain, gate,
+    source), each unit on its own diffusion with y its lower edge. Gates rise on met1 to the tracks
+    above the rings, and a source or drain column rises or drops to the track of its net. The gates
+    on a group's shared net are joined by a poly bar instead, which is contacted only at the units
+    whose drain is that net, and only the first of them rises to the track. A net on both sides is joined at the right end. left gives where a
+    track starts, by net or by (side, net), and the tracks of nets in trim end at their last
+    connection. Returns the tracks by net (above and below) and the extent.
+    """
+    tallest = max(u[0] for g in groups for u in g[2])
+    ring_top = y + tallest + GATE_CONTACT_GAP + CONTACT + POLY_OVER_CONTACT + RING_TO_GATE_BAR + TAP_WIDTH
+    ring_bottom = y - TAP_GAP - TAP_WIDTH
+    well = WELL_OVER_TAP if any(g[0].startswith("pfet") for g in groups) else 0
+    high = {net: ring_top + well + TRACK_CLEAR + i * TRACK_PITCH for i, net in enumerate(above)}
+    low = {net: ring_bottom - well - TRACK_CLEAR - TRACK - i * TRACK_PITCH for i, net in enumerate(below)}
+    reached = {}
+
+    def riser(cx, y0, net, up):
+        """Run a met1 column from y0 to its track and drop a via1 there."""
+        if up:
+            track = high[net]
+            rect(cell, MET1, cx - MET1_STRIP / 2, y0, cx + MET1_STRIP / 2, track + TRACK)
+        else:
+            track = low[net]
+            rect(cell, MET1, cx - MET1_STRIP / 2, track, cx + MET1_STRIP / 2, y0)
+        via(cell, VIA1, cx, track + TRACK / 2)
+        reached.setdefault(("above" if up else "below", net), []).append(cx)
+
+    ux = x + TAP_GAP + TAP_WIDTH
+    right = x
+    for kind, body, units, *shared in groups:
+        pmos = kind.startswith("pfet")
+        first = ux
+        bar = []
+        tied = False
+        for w, l, drain, gate, source in units:
+            if w < 0.42 or l < 0.15:
+                raise ValueError(f"{kind} w={w} l={l} is below the kit's smallest modelled size")
+            diff = rect(cell, DIFF, ux, y, ux + 2 * SOURCE_DRAIN + l, y + w)[1]
+            if kind.endswith("lvt"):
+                rect(cell, LVTN, *grow((ux + SOURCE_DRAIN, y, ux + SOURCE_DRAIN + l, y + w), LVTN_OVER_GATE))
+
+            # gate and its contacted head
+            gx = ux + SOURCE_DRAIN
+            cx = gx + l / 2
+            gate_bottom = y + w + GATE_CONTACT_GAP
+            gate_top = gate_bottom + CONTACT
+            rect(cell, POLY, gx, y - ENDCAP, gx + l, gate_top + POLY_OVER_CONTACT)
+            local = gate in shared and drain == gate and tied
+            tied = tied or (gate in shared and drain == gate)
+            if gate in shared:
+                bar += [gx, gx + l]
+            if gate not in shared or drain == gate:
+                if l < HEAD:
+                    rect(cell, POLY, cx - HEAD / 2, gate_bottom - POLY_OVER_CONTACT, cx + HEAD / 2, gate_top + POLY_OVER_CONTACT)
+                contact = (cx - CONTACT / 2, gate_bottom, cx + CONTACT / 2, gate_top)
+                rect(cell, LICON, *contact)
+                rect(cell, MCON, *contact)
+                rect(cell, NPC, *grow(contact, NPC_OVER_CONTACT))
+                rect(cell, LI, cx - CONTACT / 2 - END_OVER_CONTACT, gate_bottom, cx + CONTACT / 2 + END_OVER_CONTACT, gate_top)
+                if not local:
+                    riser(cx, gate_bottom - MET1_END_OVER_MCON, gate, True)
+
+            # source and drain columns
+            licons = math.floor((w - 2 * CONTACT_END_GAP - CONTACT) / LICON_PITCH + 1e-6) + 1
+            licon_span = licons * LICON_PITCH - (LICON_PITCH - CONTACT)
+            li_span = licon_span + 2 * LI_OVER_CONTACT
+            mcons = math.floor((min(li_span, w - MET1_TO_GATE_BAR) - CONTACT) / MCON_PITCH + 1e-6) + 1
+            mcon_span = mcons * MCON_PITCH - (MCON_PITCH - CONTACT)
+            metal_span = max(mcon_span + 2 * MET1_END_OVER_MCON, MET1_MIN_LENGTH)
+            for k, net in enumerate((source, drain)):
+                sx = ux + k * (l + SOURCE_DRAIN) + DIFF_OVER_CONTACT
+                licon_y = snap(y + (w - licon_span) / 2)
+                for i in range(licons):
+                    rect(cell, LICON, sx, licon_y + i * LICON_PITCH, sx + CONTACT, licon_y + i * LICON_PITCH + CONTACT)
+                rect(cell, LI, sx, licon_y - LI_OVER_CONTACT, sx + CONTACT, licon_y + licon_span + LI_OVER_CONTACT)
+                mcon_y = snap(y + (w - mcon_span) / 2)
+                for i in range(mcons):
+                    rect(cell, MCON, sx, mcon_y + i * MCON_PITCH, sx + CONTACT, mcon_y + i * MCON_PITCH + CONTACT)
+                up = net in high and net not in low
+                if up and l < 1.0:
+                    raise ValueError(f"a {l} um gate leaves no room for {net} to rise beside its contact")
+                end = snap(y + (w - metal_span) / 2) if up else snap(y + (w + metal_span) / 2)
+                if local and k == 1:
+                    # a further diode of the shared gate closes on its own contact, off the track
+                    rect(cell, MET1, sx - MET1_OVER_MCON, end, sx + CONTACT + MET1_OVER_MCON, gate_top + MET1_END_OVER_MCON)
+                    rect(cell, MET1, cx - MET1_STRIP / 2, gate_bottom - MET1_END_OVER_MCON, sx + CONTACT + MET1_OVER_MCON,
+                         gate_top + MET1_END_OVER_MCON)
+                    continue
+                riser(sx + CONTACT / 2, end, net, up)
+            ux = diff[2] + UNIT_GAP
+        last = ux - UNIT_GAP
+        widest = max(u[0] for u in units)
+        if bar:
+            bar_bottom = y + widest + GATE_CONTACT_GAP - POLY_OVER_CONTACT
+            rect(cell, POLY, min(bar), bar_bottom, max(bar), bar_bottom + CONTACT + 2 * POLY_OVER_CONTACT)
+        rect(cell, PSDM if pmos else NSDM, *grow((first, y, last, y + widest), IMPLANT_OVER_DIFF))
+
+        # tap ring, body taken to its track from the left side
+        inner = (first - TAP_GAP, y - TAP_GAP, last + TAP_GAP, ring_top - TAP_WIDTH)
+        outer = grow(inner, TAP_WIDTH)
+        ring(cell, TAP, inner, TAP_WIDTH)
+        ring(cell, LI, inner, TAP_WIDTH)
+        ring(cell, NSDM if pmos else PSDM, grow(inner, -IMPLANT_OVER_DIFF), TAP_WIDTH + 2 * IMPLANT_OVER_DIFF)
+        for side in (inner[0] - TAP_WIDTH, inner[2]):
+            cuts(cell, LICON, (side, inner[1], side + TAP_WIDTH, inner[3]), CONTACT, LICON_PITCH, (0, TAP_OVER_CONTACT))
+            cuts(cell, MCON, (side, inner[1], side + TAP_WIDTH, inner[3]), CONTACT, MCON_PITCH, (0, MET1_END_OVER_MCON))
+            rect(cell, MET1, side - MET1_OVER_MCON, outer[1], side + TAP_WIDTH + MET1_OVER_MCON, outer[3])
+        for side in (inner[1] - TAP_WIDTH, inner[3]):
+            cuts(cell, LICON, (inner[0], side, inner[2], side + TAP_WIDTH), CONTACT, LICON_PITCH, (TAP_OVER_CONTACT, 0))
+        body_x = inner[0] - TAP_WIDTH / 2
+        if body in high:
+            riser(body_x, outer[1], body, True)
+        else:
+            riser(body_x, outer[3], body, False)
+        if pmos:
+            rect(cell, NWELL, *grow(outer, WELL_OVER_TAP))
+        right = outer[2] + well
+        ux = right + GROUP_GAP + well + TAP_GAP + TAP_WIDTH
+
+    # tracks, with nets on both sides joined past the last ring
+    left = left or {}
+    tracks = {}
+    for side, table in (("above", high), ("below", low)):
+        for net, ty in table.items():
+            start = left.get((side, net), left.get(net, x - well))
+            end = right + 1.0
+            if net in trim:
+                end = max(reached[(side, net)]) + 0.5
+                if (side, net) not in left and net not in left:
+                    start = min(reached[(side, net)]) - 0.5
+            tracks[(side, net)] = rect(cell, MET2, start, ty, end, ty + TRACK)[1]
+    for net in set(high) & set(low):
+        cx = right + 0.6
+        rect(cell, MET1, cx - MET1_STRIP / 2, low[net], cx + MET1_STRIP / 2, high[net] + TRACK)
+        for ty in (low[net], high[net]):
+            via(cell, VIA1, cx, ty + TRACK / 2)
+    top = max([ring_top + well] + [ty + TRACK for ty in high.values()])
+    bottom = min([ring_bottom - well] + list(low.values()))
+    return {"tracks": tracks, "box": (x - well, bottom, right + 1.0, top)}
+
+
+# capacitor array
+
+def unit_pattern():
+    """Place XC1P (p), XC1N (n) and XCD (d) on the grid, row by row from the bottom.
+
+    Every pair of sites mirrored through the centre holds one kind, except the pair next to
+    the centre, which is split between p and n, so both centroids sit 1/30 of a pitch off it.
+    """
+    pattern = [[None] * 6 for _ in range(6)]
+    for r, c in ((0, 0), (5, 5), (0, 5), (5, 0), (2, 0), (3, 5)):
+        pattern[r][c] = "d"
+    for r in range(SITES):
+        for c in range(SITES):
+            if pattern[r][c] is None:
+                pattern[r][c] = "p" if (r + c) % 2 == 0 else "n"
+    pattern[2][3] = "p"
+    return pattern
+
+
+def capacitor_array(lib):
+    """C1 (15 + 15 units) and XCD (6 units) on one grid inside a ring of narrow dummies."""
+    unit = lib.new_cell("strix_mim_unit")
+    mim(unit, 0, 0, UNIT, UNIT)
+    cell = lib.new_cell("strix_int1_capacitors")
+    pattern = unit_pattern()
+    top_net = {"p": "vgp", "n": "vgn", "d": "vgp"}
+    bottom_net = {"p": "c1_outn", "n": "c1_outp", "d": "vgn"}
+    column_pitch = UNIT + COLUMN_CHANNEL
+    row_pitch = UNIT + ROW_CHANNEL
+    width = SITES * UNIT + (SITES - 1) * COLUMN_CHANNEL
+    height = SITES * UNIT + (SITES - 1) * ROW_CHANNEL
+
+    # buses, top plates on met3 between the columns and bottom plates on met2 between the rows
+    column_bus = {}
+    for c in range(SITES):
+        left = c * column_pitch - COLUMN_CHANNEL
+        column_bus[c] = {"vgp": left + CAPM_TO_METAL3, "vgn": left + COLUMN_CHANNEL - CAPM_TO_METAL3 - BUS}
+    row_bus = {}
+    for r in range(SITES):
+        bottom = r * row_pitch - ROW_CHANNEL
+        row_bus[r] = {net: bottom + CAPM_TO_METAL3 + i * BUS_PITCH for i, net in enumerate(("c1_outp", "c1_outn", "vgn"))}
+
+    # units and their tabs
+    for r in range(SITES):
+        for c in range(SITES):
+            kind = pattern[r][c]
+            x, y = c * column_pitch, r * row_pitch
+            cell.add(gdstk.Reference(unit, (x, y)))
+            bus_x = column_bus[c][top_net[kind]]
+            ty = y + UNIT / 2 - TAB / 2
+            rect(cell, MET4, bus_x, ty, x + TOP_INSET + FINGER, ty + TAB)
+            cuts(cell, VIA3, (bus_x, ty, bus_x + BUS, ty + TAB), VIA3_SIZE, VIA3_PITCH, VIA3_OVER)
+            bus_y = row_bus[r][bottom_net[kind]]
+            tx = x + UNIT / 2 - TAB / 2
+            rect(cell, MET3, tx, bus_y, tx + TAB, y)
+            cuts(cell, VIA2, (tx, bus_y, tx + TAB, bus_y + BUS), VIA2_SIZE, VIA2_PITCH, VIA2_OVER)
+
+    # dummy ring, both plates tied to vss through a met4 frame
+    dummy_low = -COLUMN_CHANNEL - DUMMY, -ROW_CHANNEL - DUMMY
+    spans_x = [(dummy_low[0], DUMMY)] + [(c * column_pitch, UNIT) for c in range(SITES)] + [(width + COLUMN_CHANNEL, DUMMY)]
+    spans_y = [(dummy_low[1], DUMMY)] + [(r * row_pitch, UNIT) for r in range(SITES)] + [(height + ROW_CHANNEL, DUMMY)]
+    for i, (x, w) in enumerate(spans_x):
+        for j, (y, l) in enumerate(spans_y):
+            if 0 < i <= SITES and 0 < j <= SITES:
+                continue
+            capm = mim(cell, x, y, w, l)
+            axis = 0 if i in (0, SITES + 1) else 1
+            low = (i if axis == 0 else j) == 0
+            edge, sign = (capm[axis], -1) if low else (capm[axis + 2], 1)
+            strip = list(capm)
+            strip[axis], strip[axis + 2] = sorted((edge + sign * TIE_TO_CAPM,
+                                                   edge + sign * (PLATE_OVER_CAPM + DUMMY_TIE - TOP_INSET)))
+            rect(cell, MET3, *bounds(grow(capm, PLATE_OVER_CAPM), grow(strip, TOP_INSET)))
+            cuts(cell, VIA3, strip, VIA3_SIZE, VIA3_PITCH, 0)
+    outer = (dummy_low[0] - PLATE_OVER_CAPM - DUMMY_TIE, dummy_low[1] - PLATE_OVER_CAPM - DUMMY_TIE,
+             width + COLUMN_CHANNEL + DUMMY + PLATE_OVER_CAPM + DUMMY_TIE,
+             height + ROW_CHANNEL + DUMMY + PLATE_OVER_CAPM + DUMMY_TIE)
+    inner = (-COLUMN_CHANNEL - TOP_INSET, -ROW_CHANNEL - TOP_INSET,
+             width + COLUMN_CHANNEL + TOP_INSET, height + ROW_CHANNEL + TOP_INSET)
+    frame = [rect(cell, MET4, outer[0], outer[1], outer[2], inner[1])[1],
+             rect(cell, MET4, outer[0], inner[3], outer[2], outer[3])[1],
+             rect(cell, MET4, outer[0], inner[1], inner[0], inner[3])[1],
+             rect(cell, MET4, inner[2], inner[1], outer[2], inner[3])[1]]
+
+    # collectors above and to the right
+    top_collector = {}
+    for i, net in enumerate(("vgp", "vgn")):
+        y0 = outer[3] + GAP + i * (COLLECTOR + GAP)
+        top_collector[net] = (y0, y0 + COLLECTOR)
+    right_collector = {}
+    for i, net in enumerate(("c1_outp", "c1_outn", "vgn")):
+        x0 = outer[2] + GAP + i * (COLLECTOR + GAP)
+        right_collector[net] = (x0, x0 + COLLECTOR)
+    collector_right = right_collector["vgn"][1]
+    collector_top = top_collector["vgn"][1]
+    for c in range(SITES):
+        for net, x0 in column_bus[c].items():
+            y0, y1 = top_collector[net]
+            rect(cell, MET3, x0, 0, x0 + BUS, y1)
+            cuts(cell, VIA2, (x0, y0, x0 + BUS, y1), VIA2_SIZE, VIA2_PITCH, VIA2_OVER)
+    for r in range(SITES):
+        for net, y0 in row_bus[r].items():
+            x0, x1 = right_collector[net]
+            rect(cell, MET2, -COLUMN_CHANNEL + GAP, y0, x1, y0 + BUS)
+            cuts(cell, VIA2, (x0, y0, x1, y0 + BUS), VIA2_SIZE, VIA2_PITCH, VIA2_OVER)
+    pins = {}
+    for net, (y0, y1) in top_collector.items():
+        x1 = collector_right if net == "vgn" else column_bus[SITES - 1]["vgp"] + BUS
+        pins[net] = rect(cell, MET2, outer[0], y0, x1, y1)
+    for net, (x0, x1) in right_collector.items():
+        y1 = collector_top if net == "vgn" else row_bus[SITES - 1][net] + BUS
+        pins[net + "_m3"] = rect(cell, MET3, x0, outer[1], x0 + COLLECTOR, y1)
+    y0, y1 = top_collector["vgn"]
+    x0, x1 = right_collector["vgn"]
+    cuts(cell, VIA2, (x0, y0, x1, y1), VIA2_SIZE, VIA2_PITCH, VIA2_OVER)
+    pins["vss"] = (MET4, frame[0])
+    pins["vss_side"] = (MET4, frame[3])
+    return cell, pins
+
+
+# clamp block
+
+KNEE_SEGMENTS = 14          # 183.5 um each, seven more heads than the schematic's, +0.3%
+ZERO_SEGMENTS = 5
+LANDING = 0.6               # met1 past a resistor's end, holding the via to met2
+MIM_SPACE = 2.0
+STRAP = 0.6                 # met4 from a MIM plate to its spine
+SPINE_NETS = ("vdd vgp vgn knee_error knee_gate clamp_gate knee top vmid vss pbias v1n v1p").split()
+CLAMP_UP = ("vdd", "vgp", "vgn", "knee_error", "knee_gate")
+CLAMP_DOWN = ("vmid", "vss", "pbias", "v1n", "v1p")
+
+
+def resistor_cell(lib, name, w, l, segments):
+    """A res_high_po chain with a met2 landing at each end, drawn upright."""
+    cell = lib.new_cell(name)
+    chain = resistor_chain(cell, 0, 0, w, l, segments)
+    ends = {}
+    for key in ("a", "b"):
+        pad = chain[key][1]
+        cx = (pad[0] + pad[2]) / 2
+        if pad[1] < 0:
+            y0, y1 = pad[1] - LANDING, pad[1] + 0.1
+            cy = y0 + 0.16
+        else:
+            y0, y1 = pad[3] - 0.1, pad[3] + LANDING
+            cy = y1 - 0.16
+        rect(cell, MET1, cx - 0.16, y0, cx + 0.16, y1)
+        via(cell, VIA1, cx, cy)
+        rect(cell, MET2, cx - 0.2, cy - 0.2, cx + 0.2, cy + 0.2)
+        ends[key] = (cx, cy)
+    return cell, ends
+
+
+def place_rotated(cell, sub, ends, x, y):
+    """Place an upright cell turned a quarter clockwise with its lower left at (x, y)."""
+    reference = gdstk.Reference(sub, (0, 0), rotation=-math.pi / 2)
+    (bx0, by0), _ = reference.bounding_box()
+    reference.origin = (x - bx0, y - by0)
+    cell.add(reference)
+    moved = {key: (ey + x - bx0, -ex + y - by0) for key, (ex, ey) in ends.items()}
+    (bx0, by0), (bx1, by1) = reference.bounding_box()
+    return moved, (bx0, by0, bx1, by1)
+
+
+def clamp_block(lib):
+    """The saturation clamp: matched rows over met2 tracks, met3 spines on the left, MIMs on the right."""
+    cell = lib.new_cell("strix_int1_clamp_block")
+    spine_x = {net: 0.5 + i * SPINE_PITCH for i, net in enumerate(SPINE_NETS)}
+    rows_x = spine_x[SPINE_NETS[-1]] + SPINE + 1.5
+    taps = {net: [] for net in SPINE_NETS}
+
+    # knee and zero resistors, turned to run along the block
+    knee_cell, knee_ends = resistor_cell(lib, "strix_int1_knee_resistor", 0.35, 7 * 367, KNEE_SEGMENTS)
+    zero_cell, zero_ends = resistor_cell(lib, "strix_int1_zero_resistor", 0.35, 860, ZERO_SEGMENTS)
+    knee, knee_box = place_rotated(cell, knee_cell, knee_ends, rows_x, 0)
+    zero, zero_box = place_rotated(cell, zero_cell, zero_ends, rows_x, knee_box[3] + 1.0)
+    for (ex, ey), net in ((knee["a"], "top"), (knee["b"], "knee"), (zero["a"], "knee_error")):
+        rect(cell, MET2, spine_x[net], ey - 0.2, ex, ey + 0.2)
+        taps[net].append(ey)
+
+    # clamp units, matched about the middle replica unit
+    units = {"bn": (16, 2, "vgp", "clamp_gate", "v1n"), "an": (16, 2, "drain_n", "clamp_gate", "v1n"),
+             "bp": (16, 2, "vgn", "clamp_gate", "v1p"), "ap": (16, 2, "drain_p", "clamp_gate", "v1p"),
+             "r": (16, 2, "clamp_gate", "clamp_gate", "knee"),
+             "on": (4, 1, "vgn", "drain_n", "vdd"), "op": (4, 1, "vgp", "drain_p", "vdd"),
+             "dn": (4, 1, "drain_n", "drain_n", "vdd"), "dp": (4, 1, "drain_p", "drain_p", "vdd")}
+    half = "bn r bp r bn r bp r bn r bp r bn r bp an".split()
+    clamp_order = half + ["r"] + [{"an": "ap"}.get(k, k) for k in reversed(half)]
+    mirror_order = "on op on op on op on op dn dp op on op on op on op on".split()
+    core_groups = [("nfet_01v8", "vss", [units[k] for k in clamp_order]),
+                   ("pfet_01v8", "vdd", [units[k] for k in mirror_order])]
+    core_above = ["drain_n", "drain_p", "clamp_gate", "vgp", "vgn"]
+    core_below = ["v1n", "v1p", "knee", "vss", "vdd"]
+
+    # knee reference and its error amplifier
+    reference_groups = [
+        ("pfet_01v8", "vdd", [(0.42, 16, "tail", "pbias", "vdd"), (0.42, 16, "clamp_gate", "pbias", "vdd"),
+                              (2, 2, "top", "pbias", "stack1"), (2, 2, "stack1", "pbias", "stack2"),
+                              (2, 2, "stack2", "pbias", "stack3"), (2, 2, "stack3", "pbias", "vdd")]),
+        ("pfet_01v8_lvt", "tail", [(4, 4, "sense", "top", "tail"), (4, 4, "knee_error", "vmid", "tail")]),
+        ("nfet_01v8", "vss", [(2, 4, "sense", "sense", "vss"), (2, 4, "knee_error", "sense", "vss"),
+                              (1, 2, "knee", "knee_gate", "vss")])]
+    reference_above = ["pbias", "top", "stack1", "stack2", "stack3", "clamp_gate", "sense", "vmid",
+                       "knee_error", "knee_gate", "knee"]
+    reference_below = ["vdd", "tail", "vss"]
+
+    # rows stacked above the resistors
+    scratch = gdstk.Cell("scratch")
+    base = zero_box[3] + 1.0
+    placed = []
+    for groups, above, below in ((reference_groups, reference_above, reference_below),
+                                 (core_groups, core_above, core_below)):
+        extent = band(scratch, groups, 0, 0, above, below)["box"]
+        y = base - extent[1]
+        drawn = band(cell, groups, rows_x, y, above, below, spine_x)
+        for (side, net), box in drawn["tracks"].items():
+            if net in taps:
+                taps[net].append((box[1] + box[3]) / 2)
+        placed.append(drawn)
+        base = drawn["box"][3] + 1.0
+    top = base - 1.0
+
+    # gate capacitor beside the clamp row, zero capacitor beside it over the zero resistor's end
+    zero_end = zero["b"]
+    gate_x = placed[1]["box"][2] + MIM_SPACE + PLATE_OVER_CAPM
+    gate_capm = mim(cell, gate_x, top - 20 - PLATE_OVER_CAPM - 3.0, 20, 20)
+    zero_x = gate_capm[2] + MIM_SPACE + 2 * PLATE_OVER_CAPM
+    zero_capm = mim(cell, zero_x, zero_box[3] + 2.0, 30, 30)
+    zero_spine = zero_capm[0] + TOP_INSET
+    rect(cell, MET2, min(zero_end[0], zero_spine + FINGER / 2) - 0.2, zero_end[1] - 0.2,
+         max(zero_end[0], zero_spine + FINGER / 2) + 0.2, zero_end[1] + 0.2)
+    via_stack(cell, zero_spine + FINGER / 2, zero_end[1], MET2, MET4)
+    rect(cell, MET4, zero_spine, zero_end[1] - 0.25, zero_spine + FINGER, zero_capm[1] + TOP_INSET)
+
+    # gate plate and both bottom plates strapped on met4 over the rows to their spines
+    gate_line = top + 1.0
+    ground_line = gate_line + STRAP + 1.0
+    gate_spine = gate_capm[0] + TOP_INSET
+    rect(cell, MET4, gate_spine, gate_capm[3] - TOP_INSET, gate_spine + FINGER, gate_line + STRAP)
+    rect(cell, MET4, spine_x["clamp_gate"], gate_line, gate_spine + FINGER, gate_line + STRAP)
+    via_stack(cell, spine_x["clamp_gate"] + SPINE / 2, gate_line + STRAP / 2, MET3, MET4)
+    straps = {"clamp_gate": gate_line + STRAP / 2}
+    for capm in (gate_capm, zero_capm):
+        tab = (capm[2] - 2.5, capm[3], capm[2] - 1.0, capm[3] + PLATE_OVER_CAPM + 2.0)
+        rect(cell, MET3, *tab)
+        cut_box = (tab[0], tab[3] - 1.2, tab[2], tab[3])
+        cuts(cell, VIA3, cut_box, VIA3_SIZE, VIA3_PITCH, VIA3_OVER)
+        rect(cell, MET4, tab[0], cut_box[1], tab[2], ground_line + STRAP)
+    rect(cell, MET4, spine_x["vss"], ground_line, zero_capm[2] - 1.0, ground_line + STRAP)
+    via_stack(cell, spine_x["vss"] + SPINE / 2, ground_line + STRAP / 2, MET3, MET4)
+    straps["vss"] = ground_line + STRAP / 2
+
+    # spines, with via2 on each track or landing they cross
+    block_top = ground_line + STRAP + 1.0
+    block_bottom = -1.0
+    pins = {}
+    for net, x in spine_x.items():
+        ys = taps[net]
+        reach = ys + ([straps[net]] if net in straps else [])
+        y0 = block_bottom if net in CLAMP_DOWN else min(reach) - 0.3
+        y1 = block_top if net in CLAMP_UP else max(reach) + 0.3
+        pins[net] = rect(cell, MET3, x, y0, x + SPINE, y1)
+        for y in ys:
+            via(cell, VIA2, x + SPINE / 2, y)
+    width = max(zero_capm[2], gate_capm[2]) + PLATE_OVER_CAPM + 1.0
+    rect(cell, BOUNDARY, 0, block_bottom, width, block_top)
+    print(f"layout: clamp block {width:.1f} x {block_top - block_bottom:.1f} um")
+    return cell, pins
+
+
+def clamp_test_cell(lib, block, pins):
+    cell = lib.new_cell("strix_int1_clamp_test")
+    cell.add(gdstk.Reference(block))
+    for net in CLAMP_UP + CLAMP_DOWN:
+        layer, box = pins[net]
+        end = box[3] - 1.0 if net in CLAMP_UP else box[1]
+        label(cell, MET3, (box[0], end, box[2], end + 1.0), net)
+    return cell
+
+
+# reset switches
+
+RESET_ABOVE = ("rst", "rst_b")
+RESET_BELOW = ("rst_b", "vgp", "v1n", "vgn", "v1p", "vss", "vdd")
+
+
+def reset_block(lib):
+    """The reset inverter and the four switches that short each C1 across its OTA output."""
+    cell = lib.new_cell("strix_int1_reset_block")
+    groups = [("nfet_01v8", "vss", [(0.42, 0.15, "rst_b", "rst", "vss")]),
+              ("nfet_01v8_lvt", "vss", [(2, 0.5, "vgp", "rst", "v1n"), (2, 0.5, "vgn", "rst", "v1p")]),
+              ("pfet_01v8", "vdd", [(0.84, 0.15, "rst_b", "rst", "vdd"), (2, 0.5, "vgp", "rst_b", "v1n"),
+                                    (2, 0.5, "vgn", "rst_b", "v1p")])]
+    scratch = gdstk.Cell("scratch")
+    extent = band(scratch, groups, 0, 0, list(RESET_ABOVE), list(RESET_BELOW))["box"]
+    drawn = band(cell, groups, -extent[0], -extent[1], list(RESET_ABOVE), list(RESET_BELOW))
+    box = drawn["box"]
+    rect(cell, BOUNDARY, *box)
+    print(f"layout: reset block {box[2] - box[0]:.1f} x {box[3] - box[1]:.1f} um")
+    tracks = {net: box_ for (side, net), box_ in drawn["tracks"].items() if net != "rst_b"}
+    return cell, tracks
+
+
+def reset_test_cell(lib, block, tracks):
+    cell = lib.new_cell("strix_int1_reset_test")
+    cell.add(gdstk.Reference(block))
+    for net, box in tracks.items():
+        label(cell, MET2, (box[2] - 0.6, box[1], box[2], box[3]), net)
+    return cell
+
+
+# input common-mode loop
+
+SINK_SEGMENT = 100.0        # the diode's resistor is eight segments, each sink's two
+# Dummies at both ends, and each sink's two segments mirrored about the middle among the diode's eight.
+RESISTOR_ORDER = "dummy rnd rnd rkp rkn rnd rnd rnd rnd rkn rkp rnd rnd dummy".split()
+RESISTOR_ENDS = {"rnd": ("control_source", "vss"), "rkp": ("sink_p", "vss"), "rkn": ("sink_n", "vss")}
+JUMP_CLEAR = 0.4            # met1 pad end to the first jump track
+# The sink row's dummies are short, since only their edge faces the end units.
+ICMFB_UNITS = {"kp": (10, 8, "vgp", "control", "sink_p"), "kn": (10, 8, "vgn", "control", "sink_n"),
+               "nd": (10, 8, "control", "control", "control_source"), "kd": (10, 1, "vss", "vss", "vss"),
+               "sr": (2, 4, "vdd", "vmid", "common"), "sp": (2, 4, "sense", "vgp", "common"),
+               "sn": (2, 4, "sense", "vgn", "common"), "st": (1, 2, "common", "nbias", "vss"),
+               "pd": (0.5, 1, "sense", "sense", "vdd"), "pm": (0.5, 1, "control", "sense", "vdd"),
+               "px": (0.5, 1, "vdd", "vdd", "vdd")}
+SINK_ORDER = "kd kp kn kp kn nd kn kp kn kp kd".split()
+SENSE_ORDER = "sr sr sr sr sp sn sr sr sr sr".split()
+MIRROR_ORDER = ["px"] + ["pm"] * 6 + ["pd"] + ["pm"] * 12 + ["pd"] + ["pm"] * 12 + ["pd"] + ["pm"] * 6 + ["px"]
+ICMFB_LEFT = ("vss", "vmid", "nbias", "vdd")
+ICMFB_RIGHT = ("vgp", "control", "vgn")
+
+
+def resistor_array(lib, name, w, l, order):
+    """Equal res_high_po segments side by side, upright, joined in series into the resistors that order names.
+
+    A resistor's segments join from left to right, entering and leaving at the bottom, on met1 where
+    they are neighbours and over met2 jump tracks where they are not. Each dummy keeps both ends.
+    Returns the cell and the free ends by (resistor, 0 or 1) or (dummy position, side) as points
+    where a met1 line of pad width ends.
+    """
+    cell = lib.new_cell(name)
+    pitch = w + RES_SPACE
+    parts = [resistor(cell, i * pitch, 0, w, l, implants=False) for i in range(len(order))]
+    resistor_implants(cell, (0, -RES_HEAD, (len(order) - 1) * pitch + w, l + RES_HEAD))
+
+    # series joins, alternately at the top and at the bottom
+    joins = {"a": [], "b": []}
+    free = {}
+    for net in dict.fromkeys(order):
+        segments = [i for i, n in enumerate(order) if n == net]
+        if net == "dummy":
+            for i in segments:
+                free[(i, "a")] = (i, "a")
+                free[(i, "b")] = (i, "b")
+            continue
+        for k, (i, j) in enumerate(zip(segments, segments[1:])):
+            joins["b" if k % 2 == 0 else "a"].append((i, j))
+        free[(net, 0)] = (segments[0], "a")
+        free[(net, 1)] = (segments[-1], "b" if len(segments) % 2 else "a")
+
+    def centre(i):
+        return i * pitch + w / 2
+
+    def outward(side, distance):
+        """Height at a distance past the pads' outer ends."""
+        return -RES_HEAD - distance if side == "a" else l + RES_HEAD + distance
+
+    # neighbours on met1 at the pads, the rest on jump tracks, overlapping jumps on separate levels
+    levels = {"a": [], "b": []}
+    for side, pairs in joins.items():
+        for i, j in sorted(pairs, key=lambda pair: pair[1] - pair[0]):
+            if j == i + 1:
+                left, right = parts[i][side][1], parts[j][side][1]
+                rect(cell, MET1, left[0], left[1], right[2], left[3])
+                continue
+            level = 0
+            while any(not (j < p or q < i) for p, q, used in levels[side] if used == level):
+                level += 1
+            levels[side].append((i, j, level))
+            y = outward(side, JUMP_CLEAR + level * TRACK_PITCH + TRACK / 2)
+            for k in (i, j):
+                pad = parts[k][side][1]
+                rect(cell, MET1, pad[0], min(pad[1], y), pad[2], max(pad[3], y))
+                rect(cell, MET1, centre(k) - 0.16, y - 0.16, centre(k) + 0.16, y + 0.16)
+                via(cell, VIA1, centre(k), y)
+            rect(cell, MET2, centre(i) - 0.16, y - TRACK / 2, centre(j) + 0.16, y + TRACK / 2)
+
+    # free ends drawn past every jump track
+    depth = {side: JUMP_CLEAR + (1 + max([level for _, _, level in levels[side]], default=-1)) * TRACK_PITCH
+             for side in "ab"}
+    ends = {}
+    for key, (i, side) in free.items():
+        pad = parts[i][side][1]
+        y = outward(side, depth[side])
+        rect(cell, MET1, pad[0], min(pad[1], y), pad[2], max(pad[3], y))
+        ends[key] = (centre(i), y)
+    return cell, ends
+
+
+def place_turned(cell, sub, points, x, y):
+    """Place an upright cell turned a quarter anticlockwise with its lower left at (x, y)."""
+    reference = gdstk.Reference(sub, (0, 0), rotation=math.pi / 2)
+    (bx0, by0), _ = reference.bounding_box()
+    dx, dy = snap(x - bx0), snap(y - by0)
+    reference.origin = (dx, dy)
+    cell.add(reference)
+    moved = {key: (snap(-py + dx), snap(px + dy)) for key, (px, py) in points.items()}
+    (bx0, by0), (bx1, by1) = reference.bounding_box()
+    return moved, (bx0, by0, bx1, by1)
+
+
+def icmfb_block(lib):
+    """The input common-mode loop: matched resistors beside the sink row, sense pair and mirror above them."""
+    cell = lib.new_cell("strix_int1_icmfb_block")
+    spine_x = {net: 0.5 + i * SPINE_PITCH for i, net in enumerate(ICMFB_LEFT)}
+    inner_x = spine_x[ICMFB_LEFT[-1]] + SPINE + 1.5
+    taps = {net: [] for net in ICMFB_LEFT + ICMFB_RIGHT}
+    scratch = gdstk.Cell("scratch")
+
+    # sink row, with its lowest track at the block's floor
+    sink_groups = [("nfet_01v8", "vss", [ICMFB_UNITS[k] for k in SINK_ORDER])]
+    sink_above = ["control", "vss", "vgp", "vgn"]
+    sink_below = ["sink_n", "sink_p", "control_source", "vss"]
+    trial = band(scratch, sink_groups, 0, 0, sink_above, sink_below)
+    sink_y = -trial["box"][1]
+    track_y = {net: trial["tracks"][("below", net)][1] + sink_y + TRACK / 2 for net in sink_below}
+
+    # matched resistors, turned so that their resistors' ends face the sink row
+    array_cell, array_ends = resistor_array(lib, "strix_int1_icmfb_resistors", 1, SINK_SEGMENT, RESISTOR_ORDER)
+    ends, array_box = place_turned(cell, array_cell, array_ends, inner_x + 0.6, 0)
+    nets = {key: RESISTOR_ENDS[key[0]][key[1]] if key[0] in RESISTOR_ENDS else "vss" for key in ends}
+    facing = max(x for x, _ in ends.values())
+
+    # The sink row's tracks reach left to a comb of met2 lines, the lowest track to the line nearest
+    # the resistors, so that no track crosses another net's line.
+    comb = {net: facing + 0.5 + i * TRACK_PITCH for i, net in enumerate(reversed(sink_below))}
+    reach = {net: [track_y[net]] for net in comb}
+    for key, (x, y) in ends.items():
+        net = nets[key]
+        if x < facing - 1e-6:
+            continue
+        line = comb[net]
+        rect(cell, MET1, x - 0.125, y - 0.13, line + TRACK, y + 0.13)
+        rect(cell, MET1, line, y - 0.16, line + TRACK, y + 0.16)
+        via(cell, VIA1, line + TRACK / 2, y)
+        reach[net].append(y)
+    for net, line in comb.items():
+        rect(cell, MET2, line, min(reach[net]) - TRACK / 2, line + TRACK, max(reach[net]) + 0.16)
+    sink_x = comb[sink_below[0]] + TRACK + 1.0
+    left = {("below", net): comb[net] for net in sink_below}
+    left[("below", "vss")] = spine_x["vss"]
+    left[("above", "vss")] = sink_x - 0.5
+    sink = band(cell, sink_groups, sink_x, sink_y, sink_above, sink_below, left)
+    row_top = max(array_box[3], sink["box"][3])
+
+    # sense pair with its reference units and tail, then the mirror, in one row above
+    # The mirror's gates share a poly bar and most tracks end at their last connection, because
+    # every 10 fF on the sense node costs the loop about a degree of phase margin.
+    top_groups = [("nfet_01v8", "vss", [ICMFB_UNITS["st"]]),
+                  ("nfet_01v8_lvt", "vss", [ICMFB_UNITS[k] for k in SENSE_ORDER]),
+                  ("pfet_01v8_lvt", "vdd", [ICMFB_UNITS[k] for k in MIRROR_ORDER], "sense")]
+    top_above = ["sense", "vmid", "control", "nbias", "vgp", "vdd", "vgn"]
+    top_below = ["common", "vss", "vdd"]
+    trimmed = ("sense", "vmid", "control", "nbias", "vgp", "vgn", "common", "vss")
+    trial = band(scratch, top_groups, 0, 0, top_above, top_below, trim=trimmed)
+    top_y = row_top + 1.0 - trial["box"][1]
+    left = {("below", "vss"): spine_x["vss"], ("below", "vdd"): spine_x["vdd"],
+            ("above", "vmid"): spine_x["vmid"], ("above", "nbias"): spine_x["nbias"]}
+    top = band(cell, top_groups, inner_x, top_y, top_above, top_below, left, trimmed)
+
+    # dummy resistors' far ends, the lower to the vss track beneath and the upper to the vss spine
+    for key, (x, y) in ends.items():
+        if x > facing - 1e-6:
+            continue
+        if y < row_top / 2:
+            target = sink["tracks"][("below", "vss")]
+            ty = (target[1] + target[3]) / 2
+            rect(cell, MET1, x - 0.13, ty - 0.16, x + 0.13, y + 0.16)
+            rect(cell, MET1, x - 0.16, ty - 0.16, x + 0.16, ty + 0.16)
+            via(cell, VIA1, x, ty)
+        else:
+            spine = spine_x["vss"] + SPINE / 2
+            rect(cell, MET1, spine, y - 0.13, x + 0.13, y + 0.13)
+            via_stack(cell, spine, y, MET1, MET3)
+
+    # spines: the outer nets on the left, the nets shared by both rows on the right
+    right_x = max(sink["box"][2], top["box"][2]) + 0.5
+    spine_x.update({net: right_x + i * SPINE_PITCH for i, net in enumerate(ICMFB_RIGHT)})
+    for drawn in (sink, top):
+        for (side, net), box in drawn["tracks"].items():
+            if net in ICMFB_RIGHT:
+                rect(cell, MET2, box[2] - 0.5, box[1], spine_x[net] + SPINE, box[3])
+            if net in ICMFB_RIGHT or (net in ICMFB_LEFT and box[0] <= spine_x[net] + 1e-6):
+                taps[net].append((box[1] + box[3]) / 2)
+    block_top = top["box"][3] + 1.0
+    block_bottom = -1.0
+    pins = {}
+    for net, x in spine_x.items():
+        pins[net] = rect(cell, MET3, x, block_bottom, x + SPINE, block_top)
+        for y in taps[net]:
+            via(cell, VIA2, x + SPINE / 2, y)
+    width = spine_x[ICMFB_RIGHT[-1]] + SPINE + 0.5
+    rect(cell, BOUNDARY, 0, block_bottom, width, block_top)
+    print(f"layout: input common-mode block {width:.1f} x {block_top - block_bottom:.1f} um")
+    del pins["control"]
+    return cell, pins
+
+
+def icmfb_test_cell(lib, block, pins):
+    cell = lib.new_cell("strix_int1_icmfb_test")
+    cell.add(gdstk.Reference(block))
+    for net, (layer, box) in pins.items():
+        label(cell, MET3, (box[0], box[3] - 1.0, box[2], box[3]), net)
+    return cell
+
+
+# placement
+
+def core(lib, array, array_pins, clamp, reset, icmfb):
+    """The first integrator's core: C1 array, device blocks in their regions and every port on its edges."""
+    cell = lib.new_cell("strix_int1_core")
+    ax0, ay0 = array.bounding_box()[0]
+    ax1, ay1 = array.bounding_box()[1]
+    origin = (EDGE - ax0, RAIL - 0.5 - ay0)
+    cell.add(gdstk.Reference(array, origin))
+
+    def moved(box):
+        return (box[0] + origin[0], box[1] + origin[1], box[2] + origin[0], box[3] + origin[1])
+
+    column_left = ax1 + origin[0] + COLUMN_GAP
+    frame_side = moved(array_pins["vss_side"][1])
+    width = column_left + COLUMN_WIDTH + EDGE
+    height = ay1 + origin[1] + 2.0 + RAIL
+    pins = {}
+
+    # rails
+    pins["vss"] = rect(cell, MET4, 0, 0, width, RAIL)
+    pins["vdd"] = rect(cell, MET4, 0, height - RAIL, width, height)
+
+    # virtual grounds across the top, from the left edge to the far side of the column
+    for net in ("vgp", "vgn"):
+        box = moved(array_pins[net][1])
+        rect(cell, MET2, 0, box[1], width - EDGE, box[3])
+        pins[net] = (MET2, (0, box[1], PIN_LENGTH, box[3]))
+    below = moved(array_pins["vgp"][1])[1] - 2.0
+    for i, net in enumerate(("icmfb_p", "icmfb_n")):
+        y1 = below - i * PIN_PITCH
+        pins[net] = rect(cell, MET2, 0, y1 - PIN_WIDTH, PIN_LENGTH, y1)
+
+    # C1's driven plates to the right edge, under the column
+    for i, net in enumerate(("c1_outn", "c1_outp")):
+        collector = moved(array_pins[net + "_m3"][1])
+        y0 = RAIL + GAP + i * (PIN_WIDTH + GAP)
+        rect(cell, MET2, collector[0], y0, width, y0 + PIN_WIDTH)
+        cuts(cell, VIA2, (collector[0], y0, collector[2], y0 + PIN_WIDTH), VIA2_SIZE, VIA2_PITCH, VIA2_OVER)
+        pins[net] = (MET2, (width - PIN_LENGTH, y0, width, y0 + PIN_WIDTH))
+
+    # device regions, to be filled block by block
+    column_bottom = RAIL + 2 * (PIN_WIDTH + GAP) + PIN_PITCH
+    top = below - 2 * PIN_PITCH
+    (ix0, iy0), (ix1, iy1) = icmfb[0].bounding_box()
+    row = iy1 - iy0 + 2.0
+    regions = (("icmfb", COLUMN_WIDTH - RESET_WIDTH - REGION_GAP, row), ("reset", RESET_WIDTH, row),
+               ("ota1", COLUMN_WIDTH, TOP_ROWS - row), ("clamp", COLUMN_WIDTH, CLAMP_HEIGHT))
+    if ix1 - ix0 > regions[0][1]:
+        raise ValueError("the input common-mode block is wider than its region")
+    x, y, row_height = column_left, top, 0.0
+    region = {}
+    for name, w, h in regions:
+        if x + w > column_left + COLUMN_WIDTH + 1e-6:
+            x, y, row_height = column_left, y - row_height - REGION_GAP, 0.0
+        area = lib.new_cell(f"strix_int1_{name}_region")
+        rect(area, BOUNDARY, 0, 0, w, h)
+        cell.add(gdstk.Reference(area, (x, y - h)))
+        region[name] = (x, y - h, x + w, y)
+        x, row_height = x + w + REGION_GAP, max(row_height, h)
+    if y - row_height < column_bottom:
+        raise ValueError("device regions do not fit beside the capacitor array")
+
+    # ports on the edges facing the blocks that drive or load them
+    right = [("v1p", "ota1"), ("v1n", "ota1"), ("clamp_p", "clamp"), ("clamp_n", "clamp")]
+    for i, (net, block) in enumerate(right):
+        y1 = (region[block][1] + region[block][3]) / 2 + PIN_PITCH * (1 - 2 * (i % 2)) / 2
+        pins[net] = rect(cell, MET2, width - PIN_LENGTH, y1, width, y1 + PIN_WIDTH)
+    for i, net in enumerate(("vmid", "nbias", "ncas", "pbias", "pcas", "rst")):
+        x0 = column_left + PIN_PITCH * (i + 2)
+        pins[net] = rect(cell, MET2, x0, 0, x0 + PIN_WIDTH, PIN_LENGTH)
+    for i, net in enumerate(("cmfb1_top", "cmfb1_gate", "target", "target_gate", "knee_error", "knee_gate")):
+        x0 = column_left + PIN_PITCH * (i + 2)
+        pins[net] = rect(cell, MET2, x0, height - PIN_LENGTH, x0 + PIN_WIDTH, height)
+    # routes beside the column, on met3 in the gap left of it and in the strip right of it
+    gap = [column_left - COLUMN_GAP + 1.1 + i * SPINE_PITCH + SPINE / 2 for i in range(6)]
+    edge = {"strap": column_left + COLUMN_WIDTH + 0.4, "via": column_left + COLUMN_WIDTH + 0.9,
+            "inner": column_left + COLUMN_WIDTH + 1.9, "outer": column_left + COLUMN_WIDTH + 2.9}
+    rail_vss, rail_vdd = (0.5, RAIL - 0.5), (height - RAIL + 0.5, height - 0.5)
+
+    def centre(box):
+        return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+    def to_rail(x, span):
+        cuts(cell, VIA3, (x - SPINE / 2, span[0], x + SPINE / 2, span[1]), VIA3_SIZE, VIA3_PITCH, (0.15, 0))
+
+    def to_pin(net, x, y):
+        """Bring a met3 wire end at (x, y) onto a met2 pin of the right edge."""
+        pin = pins[net][1]
+        rect(cell, MET2, x - 0.25, pin[1], pin[0], pin[3])
+        via(cell, VIA2, x, y)
+
+    def jog(x0, y0, level, x1, y1):
+        """Drop on met3 to a met2 run and leave it on met3 at x1."""
+        path(cell, MET3, [(x0, y0), (x0, level)], SPINE)
+        path(cell, MET2, [(x0, level), (x1, level)], SPINE)
+        path(cell, MET3, [(x1, level), (x1, y1)], SPINE)
+        via(cell, VIA2, x0, level)
+        via(cell, VIA2, x1, level)
+
+    # clamp block, its spines led up the gap and down to the bottom pins, the rails and the right edge
+    block, spines = clamp
+    (bx0, by0), (bx1, by1) = block.bounding_box()
+    origin = (region["clamp"][0] - bx0, region["clamp"][1] + 2.0 - by0)
+    cell.add(gdstk.Reference(block, origin))
+    spine = {net: (box[0] + origin[0] + SPINE / 2, box[1] + origin[1], box[3] + origin[1])
+             for net, (layer, box) in spines.items()}
+    block_top, block_bottom = by1 + origin[1], by0 + origin[1]
+    targets = {"vdd": rail_vdd[1], "vgp": centre(pins["vgp"][1])[1], "vgn": centre(pins["vgn"][1])[1]}
+    levels = {"knee_error": top + 4.5, "knee_gate": top + 3.3}
+
+    # The gap holds rst leftmost, then the up nets in spine order, each turning higher than the
+    # one left of it, so that no two met3 wires cross.
+    for i, net in enumerate(CLAMP_UP):
+        x, _, y1 = spine[net]
+        turn = block_top + 0.6 + i * 0.9
+        if net in targets:
+            path(cell, MET3, [(x, y1 - 0.3), (x, turn), (gap[i + 1], turn), (gap[i + 1], targets[net])], SPINE)
+        else:
+            px, py = centre(pins[net][1])
+            path(cell, MET3, [(x, y1 - 0.3), (x, turn), (gap[i + 1], turn), (gap[i + 1], levels[net]),
+                              (px, levels[net]), (px, py)], SPINE)
+            via(cell, VIA2, px, py)
+    to_rail(gap[1], rail_vdd)
+    for net in ("vgp", "vgn"):
+        via(cell, VIA2, gap[CLAMP_UP.index(net) + 1], targets[net])
+
+    # The runs below the block are on met2, so bias wires from the bottom pins can rise on met3.
+    x, y0, _ = spine["vss"]
+    path(cell, MET3, [(x, y0 + 0.3), (x, rail_vss[0])], SPINE)
+    to_rail(x, rail_vss)
+    for net, level in (("vmid", 12.0), ("pbias", 13.5)):
+        x, y0, _ = spine[net]
+        px, py = centre(pins[net][1])
+        jog(x, y0 + 0.3, level, px, py)
+        via(cell, VIA2, px, py)
+    for net, pin, level, column in (("v1n", "clamp_n", 15.0, "outer"), ("v1p", "clamp_p", 16.5, "inner")):
+        x, y0, _ = spine[net]
+        py = centre(pins[pin][1])[1]
+        jog(x, y0 + 0.3, level, edge[column], py)
+        to_pin(pin, edge[column], py)
+
+    # reset block, with rst brought from its bottom pin up the gap
+    block, tracks = reset
+    (bx0, by0), (bx1, by1) = block.bounding_box()
+    origin = (region["reset"][0] + 2.0 - bx0, region["reset"][1] + 2.0 - by0)
+    cell.add(gdstk.Reference(block, origin))
+    track = {net: (box[2] + origin[0], (box[1] + box[3]) / 2 + origin[1]) for net, box in tracks.items()}
+    rst_line = top + 1.3
+    px, py = centre(pins["rst"][1])
+    path(cell, MET3, [(px, py), (px, 9.5)], SPINE)
+    via(cell, VIA2, px, py)
+    via(cell, VIA2, px, 9.5)
+    path(cell, MET2, [(px, 9.5), (gap[0], 9.5)], SPINE)
+    via(cell, VIA2, gap[0], 9.5)
+    path(cell, MET3, [(gap[0], 9.5), (gap[0], rst_line)], SPINE)
+    via(cell, VIA2, gap[0], rst_line)
+    reset_targets = {"rst": rst_line, "vgp": targets["vgp"], "vgn": targets["vgn"], "vdd": rail_vdd[1]}
+    for i, net in enumerate(("rst", "vgp", "vgn", "vdd")):
+        x = bx1 + origin[0] + 1.5 + i * SPINE_PITCH
+        end, y = track[net]
+        rect(cell, MET2, end - 0.5, y - TRACK / 2, x + 0.25, y + TRACK / 2)
+        via(cell, VIA2, x, y)
+        path(cell, MET3, [(x, y), (x, reset_targets[net])], SPINE)
+        if net == "vdd":
+            to_rail(x, rail_vdd)
+        else:
+            via(cell, VIA2, x, reset_targets[net])
+    path(cell, MET2, [(gap[0], rst_line), (bx1 + origin[0] + 1.5, rst_line)], SPINE)
+    for net, column in (("v1n", "inner"), ("v1p", "outer")):
+        end, y = track[net]
+        x = edge[column]
+        rect(cell, MET2, end - 0.5, y - TRACK / 2, x + 0.25, y + TRACK / 2)
+        via(cell, VIA2, x, y)
+        py = centre(pins[net][1])[1]
+        path(cell, MET3, [(x, y), (x, py)], SPINE)
+        to_pin(net, x, py)
+
+    # The reset block sits under the vdd rail, so its vss comes up the right edge on a met4 strap.
+    end, y = track["vss"]
+    rect(cell, MET2, end - 0.5, y - TRACK / 2, edge["via"] + 0.25, y + TRACK / 2)
+    via_stack(cell, edge["via"], y, MET2, MET4)
+    rect(cell, MET4, edge["strap"], 0, edge["strap"] + 1.0, y + 0.5)
+
+    # input common-mode block at the top of its region, its inputs on met2 lines to the left edge
+    block, spines = icmfb
+    origin = (region["icmfb"][0] - ix0, region["icmfb"][3] - iy1)
+    cell.add(gdstk.Reference(block, origin))
+    spine = {net: (box[0] + origin[0] + SPINE / 2, box[1] + origin[1], box[3] + origin[1])
+             for net, (layer, box) in spines.items()}
+    for net, pin in (("vgp", "icmfb_p"), ("vgn", "icmfb_n")):
+        x, _, y1 = spine[net]
+        py = centre(pins[pin][1])[1]
+        path(cell, MET3, [(x, y1 - 0.3), (x, py)], SPINE)
+        path(cell, MET2, [(PIN_LENGTH / 2, py), (x, py)], SPINE)
+        via(cell, VIA2, x, py)
+
+    # vdd drops from the rail on met4
+    x, _, y1 = spine["vdd"]
+    path(cell, MET4, [(x, y1 - 0.5), (x, rail_vdd[0])], 1.0)
+    via(cell, VIA3, x, y1 - 0.5)
+
+    # Bias lines rise from the bottom pins in the gap left of the column on met4, over the rst and
+    # vdd spines there rather than the virtual grounds', and vss comes from the array's met4 frame.
+    # vmid leaves the clamp's met3 drop to its pin, below the clamp's own jog.
+    foot = spine["vss"][1]
+    x, _, _ = spine["vmid"]
+    px, _ = centre(pins["vmid"][1])
+    riser = column_left - 4.9
+    via(cell, VIA2, px, 10.5)
+    path(cell, MET2, [(px, 10.5), (riser, 10.5)], SPINE)
+    via(cell, VIA2, riser, 10.5)
+    path(cell, MET3, [(riser, 10.5), (riser, 19.0)], SPINE)
+    via(cell, VIA3, riser, 19.0)
+    path(cell, MET4, [(riser, 19.0), (gap[0], 19.0), (gap[0], foot + 5.0), (x, foot + 5.0)], SPINE)
+    via(cell, VIA3, x, foot + 5.0)
+    x, _, _ = spine["nbias"]
+    px, py = centre(pins["nbias"][1])
+    riser = column_left - 3.4
+    path(cell, MET2, [(px, py), (px, 3.0), (riser, 3.0)], SPINE)
+    via(cell, VIA2, riser, 3.0)
+    path(cell, MET3, [(riser, 3.0), (riser, 20.5)], SPINE)
+    via(cell, VIA3, riser, 20.5)
+    path(cell, MET4, [(riser, 20.5), (gap[1], 20.5), (gap[1], foot + 3.0), (x, foot + 3.0)], SPINE)
+    via(cell, VIA3, x, foot + 3.0)
+    x, _, _ = spine["vss"]
+    path(cell, MET4, [(frame_side[2] - 1.0, foot + 7.5), (x, foot + 7.5)], 1.0)
+    cuts(cell, VIA3, (x - SPINE / 2, foot + 7.0, x + SPINE / 2, foot + 8.0), VIA3_SIZE, VIA3_PITCH, (0.15, 0.15))
+
+    for net in PORTS:
+        label(cell, *pins[net], net)
+    rect(cell, BOUNDARY, 0, 0, width, height)
+    print(f"layout: core {width:.1f} x {height:.1f} um")
+    return cell
+
+
+def device_test_cell(lib):
+    """One of each device flavour, for DRC and LVS of the drawing functions."""
+    cell = lib.new_cell("strix_int1_devices")
+    x = 0.0
+    pins = {}
+    wells = []
+    for name, kind, w, l, fingers in (("n1", "nfet_01v8", 1, 2, 1), ("n2", "nfet_01v8", 0.72, 0.5, 4),
+                                      ("n3", "nfet_01v8_lvt", 2, 0.5, 2), ("n4", "nfet_01v8", 0.42, 0.15, 1),
+                                      ("p1", "pfet_01v8", 2, 2, 2), ("p2", "pfet_01v8_lvt", 0.72, 0.5, 6),
+                                      ("p3", "pfet_01v8", 0.84, 0.15, 1)):
+        terminals = mosfet(cell, kind, x, 0, w, l, fingers)
+        for key in "gsd":
+            pins[name + key] = terminals[key]
+        pins[("vdd" if kind.startswith("p") else "vss") + name] = terminals["b"]
+        if kind.startswith("p"):
+            wells.append(terminals["b"][1])
+        x = terminals["box"][2] + 2.5
+    for body in wells:
+        rect(cell, MET1, body[0], -2.5, body[2], body[1])
+    rect(cell, MET1, wells[0][0], -2.5, wells[-1][2], -2.2)
+    for name, w, l, segments in (("r1", 0.35, 20, 1), ("r2", 0.5, 10, 1), ("r3", 0.35, 60, 4)):
+        ends = resistor_chain(cell, x + 1, 0, w, l, segments)
+        pins[name + "a"] = ends["a"]
+        pins[name + "b"] = ends["b"]
+        x = ends["box"][2] + 2.5
+    for name, (layer, box) in pins.items():
+        net = name[:3] if name[:3] in ("vdd", "vss") else name
+        label(cell, layer, box, net)
+    return cell
+
+
+def write(cell, folder):
+    path = folder / f"{cell.name}.gds"
+    out = gdstk.Library(unit=1e-6, precision=1e-9)
+    for c in [cell] + cell.dependencies(True):
+        out.add(c)
+    out.write_gds(path)
+    print(f"layout: wrote {path}")
+    return path
+
+
+def picture(gds, png):
+    """Render the layout with the kit's KLayout colours; cuts are left out to keep it legible."""
+    lyp = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    shown = [NWELL, DIFF, TAP, POLY, LI, MET1, MET2, MET3, MET4, CAPM, BOUNDARY]
+    script = f"""
+import klayout.lay as lay
+view = lay.LayoutView()
+view.load_layout({str(gds)!r}, 0)
+view.load_layer_props({str(lyp)!r})
+view.max_hier()
+view.set_config("text-visible", "false")
+for layer in view.each_layer():
+    layer.visible = (layer.source_layer, layer.source_datatype) in {shown!r}
+view.zoom_fit()
+view.save_image({str(png)!r}, 900, 460)
+"""
+    python = os.environ.get("PYTHON_EXE", sys.executable)
+    subprocess.run([python, "-c", script], check=True)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--png")
+    args = parser.parse_args()
+    folder = pathlib.Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+
+    print("layout: capacitor array")
+    array, array_pins = capacitor_array(lib)
+    for net in ("vgp", "vgn"):
+        label(array, *array_pins[net], net)
+    for net in ("c1_outp", "c1_outn"):
+        label(array, *array_pins[net + "_m3"], net)
+    label(array, *array_pins["vss"], "vss")
+    write(array, folder)
+
+    print("layout: device test cell")
+    write(device_test_cell(lib), folder)
+
+    print("layout: clamp block")
+    clamp = clamp_block(lib)
+    write(clamp_test_cell(lib, *clamp), folder)
+
+    print("layout: reset block")
+    reset = reset_block(lib)
+    write(reset_test_cell(lib, *reset), folder)
+
+    print("layout: input common-mode block")
+    icmfb = icmfb_block(lib)
+    write(icmfb_test_cell(lib, *icmfb), folder)
+
+    print("layout: core")
+    core_gds = write(core(lib, array, array_pins, clamp, reset, icmfb), folder)
+
+    if args.png:
+        print(f"layout: picture {args.png}")
+        picture(core_gds, args.png)
+
+
+if __name__ == "__main__":
+    main()

@@ -5,9 +5,9 @@ Strix is a microwatt current-input telemetry front end for a processor die, in S
 ```
                  vgp/vgn              v1p/v1n              v2p/v2n
  iin_p/iin_n ──► [ INT1 ]─────────────►[ INT2 ]─────────────►[ COMP + SR ]──► q ──► [ LOGIC ]──► bs
-  (virtual        OTA1, C1 27 pF        OTA2 Gm-C,             StrongARM,     │       retiming,
-   ground)        ICMFB, clamp          C2 5 pF                NAND latch     │       reset sync
-     ▲                                    ▲                                   │
+  (virtual        OTA1, C1 27 pF,       OTA2 Gm-C,             StrongARM,     │       retiming,
+   ground)        XCD 32 pF, ICMFB,     C2 5 pF, limiter       NAND latch     │       reset sync
+     ▲            clamp                   ▲                                   │
      └────── DAC1, 8 × 0.5 µA ◄───────────┼───────────────────────────────────┤
                                           └──── DAC2, 4 × 0.17 µA  ◄──────────┘
  BIAS: constant-gm core with start-up, iref mirror, cascode biases, vmid = VDD/2
@@ -15,30 +15,7 @@ Strix is a microwatt current-input telemetry front end for a processor die, in S
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the `signoff run` of `signoff/strix.toml` that CI makes (`make check`); the worst case over the row's corners and mismatch samples is given. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 100 C, low R and C).
-
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| ones-density error, +1 µA DC, 200 cycles | ≤ 0.02 | 0 | tt, ss, ff | met |
-| the same, 5 mismatch samples | ≤ 0.02 | 0.015 | tt | met |
-| DC transfer error at −3, −1, 0, 2, 3 µA | ≤ 0.02 | 0 | tt | met |
-| supply current while converting | ≤ 60 µA | 34.1 µA | tt | met |
-| input hold during the 3× full-scale step | ≤ 20 mV | 14.0 mV | ss | met |
-| the same, 3 mismatch samples | ≤ 20 mV | 19.98 mV | tt | met, with almost no margin |
-| recovery after the step to half scale | ≤ 20 cycles | 17 | tt | met |
-| the same at 100 C with high R and C (project row) | ≤ 20 cycles | 21 | ss, 100 C | **missed**, pending |
-| clamp leak at the linear swing limit, 5 samples | ≤ 2 nA | 1.34 nA | ff | met |
-| clamp loop phase margin | ≥ 55° | 82.1° | ss | met on the schematic; extraction pending |
-| first OTA DC gain | ≥ 55 dB | 70.0 dB | ff | met on the schematic; extraction pending |
-| first OTA differential loop margin | ≥ 45° | 52.8° | ss | met |
-| first OTA common-mode loops' margin | ≥ 45° | 55.4° | ss | met |
-| input common-mode loop margin | ≥ 45° | 48.1° | ff | met |
-| second OTA common-mode loop margin | ≥ 45° | 90.4° | ss | met |
-| start-up after a 10 µs supply ramp | ≤ 100 µs | 38.4 µs | ss | met |
-| peak SNDR, burst loss, model agreement | | | | model not built, pending |
-| logic bench, reset test, flow slack | | | | not built, pending |
-
-During the burst the clamp holds the first state at 1.12 V differential (v1p 1.51 V, v1n 0.39 V in clamp_loop at tt, about 8 units of 0.145 V), and a second copy of the clamp limits the second integrator near 1.18 V differential (a scratch copy of the step run at tt), so the bits come back 16 cycles after the step down (stuck_cycles of the step run at tt). `signoff/pending` lists everything that is not met or not built, with its best figure.
+RESULTS_TABLE
 
 ## Ports
 
@@ -53,7 +30,7 @@ During the burst the clamp holds the first state at 1.12 V differential (v1p 1.5
 
 ## Getting started
 
-The project needs ngspice, Yosys (with read_slang), the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and **signoff**, the project's sign-off tool. signoff judges every row of the specification; its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`.
+The project needs ngspice, Yosys (with read_slang), Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy, pytest and gdstk, and **signoff**, the project's sign-off tool. signoff judges every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`.
 
 Run the whole modulator at the typical corner (a quarter-scale DC input over 200 cycles, printing its ones density, density error and supply current):
 
@@ -61,30 +38,42 @@ Run the whole modulator at the typical corner (a quarter-scale DC input over 200
 make sim
 ```
 
-Run the tests (unit tests, then `signoff run` on every configuration in `signoff/`):
+Run the tests (unit tests, then `signoff run` on every configuration in `signoff/`; any `SIGNOFF FAIL` fails the command):
 
 ```
 make check
 ```
 
-`.ci/run` installs the Python packages, checks that the tools are present, compares the locked limits with `signoff lock` and then runs `make check`. The whole run takes about 15 minutes on 8 cores. `make blocks` runs the block benches that carry no locked row (bias_op, ota1_hold, ota2_dc, comp_dc, loop_coeff) at tt, ss and ff.
+`.ci/run` installs the Python packages, checks that the tools are present, compares the locked limits with `signoff lock` and then runs `make check`. The whole run takes about 25 minutes on 8 cores. Two more targets run outside CI. `make blocks` runs the block benches that carry no row (bias_op, ota1_hold, ota2_dc, comp_dc, loop_coeff) at tt, ss and ff. `make crossings` runs each block's shortest bench at the corners that the supply and temperature ranges allow beyond the locked three, and writes doc/crossings.rst.
 
-The reference current must come from a source of high output resistance, such as a cascoded mirror: the benches model it as 1 µA with 1 GΩ. With 20 MΩ, the 0.64 V at iref moves the full scale by about 3%.
+## Reference current
+
+iref must come from a source of high output resistance, such as a cascoded mirror. The benches model it as 1 µA with 1 GΩ. The pin sits at 0.80 V at tt (0.86 V at ss, 0.71 V at ff), so 20 MΩ would move the full scale by about 4%.
+
+DAC1 copies iref four times into its eight units, and a one-bit DAC turns any noise on its current into gain noise. For a −3 dBFS tone to keep the noise bench's 76 dB, iref may carry at most 0.148 nA rms from 10 Hz to 4 kHz (19 pA/√Hz at 10 Hz for a 1/f spectrum, 2.3 pA/√Hz if white). The 83 dB that an 80 dB peak SNDR needs allows 43 pA rms (5.5 pA/√Hz at 10 Hz, 0.67 pA/√Hz white). These budgets are .noise estimates of the schematic at ff, the worst corner (noise bench).
+
+## Layout
+
+The first integrator's core is drawn by `layout/strix_int1.py` (`make layout` writes build/gds/). C1 and XCD, the clamp, the input common-mode loop and the reset switches are placed and wired, and the core is DRC clean in Magic and KLayout. OTA1 is not drawn yet, and the array holds 6 of XCD's 18 units, so the core does not yet match its schematic and the rows that the specification judges on the extracted core (clamp_pm, ota1_gain) stand on `signoff/pending`. The picture is written by `python3 layout/strix_int1.py --out build/gds --png doc/strix_int1_layout.png`.
+
+![strix_int1_core as drawn so far](doc/strix_int1_layout.png)
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, with the reason for each size beside the device |
-| benches/ | ngspice decks, one per figure; benches/lib holds the sense-mirror model and the conversion run |
+| benches/ | ngspice decks, one per figure; benches/lib holds the sense-mirror model, the conversion run, the first integrator's bench set-up and the loop-margin script |
+| layout/ | the gdstk script that draws the first integrator's core |
 | rtl/ | strix_logic.sv, synthesised by `make logic` onto sky130_fd_sc_hd and written as SPICE of kit cells |
 | strixlib/ | gm/ID tables, the gate-netlist writer and the bitstream measurements |
 | sizing/ | sizing scripts that read the gm/ID tables (`make tables`) |
 | model/ | the behavioural model of the loop |
-| signoff/ | the sign-off configuration, the project's copy of the locked limits, and the pending list |
-| doc/ | design review, failure log |
-| tests/ | unit tests of the project's own measurements |
+| scripts/ | logic synthesis, and the crossing runs |
+| signoff/ | the sign-off configurations, the project's copies of the locked limits, and the pending list |
+| doc/ | design review, failure log, crossing runs |
+| tests/ | unit tests of the project's own measurements, and the planted faults |
 
 ## Signoff
 
-`signoff/strix.toml` includes `signoff/strix.limits.toml`, the locked limits, and lists the leaf blocks, the benches and the kit's standard-cell SPICE for the logic. It adds one row of its own, the step at 100 C with high capacitance. Every row that is not met, and every part of the design that is not built yet, stands on `signoff/pending` with its best figure and its reason; `make check` prints that list before the verdict.
+`signoff/strix.toml` includes `signoff/strix.limits.toml`, the locked limits, and lists the leaf blocks, the benches and the kit's standard-cell SPICE for the logic. It adds its own rows: the step at 100 C with high capacitance, the noise-limited SNR, the headroom of the converting core, the clamp's knee loop and the second integrator's limiter. `signoff/strix_int1.toml` (kind analog) includes `signoff/strix_int1.limits.toml` and judges the drawn core with DRC, LVS and extraction. Every row that is not met, and every part of the design that is not built yet, stands on `signoff/pending` with its best figure and its reason. `make check` prints that list before the verdicts.
