@@ -32,8 +32,8 @@ not exist yet and stands on ``signoff/pending``.
        per decade, which puts full clamp under a single-stage OTA's floor.
      - blocks step_hold at a crossing
      - The class-AB stage reaches 0.15 V; the headroom table has this column.
-     - crossing runs of ``step`` and ``clamp_loop`` (*not built*: crossing
-       record)
+     - ``clamp_loop`` in doc/crossings.rst (``make crossings``); the step
+       is not run at the crossings
    * - R3
      - clamp_leak at +-0.20 V missed the first state's real swing of up to
        0.27 V at ff, where the clamp leaks 3 to 5 times more.
@@ -165,7 +165,8 @@ schematic and name the bench and corner that gave them.
        stage is 1.5 times wider. The least margin is 130, 75 and 123 mV at
        tt, ss and ff, and OTA1's DC gain 70 to 73 dB at every corner.
      - ``headroom`` at every corner, row ``headroom`` (50 mV), and its
-       crossing runs in doc/crossings.rst
+       crossing runs in doc/crossings.rst, where slow transistors with low R
+       and C leave 15 mV on OTA1's CMFB tails (*open*)
    * - F3
      - With strix_int2 as OTA1's load, the output common-mode loop gained a
        resonance near 0.8 to 1 MHz that circles -1 (cmfb1_loop, tt and ff).
@@ -177,7 +178,10 @@ schematic and name the bench and corner that gave them.
        resonance's phase through 0 degrees, so no crossing nears -1; the
        resonance itself is still in the return ratio.
      - every int1 bench loads OTA1 with strix_int2 (benches/lib/int1_bench.sp);
-       ``benches/lib/loop_margin.sp`` judges every crossing
+       ``benches/lib/loop_margin.sp`` judges every crossing. At ff, 1.62 V
+       and 100 C the opened loop reads -0.8 degrees while the closed circuit
+       settles from a common-mode kick; a bench of both loops together is
+       *not built*
    * - F4
      - The loop benches built an integrator without XCD, and the clamp's
        knee reference loop had no bench. Its margin was 26 to 33 degrees.

@@ -657,17 +657,6 @@ def resistor_cell(lib, name, w, l, segments):
     return cell, ends
 
 
-def place_rotated(cell, sub, ends, x, y):
-    """Place an upright cell turned a quarter clockwise with its lower left at (x, y)."""
-    reference = gdstk.Reference(sub, (0, 0), rotation=-math.pi / 2)
-    (bx0, by0), _ = reference.bounding_box()
-    reference.origin = (x - bx0, y - by0)
-    cell.add(reference)
-    moved = {key: (ey + x - bx0, -ex + y - by0) for key, (ex, ey) in ends.items()}
-    (bx0, by0), (bx1, by1) = reference.bounding_box()
-    return moved, (bx0, by0, bx1, by1)
-
-
 def clamp_block(lib):
     """The saturation clamp: matched rows over met2 tracks, met3 spines on the left, MIMs on the right."""
     cell = lib.new_cell("strix_int1_clamp_block")
@@ -678,8 +667,8 @@ def clamp_block(lib):
     # knee and zero resistors, turned to run along the block
     knee_cell, knee_ends = resistor_cell(lib, "strix_int1_knee_resistor", 0.35, 7 * 367, KNEE_SEGMENTS)
     zero_cell, zero_ends = resistor_cell(lib, "strix_int1_zero_resistor", 0.35, 860, ZERO_SEGMENTS)
-    knee, knee_box = place_rotated(cell, knee_cell, knee_ends, rows_x, 0)
-    zero, zero_box = place_rotated(cell, zero_cell, zero_ends, rows_x, knee_box[3] + 1.0)
+    knee, knee_box = place_turned(cell, knee_cell, knee_ends, rows_x, 0, clockwise=True)
+    zero, zero_box = place_turned(cell, zero_cell, zero_ends, rows_x, knee_box[3] + 1.0, clockwise=True)
     for (ex, ey), net in ((knee["a"], "top"), (knee["b"], "knee"), (zero["a"], "knee_error")):
         rect(cell, MET2, spine_x[net], ey - 0.2, ex, ey + 0.2)
         taps[net].append(ey)
@@ -903,14 +892,17 @@ def resistor_array(lib, name, w, l, order):
     return cell, ends
 
 
-def place_turned(cell, sub, points, x, y):
-    """Place an upright cell turned a quarter anticlockwise with its lower left at (x, y)."""
-    reference = gdstk.Reference(sub, (0, 0), rotation=math.pi / 2)
+def place_turned(cell, sub, points, x, y, clockwise=False):
+    """Place an upright cell turned a quarter with its lower left at (x, y)."""
+    reference = gdstk.Reference(sub, (0, 0), rotation=-math.pi / 2 if clockwise else math.pi / 2)
     (bx0, by0), _ = reference.bounding_box()
     dx, dy = snap(x - bx0), snap(y - by0)
     reference.origin = (dx, dy)
     cell.add(reference)
-    moved = {key: (snap(-py + dx), snap(px + dy)) for key, (px, py) in points.items()}
+    if clockwise:
+        moved = {key: (snap(py + dx), snap(-px + dy)) for key, (px, py) in points.items()}
+    else:
+        moved = {key: (snap(-py + dx), snap(px + dy)) for key, (px, py) in points.items()}
     (bx0, by0), (bx1, by1) = reference.bounding_box()
     return moved, (bx0, by0, bx1, by1)
 
