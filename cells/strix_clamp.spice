@@ -49,21 +49,4 @@ XNB knee_error sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=
 XRZ knee_error knee_zero vss sky130_fd_pr__res_high_po w=0.35 l=860 $ about 0.8 MOhm, zero at 1/(2 pi R XCE)
 XCE knee_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dominant pole of the reference loop, 1.8 pF
 
-* estimated wire loads
-* The gate, knee and input nets are taken from the drawn block's extraction (C only).
-Cw_drain_n drain_n vss 2f
-Cw_drain_p drain_p vss 2f
-Cw_clamp_gate clamp_gate vss 210f
-Cw_knee knee vss 105f
-Cw_top top vss 2f
-Cw_tail tail vss 1f
-Cw_stack1 stack1 vss 1f
-Cw_stack2 stack2 vss 1f
-Cw_stack3 stack3 vss 1f
-Cw_sense sense vss 1f
-Cw_knee_error knee_error vss 1f
-Cw_knee_zero knee_zero vss 1f
-Cw_vgp vgp vss 87f
-Cw_vgn vgn vss 81f
-
 .ends strix_clamp

@@ -23,15 +23,4 @@ XKN vgn control sink_n vss sky130_fd_pr__nfet_01v8 w=10 l=8 m=4 mult=4 ad=2.9 as
 XRKP sink_p vss vss sky130_fd_pr__res_high_po w=1 l=200 $ about 65 kOhm, 0.39 V at 6 uA (tt)
 XRKN sink_n vss vss sky130_fd_pr__res_high_po w=1 l=200 $ matched to XRKP
 
-* estimated wire loads
-* Taken from the drawn block's extraction (strix_int1_icmfb_block, C only).
-Cw_common common vss 12f
-Cw_sense sense vss 27f
-Cw_control control vss 83f
-Cw_sink_p sink_p vss 28f
-Cw_sink_n sink_n vss 28f
-Cw_control_source control_source vss 20f
-Cw_vgp vgp vss 118f
-Cw_vgn vgn vss 118f
-
 .ends strix_icmfb

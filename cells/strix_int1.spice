@@ -4,7 +4,7 @@
 .include strix_icmfb.spice
 .include strix_clamp.spice
 
-* The core is the drawn block. Besides its signal ports it brings out the break point of
+* The core is the drawn block, and its wire loads come from extraction. Besides its signal ports it brings out the break point of
 * every loop that closes inside it: C1's driven plates, the clamp's source terminals, the
 * input common-mode loop's connection to the virtual grounds, both ends of OTA1's two
 * common-mode nets and the clamp's knee loop. strix_int1 ties them.
@@ -22,7 +22,8 @@ XC1N vgn c1_outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15 mult=15 $ matched to 
 * differential input capacitor
 * Slows the input difference under a current step while the output stage turns on; the
 * ota's nulling resistors are set for the load it adds.
-XCD vgp vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=18 mult=18 $ 18 units of 1.8 pF, 32.4 pF, sized with the output stage for the DAC edge and the step
+XCDP vgp vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9 mult=9 $ 18 units of 1.8 pF in all, 32.4 pF, sized with the output stage for the DAC edge and the step
+XCDN vgn vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9 mult=9 $ plates swapped, so both virtual grounds see nine bottom plates
 
 * input common-mode loop
 xicmfb vdd vss icmfb_p icmfb_n vmid nbias ncas pbias pcas strix_icmfb
@@ -38,17 +39,16 @@ XSPP vgp rst_b v1n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 XSNN vgn rst v1p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XSNP
 XSPN vgn rst_b v1p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XSPP
 
-* estimated wire loads
-Cw_vgp vgp vss 20f
-Cw_vgn vgn vss 20f
-Cw_v1p v1p vss 20f
-Cw_v1n v1n vss 20f
-Cw_rst_b rst_b vss 2f
-
 .ends strix_int1_core
 
 .subckt strix_int1 vdd vss vgp vgn v1p v1n rst vmid nbias ncas pbias pcas
 xcore vdd vss vgp vgn v1p v1n rst vmid nbias ncas pbias pcas
 + v1p v1n v1p v1n vgp vgn cmfb1_top cmfb1_top target target
 + knee_error knee_error strix_int1_core
+
+* estimated wires to the input pins and the second integrator
+Cw_vgp vgp vss 20f
+Cw_vgn vgn vss 20f
+Cw_v1p v1p vss 20f
+Cw_v1n v1n vss 20f
 .ends strix_int1

@@ -95,29 +95,4 @@ XM42 target target vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 ad=0.21 as=0.21 
 XM43 cmfb2_dump cmfb2_dump vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 m=2 mult=2 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ two fingers, 0.5 uA at balance
 XM44 target cmfb2_dump vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ takes half the sense current from target, three times the gain
 
-* estimated wire loads
-Cw_tail tail vss 3f
-Cw_top_p top_p vss 3f
-Cw_top_n top_n vss 3f
-Cw_bottom_p bottom_p vss 3f
-Cw_bottom_n bottom_n vss 3f
-Cw_sink_p sink_p vss 1f
-Cw_sink_n sink_n vss 1f
-Cw_miller_top_p miller_top_p vss 1f
-Cw_miller_top_n miller_top_n vss 1f
-Cw_miller_bottom_p miller_bottom_p vss 1f
-Cw_miller_bottom_n miller_bottom_n vss 1f
-Cw_float_p float_p vss 3f
-Cw_float_n float_n vss 3f
-Cw_replica_top replica_top vss 1f
-Cw_replica_bottom replica_bottom vss 1f
-Cw_cmfb1_sense cmfb1_sense vss 3f
-Cw_cmfb1_top cmfb1_top vss 6f
-Cw_cmfb1_tail_p cmfb1_tail_p vss 1f
-Cw_cmfb1_tail_n cmfb1_tail_n vss 1f
-Cw_target target vss 4f
-Cw_output_cm output_cm vss 3f
-Cw_cmfb2_tail_p cmfb2_tail_p vss 2f
-Cw_cmfb2_tail_n cmfb2_tail_n vss 2f
-
 .ends strix_ota1

@@ -409,3 +409,13 @@ Stray via2 under the MIM straps (via2.4, clamp test cell)
    The drain_p track ran beside vgp along the whole clamp row. The
    clamp_gate track now lies between them, which leaves 10.5 fF (drain_p to
    vgp) and 10.2 fF (drain_n to vgn), matched.
+
+Clamp loop at 35 to 37 degrees on the first whole extraction (clamp_pm, strix_int1.toml, tt and ff)
+   With OTA1 drawn, the extracted clamp loop crossed unity three times and
+   read 36.7 degrees at tt against 81 degrees on the schematic. Removing the
+   extraction's coupling capacitors one group at a time pointed to 21 fF from
+   cmfb1_top to vgn alone, where the first-stage CMFB net ran beside the
+   inverting input in the channel and on its met2 level above OTA1. A common-
+   mode net coupled to one input turns the loop's common-mode drive into a
+   differential signal. vdd now runs between the inputs and the common-mode
+   nets, and the clamp loop reads 75 to 86 degrees extracted.

@@ -83,7 +83,8 @@ RES_SPACE = 0.5            # between the segments of a chain, clear of the 0.35 
 
 # capacitor array
 UNIT = 30.0                 # cap_mim_m3_1 unit, 1.8 pF
-SITES = 6                   # units a side
+ROWS = 8
+COLUMNS = 6
 PLATE_OVER_CAPM = 0.2
 TOP_INSET = 0.1
 VIA3_INSET = 0.2
@@ -91,7 +92,7 @@ FINGER = 1.0
 FINGER_PITCH = 14
 CAPM_TO_METAL3 = 1.4        # unrelated metal3 keeps 1.34 from capm in Magic's rules
 COLUMN_CHANNEL = 5.4
-ROW_CHANNEL = 6.0
+ROW_CHANNEL = 7.5
 BUS = 1.0
 BUS_PITCH = 1.5
 VIA2_OVER = 0.085           # metal past via2 along a bus
@@ -112,11 +113,16 @@ EDGE = 6.0
 COLUMN_WIDTH = 250.0
 COLUMN_GAP = 8.0
 REGION_GAP = 5.0
-# device regions from the top of the column: the top row is as tall as the input common-mode
-# block, OTA1 takes the rest of TOP_ROWS, and the clamp keeps its place at the foot
+ROUTE_GAP = 8.0             # between rows of regions, room for the jogs of OTA1's nets
+# device regions from the top of the column: the input common-mode block and the reset switches,
+# then OTA1's devices and passives, then the clamp
 RESET_WIDTH = 24.0
-TOP_ROWS = 130.0
 CLAMP_HEIGHT = 70.0
+# OTA1's nets that rise through the channel right of the input common-mode block, with vdd
+# between the inputs and the common-mode nets, which must not couple to one input alone
+CHANNEL_NETS = ("inp", "inn", "vdd", "cmfb1_top", "cmfb1_gate", "target", "target_gate")
+# bias nets that rise from the bottom pins in the strip right of the passives, with their met2 levels
+STRIP_NETS = {"vmid": 10.5, "nbias": 3.0, "ncas": 8.6, "pbias": 11.3, "vss": None}
 PORTS = ("vdd vss vgp vgn v1p v1n rst vmid nbias ncas pbias pcas c1_outp c1_outn clamp_p clamp_n "
          "icmfb_p icmfb_n cmfb1_top cmfb1_gate target target_gate knee_error knee_gate").split()
 
@@ -334,6 +340,9 @@ TRACK_PITCH = 0.62
 TRACK_CLEAR = 0.5
 SPINE = 0.5
 SPINE_PITCH = 1.1
+JOINER_OFFSET = 0.5         # first joiner past a ring, clear of its met1 side
+JOINER_PITCH = 0.4
+JOINERS_PER_GAP = 3         # the next ring's body riser leaves room for three
 
 
 def via_stack(cell, x, y, low, high):
@@ -367,7 +376,7 @@ def band(cell, groups, x, y, above, below, left=None, trim=()):
     source), each unit on its own diffusion with y its lower edge. Gates rise on met1 to the tracks
     above the rings, and a source or drain column rises or drops to the track of its net. The gates
     on a group's shared net are joined by a poly bar instead, which is contacted only at the units
-    whose drain is that net, and only the first of them rises to the track. A net on both sides is joined at the right end. left gives where a
+    whose drain is that net, and only the first of them rises to the track. A net on both sides is joined past the last ring, or, if its tracks are trimmed, in the gap after the ring where the shorter of them ends, three to a gap. left gives where a
     track starts, by net or by (side, net), and the tracks of nets in trim end at their last
     connection. Returns the tracks by net (above and below) and the extent.
     """
@@ -378,6 +387,7 @@ def band(cell, groups, x, y, above, below, left=None, trim=()):
     high = {net: ring_top + well + TRACK_CLEAR + i * TRACK_PITCH for i, net in enumerate(above)}
     low = {net: ring_bottom - well - TRACK_CLEAR - TRACK - i * TRACK_PITCH for i, net in enumerate(below)}
     reached = {}
+    edges = []
 
     def riser(cx, y0, net, up):
         """Run a met1 column from y0 to its track and drop a via1 there."""
@@ -480,9 +490,20 @@ def band(cell, groups, x, y, above, below, left=None, trim=()):
         if pmos:
             rect(cell, NWELL, *grow(outer, WELL_OVER_TAP))
         right = outer[2] + well
+        edges.append(outer[2])
         ux = right + GROUP_GAP + well + TAP_GAP + TAP_WIDTH
 
-    # tracks, with nets on both sides joined past the last ring
+    # joiners past the last ring, or in the gap after the ring where a trimmed net's shorter track ends
+    joiners = {}
+    for net in [net for net in above if net in low]:
+        last = min(max(reached[("above", net)]), max(reached[("below", net)])) if net in trim else edges[-1]
+        edge = min(e for e in edges if e >= last - 1e-6)
+        taken = sum(1 for j in joiners.values() if j[1] == edge)
+        if taken >= JOINERS_PER_GAP and edge != edges[-1]:
+            raise ValueError(f"no room to join {net} after the ring ending at {edge:.2f}")
+        joiners[net] = (edge + JOINER_OFFSET + taken * JOINER_PITCH, edge)
+
+    # tracks, trimmed ones reaching their joiner
     left = left or {}
     tracks = {}
     for side, table in (("above", high), ("below", low)):
@@ -493,62 +514,70 @@ def band(cell, groups, x, y, above, below, left=None, trim=()):
                 end = max(reached[(side, net)]) + 0.5
                 if (side, net) not in left and net not in left:
                     start = min(reached[(side, net)]) - 0.5
+            if net in joiners:
+                start = min(start, joiners[net][0] - 0.3)
+                end = max(end, joiners[net][0] + 0.3)
             tracks[(side, net)] = rect(cell, MET2, start, ty, end, ty + TRACK)[1]
-    for net in set(high) & set(low):
-        cx = right + 0.6
+    for net, (cx, _) in joiners.items():
         rect(cell, MET1, cx - MET1_STRIP / 2, low[net], cx + MET1_STRIP / 2, high[net] + TRACK)
         for ty in (low[net], high[net]):
             via(cell, VIA1, cx, ty + TRACK / 2)
     top = max([ring_top + well] + [ty + TRACK for ty in high.values()])
     bottom = min([ring_bottom - well] + list(low.values()))
-    return {"tracks": tracks, "box": (x - well, bottom, right + 1.0, top)}
+    far = max([right + 1.0] + [cx + 0.5 for cx, _ in joiners.values()])
+    return {"tracks": tracks, "box": (x - well, bottom, far, top)}
 
 
 # capacitor array
 
 def unit_pattern():
-    """Place XC1P (p), XC1N (n) and XCD (d) on the grid, row by row from the bottom.
+    """Place XC1P (p), XC1N (n) and XCD's halves (a, b) on the grid, row by row from the bottom.
 
-    Every pair of sites mirrored through the centre holds one kind, except the pair next to
-    the centre, which is split between p and n, so both centroids sit 1/30 of a pitch off it.
+    Every pair of sites mirrored through the centre holds one kind of C1, except the pair next to
+    the centre, which is split between p and n, so both centroids sit 1/30 of a pitch off it. Each
+    of XCD's mirrored pairs holds one unit of each half, whose plates are swapped so that the two
+    virtual grounds carry equal plate parasitics.
     """
-    pattern = [[None] * 6 for _ in range(6)]
-    for r, c in ((0, 0), (5, 5), (0, 5), (5, 0), (2, 0), (3, 5)):
-        pattern[r][c] = "d"
-    for r in range(SITES):
-        for c in range(SITES):
+    pattern = [[None] * COLUMNS for _ in range(ROWS)]
+    across = [(0, c) for c in range(COLUMNS)] + [(2, 0), (5, 0), (3, 0)]
+    for r, c in across:
+        pattern[r][c] = "a"
+        pattern[ROWS - 1 - r][COLUMNS - 1 - c] = "b"
+    for r in range(ROWS):
+        for c in range(COLUMNS):
             if pattern[r][c] is None:
                 pattern[r][c] = "p" if (r + c) % 2 == 0 else "n"
-    pattern[2][3] = "p"
+    pattern[3][3] = "n"
     return pattern
 
 
 def capacitor_array(lib):
-    """C1 (15 + 15 units) and XCD (6 units) on one grid inside a ring of narrow dummies."""
+    """C1 (15 + 15 units) and XCD (9 + 9 units) on one grid inside a ring of narrow dummies."""
     unit = lib.new_cell("strix_mim_unit")
     mim(unit, 0, 0, UNIT, UNIT)
     cell = lib.new_cell("strix_int1_capacitors")
     pattern = unit_pattern()
-    top_net = {"p": "vgp", "n": "vgn", "d": "vgp"}
-    bottom_net = {"p": "c1_outn", "n": "c1_outp", "d": "vgn"}
+    top_net = {"p": "vgp", "n": "vgn", "a": "vgp", "b": "vgn"}
+    bottom_net = {"p": "c1_outn", "n": "c1_outp", "a": "vgn", "b": "vgp"}
     column_pitch = UNIT + COLUMN_CHANNEL
     row_pitch = UNIT + ROW_CHANNEL
-    width = SITES * UNIT + (SITES - 1) * COLUMN_CHANNEL
-    height = SITES * UNIT + (SITES - 1) * ROW_CHANNEL
+    width = COLUMNS * UNIT + (COLUMNS - 1) * COLUMN_CHANNEL
+    height = ROWS * UNIT + (ROWS - 1) * ROW_CHANNEL
 
     # buses, top plates on met3 between the columns and bottom plates on met2 between the rows
     column_bus = {}
-    for c in range(SITES):
+    for c in range(COLUMNS):
         left = c * column_pitch - COLUMN_CHANNEL
         column_bus[c] = {"vgp": left + CAPM_TO_METAL3, "vgn": left + COLUMN_CHANNEL - CAPM_TO_METAL3 - BUS}
     row_bus = {}
-    for r in range(SITES):
+    for r in range(ROWS):
         bottom = r * row_pitch - ROW_CHANNEL
-        row_bus[r] = {net: bottom + CAPM_TO_METAL3 + i * BUS_PITCH for i, net in enumerate(("c1_outp", "c1_outn", "vgn"))}
+        row_bus[r] = {net: bottom + CAPM_TO_METAL3 + i * BUS_PITCH
+                      for i, net in enumerate(("c1_outp", "c1_outn", "vgp", "vgn"))}
 
     # units and their tabs
-    for r in range(SITES):
-        for c in range(SITES):
+    for r in range(ROWS):
+        for c in range(COLUMNS):
             kind = pattern[r][c]
             x, y = c * column_pitch, r * row_pitch
             cell.add(gdstk.Reference(unit, (x, y)))
@@ -563,14 +592,14 @@ def capacitor_array(lib):
 
     # dummy ring, both plates tied to vss through a met4 frame
     dummy_low = -COLUMN_CHANNEL - DUMMY, -ROW_CHANNEL - DUMMY
-    spans_x = [(dummy_low[0], DUMMY)] + [(c * column_pitch, UNIT) for c in range(SITES)] + [(width + COLUMN_CHANNEL, DUMMY)]
-    spans_y = [(dummy_low[1], DUMMY)] + [(r * row_pitch, UNIT) for r in range(SITES)] + [(height + ROW_CHANNEL, DUMMY)]
+    spans_x = [(dummy_low[0], DUMMY)] + [(c * column_pitch, UNIT) for c in range(COLUMNS)] + [(width + COLUMN_CHANNEL, DUMMY)]
+    spans_y = [(dummy_low[1], DUMMY)] + [(r * row_pitch, UNIT) for r in range(ROWS)] + [(height + ROW_CHANNEL, DUMMY)]
     for i, (x, w) in enumerate(spans_x):
         for j, (y, l) in enumerate(spans_y):
-            if 0 < i <= SITES and 0 < j <= SITES:
+            if 0 < i <= COLUMNS and 0 < j <= ROWS:
                 continue
             capm = mim(cell, x, y, w, l)
-            axis = 0 if i in (0, SITES + 1) else 1
+            axis = 0 if i in (0, COLUMNS + 1) else 1
             low = (i if axis == 0 else j) == 0
             edge, sign = (capm[axis], -1) if low else (capm[axis + 2], 1)
             strip = list(capm)
@@ -594,31 +623,28 @@ def capacitor_array(lib):
         y0 = outer[3] + GAP + i * (COLLECTOR + GAP)
         top_collector[net] = (y0, y0 + COLLECTOR)
     right_collector = {}
-    for i, net in enumerate(("c1_outp", "c1_outn", "vgn")):
+    for i, net in enumerate(("c1_outp", "c1_outn", "vgp", "vgn")):
         x0 = outer[2] + GAP + i * (COLLECTOR + GAP)
         right_collector[net] = (x0, x0 + COLLECTOR)
-    collector_right = right_collector["vgn"][1]
-    collector_top = top_collector["vgn"][1]
-    for c in range(SITES):
+    for c in range(COLUMNS):
         for net, x0 in column_bus[c].items():
             y0, y1 = top_collector[net]
             rect(cell, MET3, x0, 0, x0 + BUS, y1)
             cuts(cell, VIA2, (x0, y0, x0 + BUS, y1), VIA2_SIZE, VIA2_PITCH, VIA2_OVER)
-    for r in range(SITES):
+    for r in range(ROWS):
         for net, y0 in row_bus[r].items():
             x0, x1 = right_collector[net]
             rect(cell, MET2, -COLUMN_CHANNEL + GAP, y0, x1, y0 + BUS)
             cuts(cell, VIA2, (x0, y0, x1, y0 + BUS), VIA2_SIZE, VIA2_PITCH, VIA2_OVER)
     pins = {}
     for net, (y0, y1) in top_collector.items():
-        x1 = collector_right if net == "vgn" else column_bus[SITES - 1]["vgp"] + BUS
-        pins[net] = rect(cell, MET2, outer[0], y0, x1, y1)
+        pins[net] = rect(cell, MET2, outer[0], y0, right_collector[net][1], y1)
     for net, (x0, x1) in right_collector.items():
-        y1 = collector_top if net == "vgn" else row_bus[SITES - 1][net] + BUS
+        y1 = top_collector[net][1] if net in top_collector else row_bus[ROWS - 1][net] + BUS
         pins[net + "_m3"] = rect(cell, MET3, x0, outer[1], x0 + COLLECTOR, y1)
-    y0, y1 = top_collector["vgn"]
-    x0, x1 = right_collector["vgn"]
-    cuts(cell, VIA2, (x0, y0, x1, y1), VIA2_SIZE, VIA2_PITCH, VIA2_OVER)
+    for net, (y0, y1) in top_collector.items():
+        x0, x1 = right_collector[net]
+        cuts(cell, VIA2, (x0, y0, x1, y1), VIA2_SIZE, VIA2_PITCH, VIA2_OVER)
     pins["vss"] = (MET4, frame[0])
     pins["vss_side"] = (MET4, frame[3])
     return cell, pins
@@ -1012,9 +1038,344 @@ def icmfb_test_cell(lib, block, pins):
     return cell
 
 
+# OTA1 devices
+OTA1_LEFT = ("vdd vss inp inn vmid nbias ncas pbias pcas cmfb1_top cmfb1_gate target target_gate").split()
+OTA1_RIGHT = ("outp outn output_cm top_p bottom_p top_n bottom_n").split()
+ROW_GAP = 0.5
+JUMPER_PITCH = 1.0
+RIGHT_SPINE_PITCH = 1.6     # the passives' nets couple less a little further apart
+# Units by schematic device; a dummy "d" in an order takes the size of its neighbour.
+OTA1_UNITS = {
+    "m1": (6.4, 2, "top_p", "inp", "tail"), "m2": (6.4, 2, "top_n", "inn", "tail"),
+    "m3": (1, 2, "tail", "nbias", "vss"),
+    "m4": (2, 2, "top_p", "cmfb1_gate", "vdd"), "m5": (2, 2, "top_n", "cmfb1_gate", "vdd"),
+    "m8": (1.2, 0.5, "top_p", "float_n", "bottom_p"), "m10": (1.2, 0.5, "top_n", "float_n", "bottom_n"),
+    "m9": (2.1, 0.5, "bottom_p", "float_p", "top_p"), "m11": (2.1, 0.5, "bottom_n", "float_p", "top_n"),
+    "m12": (1, 1, "bottom_p", "ncas", "sink_p"), "m13": (1, 1, "bottom_n", "ncas", "sink_n"),
+    "m14": (1, 2, "sink_p", "nbias", "vss"), "m15": (1, 2, "sink_n", "nbias", "vss"),
+    "m16": (1, 2, "cmfb1_top", "cmfb1_sense", "vss"), "m17": (2, 2, "cmfb1_top", "cmfb1_top", "vdd"),
+    "m18": (0.72, 0.5, "outp", "top_p", "vdd"), "m20": (0.72, 0.5, "outn", "top_n", "vdd"),
+    "m19": (0.72, 0.5, "outp", "bottom_p", "vss"), "m21": (0.72, 0.5, "outn", "bottom_n", "vss"),
+    "m22": (0.72, 0.5, "replica_top", "replica_top", "vdd"), "m23": (2.1, 0.5, "float_p", "float_p", "replica_top"),
+    "m24": (1, 2, "float_p", "nbias", "vss"), "m25": (0.72, 0.5, "replica_bottom", "replica_bottom", "vss"),
+    "m26": (1.2, 0.5, "float_n", "float_n", "replica_bottom"), "m27": (2, 2, "float_n", "pbias", "vdd"),
+    "m28": (2, 2, "cmfb1_tail_p", "pbias", "vdd"), "m31": (2, 2, "cmfb1_tail_n", "pbias", "vdd"),
+    "m29": (0.5, 2, "cmfb1_sense", "bottom_p", "cmfb1_tail_p"),
+    "m30": (0.5, 2, "cmfb1_dump", "target_gate", "cmfb1_tail_p"),
+    "m32": (0.5, 2, "cmfb1_sense", "bottom_n", "cmfb1_tail_n"),
+    "m33": (0.5, 2, "cmfb1_dump", "target_gate", "cmfb1_tail_n"),
+    "m34": (1, 2, "cmfb1_sense", "cmfb1_sense", "vss"), "m35": (1, 2, "cmfb1_dump", "cmfb1_dump", "vss"),
+    "m36": (2, 2, "cmfb2_tail_p", "pbias", "vdd"), "m39": (2, 2, "cmfb2_tail_n", "pbias", "vdd"),
+    "m37": (2.7, 1, "cmfb2_dump", "output_cm", "cmfb2_tail_p"), "m38": (2.7, 1, "target", "vmid", "cmfb2_tail_p"),
+    "m40": (2.7, 1, "cmfb2_dump", "output_cm", "cmfb2_tail_n"), "m41": (2.7, 1, "target", "vmid", "cmfb2_tail_n"),
+    "m42": (0.72, 0.5, "target", "target", "vss"), "m43": (0.72, 0.5, "cmfb2_dump", "cmfb2_dump", "vss"),
+    "m44": (0.72, 0.5, "target", "cmfb2_dump", "vss"),
+}
+# Rows from the bottom: the input pair between the halves of its tail, and the output nmos; the
+# folding sources and the output pmos, with the class-AB control nearest the passives' spines; the
+# common-mode loops with the branch sinks and cascodes, flush with the right end. Each row is its
+# groups, its nets above and below, and whether it sits at the right. Power tracks run the whole row
+# between the halves' long tracks, and short tracks leave gaps between the others where they end, so
+# that the halves couple less.
+OTA1_ROWS = (
+    ((("nfet_01v8", "vss", "d m3 m3 m3 m3 m3 m3"),
+      ("nfet_01v8_lvt", "vss", "d m1 m2 m2 m1 m1 m2 m2 m1 d"),
+      ("nfet_01v8", "vss", "m3 m3 m3 m3 m3 m3 d"),
+      ("nfet_01v8", "vss", "d " + "m19 m21 m21 m19 " * 9 + "d")),
+     ("bottom_p nbias vss inp bottom_n inn").split(),
+     ("outp top_p vss top_n outn tail").split(), False),
+    ((("pfet_01v8", "vdd", "d " + "m4 m5 m5 m4 " * 4 + "d"),
+      ("pfet_01v8_lvt", "vdd", "d " + "m18 m20 m20 m18 " * 4 + "m18 m20 d"),
+      ("pfet_01v8", "vdd", "m27"),
+      ("nfet_01v8_lvt", "vss", "d m8 m10 m26 d"),
+      ("nfet_01v8", "vss", "m25 m25 m24"),
+      ("pfet_01v8_lvt", "vdd", "d m9 m11 m23 m22 d")),
+     ("top_p vdd top_n cmfb1_gate pbias nbias vss float_p float_n replica_top replica_bottom").split(),
+     ("top_p float_n vdd replica_top top_n replica_bottom bottom_p vss bottom_n float_p outp outn").split(), False),
+    ((("nfet_01v8", "vss", "d m43 m42 m44 m43 d"),
+      ("pfet_01v8", "vdd", "m36 m39 m28 m31 m17"),
+      ("pfet_01v8_lvt", "vdd", "d m37 m38 m41 m40 d"),
+      ("nfet_01v8", "vss", "d m14 m15 m15 m14 d"),
+      ("nfet_01v8", "vss", "d m12 m13 m13 m12 d"),
+      ("nfet_01v8", "vss", "m35 m16 m34"),
+      ("pfet_01v8_lvt", "vdd", "d m29 m30 m33 m32 d")),
+     ("bottom_p cmfb2_dump vdd vmid bottom_n target vss output_cm target_gate cmfb1_sense cmfb1_dump pbias "
+      "cmfb1_top nbias ncas").split(),
+     ("vss sink_p sink_n cmfb2_dump target cmfb2_tail_p cmfb2_tail_n cmfb1_tail_p cmfb1_tail_n").split(), True),
+)
+OTA1_POWER = ("vdd", "vss")
+# nets joined between the two lower rows: the side in the lower row and in the upper one
+OTA1_JUMPERS = (("top_p", "below", "below"), ("top_n", "below", "below"))
+
+
+def unit_groups(groups):
+    """Turn each group's order of device names into units, a dummy taking its neighbour's size."""
+    result = []
+    for kind, body, order in groups:
+        names = order.split()
+        units = []
+        for i, name in enumerate(names):
+            if name == "d":
+                w, l = OTA1_UNITS[names[i + 1] if i == 0 else names[i - 1]][:2]
+                units.append((w, l, body, body, body))
+            else:
+                units.append(OTA1_UNITS[name])
+        result.append((kind, body, units))
+    return result
+
+
+def signal_nets(above, below):
+    return [net for net in above + below if net not in OTA1_POWER]
+
+
+def lengthen(cell, box, x):
+    """Lengthen a track so that a via2 at x lands on it."""
+    rect(cell, MET2, min(box[0], x - 0.25), box[1], max(box[2], x + 0.25), box[3])
+
+
+def ota1_devices_block(lib):
+    """Every MOS of the first OTA in three rows, outer nets on spines at the left edge, the passives' at the right."""
+    cell = lib.new_cell("strix_int1_ota1_devices")
+    spine_x = {net: 0.5 + i * SPINE_PITCH for i, net in enumerate(OTA1_LEFT)}
+    rows_x = spine_x[OTA1_LEFT[-1]] + SPINE + 1.5
+    scratch = gdstk.Cell("scratch")
+
+    # rows, each net of a left spine starting there
+    rows = []
+    for groups, above, below, at_right in OTA1_ROWS:
+        nets = set(above) | set(below)
+        left = {net: spine_x[net] for net in OTA1_LEFT if net in nets}
+
+        # start only the upper track of a joined signal net on its spine
+        for net in set(above) & set(below) & set(left) - set(OTA1_POWER):
+            left[("above", net)] = left.pop(net)
+        rows.append((unit_groups(groups), above, below, at_right, left))
+
+    # trial rows, to learn their extents
+    extents = [band(scratch, units, 0, 0, above, below, trim=signal_nets(above, below))["box"]
+               for units, above, below, _, _ in rows]
+    band_right = max(rows_x + box[2] - box[0] for box, row in zip(extents, rows) if not row[3])
+
+    # rows stacked from the bottom, the common-mode row flush with the right end
+    drawn = []
+    base = 0.0
+    for (units, above, below, at_right, left), box in zip(rows, extents):
+        x = band_right - box[2] if at_right else rows_x - box[0]
+        y = base - box[1]
+        drawn.append(band(cell, units, x, y, above, below, left, signal_nets(above, below)))
+        base = drawn[-1]["box"][3] + ROW_GAP
+    block_bottom = drawn[0]["box"][1] - 1.0
+    block_top = drawn[-1]["box"][3] + 1.0
+
+    # jumpers between rows on met3, at the middle of the tracks' overlap or of the gap between them
+    taken = []
+    for net, lower_side, upper_side in OTA1_JUMPERS:
+        lower = drawn[0]["tracks"][(lower_side, net)]
+        upper = drawn[1]["tracks"][(upper_side, net)]
+        lo, hi = max(lower[0], upper[0]), min(lower[2], upper[2])
+        x = snap((lo + hi) / 2)
+        while any(abs(x - t) < JUMPER_PITCH for t in taken):
+            x += JUMPER_PITCH
+        taken.append(x)
+        y0, y1 = (lower[1] + lower[3]) / 2, (upper[1] + upper[3]) / 2
+        lengthen(cell, lower, x)
+        lengthen(cell, upper, x)
+        rect(cell, MET3, x - SPINE / 2, y0 - SPINE / 2, x + SPINE / 2, y1 + SPINE / 2)
+        via(cell, VIA2, x, y0)
+        via(cell, VIA2, x, y1)
+
+    # spines, the left ones fed by tracks that start on them, the right ones by tracks led to them
+    right_x = max(d["box"][2] for d in drawn) + 0.5
+    spine_x.update({net: right_x + i * RIGHT_SPINE_PITCH for i, net in enumerate(OTA1_RIGHT)})
+    pins = {}
+    for net, x in spine_x.items():
+        pins[net] = rect(cell, MET3, x, block_bottom, x + SPINE, block_top)
+    for d, (units, above, below, at_right, left) in zip(drawn, rows):
+        for (side, net), box in d["tracks"].items():
+            if (side, net) in left or net in left:
+                via(cell, VIA2, spine_x[net] + SPINE / 2, (box[1] + box[3]) / 2)
+        for net in OTA1_RIGHT:
+            ends = [d["tracks"][(side, net)] for side in ("above", "below") if (side, net) in d["tracks"]]
+            if not ends:
+                continue
+            box = max(ends, key=lambda end: end[2])
+            rect(cell, MET2, box[2] - 0.5, box[1], spine_x[net] + SPINE, box[3])
+            via(cell, VIA2, spine_x[net] + SPINE / 2, (box[1] + box[3]) / 2)
+    width = spine_x[OTA1_RIGHT[-1]] + SPINE + 0.5
+    rect(cell, BOUNDARY, 0, block_bottom, width, block_top)
+    print(f"layout: first OTA devices {width:.1f} x {block_top - block_bottom:.1f} um")
+    return cell, pins
+
+
+def ota1_devices_test_cell(lib, block, pins):
+    cell = lib.new_cell("strix_int1_ota1_devices_test")
+    cell.add(gdstk.Reference(block))
+    for net, (layer, box) in pins.items():
+        label(cell, MET3, (box[0], box[3] - 1.0, box[2], box[3]), net)
+    return cell
+
+
+# OTA1 passives
+
+OUTPUT_SENSE_SEGMENTS = 10  # XR9 and XR10, 215 um each
+MILLER_SEGMENTS = 4         # XR1 to XR4, 75 um each
+# Each sense resistor's segments are interleaved in pairs, so both share one centroid.
+OUTPUT_SENSE_ORDER = ["dummy"] + ["r9", "r10", "r10", "r9"] * (OUTPUT_SENSE_SEGMENTS // 2) + ["dummy"]
+# The four Miller resistors are mirrored twice about their own middle, so all four share one
+# centroid; their first segments end on the outer nets and their last on the capacitors.
+MILLER_ORDER = ["dummy"] + "r1 r2 r3 r4 r4 r3 r2 r1".split() * (MILLER_SEGMENTS // 2) + ["dummy"]
+PASSIVE_ENDS = {("r9", 0): "outp", ("r9", 1): "output_cm", ("r10", 0): "outn", ("r10", 1): "output_cm",
+                ("r1", 0): "top_p", ("r1", 1): "miller_top_p", ("r2", 0): "bottom_p", ("r2", 1): "miller_bottom_p",
+                ("r3", 0): "top_n", ("r3", 1): "miller_top_n", ("r4", 0): "bottom_n", ("r4", 1): "miller_bottom_n"}
+# Capacitors in one row from the left, as (top plate, bottom plate, side): the sense pair, then
+# the Miller four mirrored between the halves.
+PASSIVE_CAPACITORS = [("outp", "output_cm", 16.0), ("outn", "output_cm", 16.0),
+                      ("miller_top_p", "outp", 11.2), ("miller_bottom_p", "outp", 11.2),
+                      ("miller_bottom_n", "outn", 11.2), ("miller_top_n", "outn", 11.2)]
+# met2 lines above the Miller resistors, from the bottom up. Each Miller net runs beside its own
+# half's output, so that its coupling adds to its own capacitor, and beside no net of the other half.
+PASSIVE_LINES = ("miller_top_p", "outp", "miller_bottom_p", "output_cm", "miller_bottom_n", "outn", "miller_top_n")
+PASSIVE_NETS = ("outp", "outn", "output_cm", "top_p", "bottom_p", "top_n", "bottom_n")
+MILLER_NETS = ("miller_top_p", "miller_bottom_p", "miller_top_n", "miller_bottom_n")
+VSS_CLEAR = 0.6             # vss line to a resistor array's implants
+PASSIVE_LINE = 0.5          # met2 line to a spine
+PASSIVE_LINE_PITCH = 0.9
+STUB_RISE = 2.0             # top plate's via stack above its capm, met3 clear of the capm by 1.75
+TIE_LENGTH = 1.2
+
+
+def substrate_tie(cell, x, y):
+    """Draw a p+ tap strip along a met1 line of height y, from x to the right."""
+    tap = rect(cell, TAP, x, y - TAP_WIDTH / 2, x + TIE_LENGTH, y + TAP_WIDTH / 2)[1]
+    rect(cell, LI, *tap)
+    rect(cell, PSDM, *grow(tap, IMPLANT_OVER_DIFF))
+    cuts(cell, LICON, tap, CONTACT, LICON_PITCH, (TAP_OVER_CONTACT, 0))
+    cuts(cell, MCON, tap, CONTACT, MCON_PITCH, (MET1_END_OVER_MCON, 0))
+
+
+def ota1_passives_block(lib):
+    """OTA1's Miller and output sense passives: sense resistors along the floor, MIMs and Miller resistors above."""
+    cell = lib.new_cell("strix_int1_ota1_passives")
+    inner_x = 1.0
+    scratch = gdstk.Cell("scratch")
+
+    # sense resistors along the floor, turned so that their ends face the spines
+    sense_cell, sense_points = resistor_array(lib, "strix_int1_ota1_pas_sense_resistors", 0.35,
+                                              2150 / OUTPUT_SENSE_SEGMENTS, OUTPUT_SENSE_ORDER)
+    vss_lines = [0.5]
+    sense, sense_box = place_turned(cell, sense_cell, sense_points, inner_x, vss_lines[0] + VSS_CLEAR)
+    vss_lines.append(sense_box[3] + VSS_CLEAR)
+    sense_face = max(x for x, _ in sense.values())
+    spine_x = {net: snap(sense_face + 1.5) + i * SPINE_PITCH for i, net in enumerate(("vss",) + PASSIVE_NETS)}
+    vss_centre = spine_x["vss"] + SPINE / 2
+
+    # Miller resistors above the sense resistors' right end, with a met3 column for each Miller net
+    # between them and the vss spine, which parts the columns from the outputs' spines
+    column_x = {net: spine_x["vss"] - (len(MILLER_NETS) - i) * SPINE_PITCH + SPINE / 2
+                for i, net in enumerate(MILLER_NETS)}
+    miller_cell, miller_points = resistor_array(lib, "strix_int1_ota1_pas_miller_resistors", 0.5,
+                                                300 / MILLER_SEGMENTS, MILLER_ORDER)
+    trial, _ = place_turned(scratch, miller_cell, miller_points, 0, 0)
+    offset = max(x for x, _ in trial.values())
+    row_y = vss_lines[1] + VSS_CLEAR
+    miller, miller_box = place_turned(cell, miller_cell, miller_points,
+                                      min(column_x.values()) - SPINE / 2 - 1.0 - offset, row_y)
+
+    # Dummies' ends drop to the vss line below their array, except the sense array's upper dummy,
+    # which rises to the line between the arrays, and the Miller array's upper right end, which
+    # goes straight to the vss spine so that no vss line runs under the met2 lines above.
+    taps = {net: [] for net in spine_x}
+    vias = {net: [] for net in spine_x}
+    upper_right = (len(MILLER_ORDER) - 1, "a")
+    for points, box, lower, upper in ((sense, sense_box, 0, 1), (miller, miller_box, 1, 1)):
+        middle = (box[1] + box[3]) / 2
+        for key, (x, y) in points.items():
+            if key in PASSIVE_ENDS:
+                continue
+            if points is miller and key == upper_right:
+                rect(cell, MET1, x - RES_PAD / 2, y - RES_PAD / 2, vss_centre, y + RES_PAD / 2)
+                taps["vss"].append(y)
+                continue
+            line = lower if y < middle else upper
+            rect(cell, MET1, x - RES_PAD / 2, min(y, vss_lines[line]) - 0.13, x + RES_PAD / 2,
+                 max(y, vss_lines[line]) + 0.13)
+    for y in vss_lines:
+        rect(cell, MET1, inner_x, y - 0.13, vss_centre, y + 0.13)
+        taps["vss"].append(y)
+    substrate_tie(cell, inner_x, vss_lines[0])
+
+    # resistor ends on met1, to a spine or to a Miller net's column
+    line_y = {net: miller_box[3] + 0.55 + i * PASSIVE_LINE_PITCH for i, net in enumerate(PASSIVE_LINES)}
+    for points in (sense, miller):
+        for key, (x, y) in points.items():
+            if key not in PASSIVE_ENDS:
+                continue
+            net = PASSIVE_ENDS[key]
+            target = column_x[net] if net in column_x else spine_x[net] + SPINE / 2
+            rect(cell, MET1, x - RES_PAD / 2, y - RES_PAD / 2, target, y + RES_PAD / 2)
+            if net in column_x:
+                via_stack(cell, target, y, MET1, MET3)
+                path(cell, MET3, [(target, y), (target, line_y[net])], SPINE)
+                via(cell, VIA2, target, line_y[net])
+            else:
+                taps[net].append(y)
+
+    # capacitors in a row left of the Miller resistors, each plate led up on met3 to its net's line
+    line_start = {}
+    x = inner_x + PLATE_OVER_CAPM + 0.2
+    capm_y = row_y + PLATE_OVER_CAPM + 0.3
+    for top, bottom, side in PASSIVE_CAPACITORS:
+        capm = mim(cell, x, capm_y, side, side)
+        spine = capm[0] + TOP_INSET
+        riser = spine + FINGER / 2
+        pad = capm[3] + STUB_RISE
+        rect(cell, MET4, spine, capm[3] - TOP_INSET, spine + FINGER, pad + 0.25)
+        via_stack(cell, riser, pad, MET3, MET4)
+        path(cell, MET3, [(riser, pad), (riser, line_y[top])], SPINE)
+        via(cell, VIA2, riser, line_y[top])
+        tab = rect(cell, MET3, capm[2] - 2.5, capm[3], capm[2] - 1.0, line_y[bottom] + PASSIVE_LINE / 2)[1]
+        cuts(cell, VIA2, (tab[0], line_y[bottom] - PASSIVE_LINE / 2, tab[2], line_y[bottom] + PASSIVE_LINE / 2),
+             VIA2_SIZE, VIA2_PITCH, VIA2_OVER)
+        line_start.setdefault(top, riser - SPINE / 2)
+        line_start.setdefault(bottom, tab[0])
+        x = capm[2] + MIM_SPACE + 2 * PLATE_OVER_CAPM
+    if x > miller_box[0]:
+        raise ValueError("the capacitor row runs into the Miller resistors")
+
+    # lines from the capacitors to the columns and spines
+    for net, y in line_y.items():
+        end = column_x[net] + SPINE / 2 if net in column_x else spine_x[net] + SPINE
+        rect(cell, MET2, line_start[net], y - PASSIVE_LINE / 2, end, y + PASSIVE_LINE / 2)
+        if net in spine_x:
+            vias[net].append(y)
+
+    # spines over the block's height, with a via stack at each met1 end and a via2 on each met2 line
+    block_bottom = 0.0
+    block_top = max(line_y.values()) + PASSIVE_LINE / 2 + 1.0
+    pins = {}
+    for net, x in spine_x.items():
+        pins[net] = rect(cell, MET3, x, block_bottom, x + SPINE, block_top)
+        for y in taps[net]:
+            via_stack(cell, x + SPINE / 2, y, MET1, MET3)
+        for y in vias[net]:
+            via(cell, VIA2, x + SPINE / 2, y)
+    width = spine_x[PASSIVE_NETS[-1]] + SPINE + 0.5
+    rect(cell, BOUNDARY, 0, block_bottom, width, block_top)
+    print(f"layout: OTA1 passives block {width:.1f} x {block_top - block_bottom:.1f} um")
+    return cell, pins
+
+
+def ota1_passives_test_cell(lib, block, pins):
+    cell = lib.new_cell("strix_int1_ota1_passives_test")
+    cell.add(gdstk.Reference(block))
+    for net, (layer, box) in pins.items():
+        label(cell, MET3, (box[0], box[3] - 1.0, box[2], box[3]), net)
+    return cell
+
+
 # placement
 
-def core(lib, array, array_pins, clamp, reset, icmfb):
+def core(lib, array, array_pins, clamp, reset, icmfb, devices, passives):
     """The first integrator's core: C1 array, device blocks in their regions and every port on its edges."""
     cell = lib.new_cell("strix_int1_core")
     ax0, ay0 = array.bounding_box()[0]
@@ -1058,15 +1419,18 @@ def core(lib, array, array_pins, clamp, reset, icmfb):
     top = below - 2 * PIN_PITCH
     (ix0, iy0), (ix1, iy1) = icmfb[0].bounding_box()
     row = iy1 - iy0 + 2.0
+    (dx0, dy0), (dx1, dy1) = devices[0].bounding_box()
+    (qx0, qy0), (qx1, qy1) = passives[0].bounding_box()
     regions = (("icmfb", COLUMN_WIDTH - RESET_WIDTH - REGION_GAP, row), ("reset", RESET_WIDTH, row),
-               ("ota1", COLUMN_WIDTH, TOP_ROWS - row), ("clamp", COLUMN_WIDTH, CLAMP_HEIGHT))
+               ("ota1", COLUMN_WIDTH, dy1 - dy0 + 2.0), ("passives", COLUMN_WIDTH, qy1 - qy0 + 2.0),
+               ("clamp", COLUMN_WIDTH, CLAMP_HEIGHT))
     if ix1 - ix0 > regions[0][1]:
         raise ValueError("the input common-mode block is wider than its region")
     x, y, row_height = column_left, top, 0.0
     region = {}
     for name, w, h in regions:
         if x + w > column_left + COLUMN_WIDTH + 1e-6:
-            x, y, row_height = column_left, y - row_height - REGION_GAP, 0.0
+            x, y, row_height = column_left, y - row_height - ROUTE_GAP, 0.0
         area = lib.new_cell(f"strix_int1_{name}_region")
         rect(area, BOUNDARY, 0, 0, w, h)
         cell.add(gdstk.Reference(area, (x, y - h)))
@@ -1083,7 +1447,7 @@ def core(lib, array, array_pins, clamp, reset, icmfb):
     for i, net in enumerate(("vmid", "nbias", "ncas", "pbias", "pcas", "rst")):
         x0 = column_left + PIN_PITCH * (i + 2)
         pins[net] = rect(cell, MET2, x0, 0, x0 + PIN_WIDTH, PIN_LENGTH)
-    for i, net in enumerate(("cmfb1_top", "cmfb1_gate", "target", "target_gate", "knee_error", "knee_gate")):
+    for i, net in ((4, "knee_error"), (5, "knee_gate")):
         x0 = column_left + PIN_PITCH * (i + 2)
         pins[net] = rect(cell, MET2, x0, height - PIN_LENGTH, x0 + PIN_WIDTH, height)
     # routes beside the column, on met3 in the gap left of it and in the strip right of it
@@ -1241,6 +1605,106 @@ def core(lib, array, array_pins, clamp, reset, icmfb):
     path(cell, MET4, [(frame_side[2] - 1.0, foot + 7.5), (x, foot + 7.5)], 1.0)
     cuts(cell, VIA3, (x - SPINE / 2, foot + 7.0, x + SPINE / 2, foot + 8.0), VIA3_SIZE, VIA3_PITCH, (0.15, 0.15))
 
+    # OTA1's devices at the top of their region, the passives at the top of theirs
+    block, spines = devices
+    origin = (region["ota1"][0] - dx0, region["ota1"][3] - 1.0 - dy1)
+    cell.add(gdstk.Reference(block, origin))
+    device = {net: (box[0] + origin[0] + SPINE / 2, box[1] + origin[1], box[3] + origin[1])
+              for net, (layer, box) in spines.items()}
+    block, spines = passives
+    origin = (region["passives"][0] - qx0, region["passives"][3] - 1.0 - qy1)
+    cell.add(gdstk.Reference(block, origin))
+    passive = {net: (box[0] + origin[0] + SPINE / 2, box[1] + origin[1], box[3] + origin[1])
+               for net, (layer, box) in spines.items()}
+
+    # Nets shared by the two blocks drop from the devices' spines to a met2 level each in the
+    # gap between them and cross to the passives' spines; outp and outn go on to the right edge.
+    floor = min(spine[1] for spine in device.values())
+    ceiling = max(spine[2] for spine in passive.values())
+    shared = ("outp", "outn", "output_cm", "top_p", "bottom_p", "top_n", "bottom_n")
+    for i, net in enumerate(shared):
+        level = floor - 1.5 - i * 0.8
+        x0, x1 = device[net][0], passive[net][0]
+        path(cell, MET3, [(x0, floor + 0.3), (x0, level)], SPINE)
+        path(cell, MET2, [(x0, level), (x1, level)], SPINE)
+        path(cell, MET3, [(x1, level), (x1, ceiling - 0.3)], SPINE)
+        via(cell, VIA2, x0, level)
+        via(cell, VIA2, x1, level)
+        if net in ("outp", "outn"):
+            column = edge["outer" if net == "outp" else "inner"]
+            pin = "v1p" if net == "outp" else "v1n"
+            py = centre(pins[pin][1])[1]
+            path(cell, MET2, [(x1, level), (column, level)], SPINE)
+            path(cell, MET3, [(column, level), (column, py)], SPINE)
+            via(cell, VIA2, column, level)
+    if ceiling > floor - 1.5 - len(shared) * 0.8:
+        raise ValueError("the gap under OTA1's devices holds too few levels")
+
+    # The devices' outer nets rise from their spines to a met2 level each above the block and
+    # cross to the channel right of the input common-mode block.
+    top_of_devices = max(spine[2] for spine in device.values())
+    channel = {net: region["icmfb"][0] + ix1 - ix0 + 2.0 + i * SPINE_PITCH for i, net in enumerate(CHANNEL_NETS)}
+    if max(channel.values()) + SPINE > region["reset"][0]:
+        raise ValueError("the channel beside the input common-mode block is too narrow")
+    for i, net in enumerate(CHANNEL_NETS):
+        level = top_of_devices + 1.0 + i * 0.8
+        x0, x1 = device[net][0], channel[net]
+        path(cell, MET3, [(x0, top_of_devices - 0.3), (x0, level)], SPINE)
+        path(cell, MET2, [(x0, level), (x1, level)], SPINE)
+        via(cell, VIA2, x0, level)
+        via(cell, VIA2, x1, level)
+        channel[net] = (x1, level)
+    if top_of_devices + 1.0 + len(CHANNEL_NETS) * 0.8 > region["icmfb"][1]:
+        raise ValueError("the gap above OTA1's devices holds too few levels")
+
+    # In the channel the inputs rise to the virtual grounds, vdd to its rail and the common-mode
+    # nets to their pins on the top edge.
+    for net, line in (("inp", "vgp"), ("inn", "vgn")):
+        x, level = channel[net]
+        y = centre(pins[line][1])[1]
+        path(cell, MET3, [(x, level), (x, y)], SPINE)
+        via(cell, VIA2, x, y)
+    x, level = channel["vdd"]
+    path(cell, MET3, [(x, level), (x, rail_vdd[1])], SPINE)
+    to_rail(x, rail_vdd)
+    for net in ("cmfb1_top", "cmfb1_gate", "target", "target_gate"):
+        x, level = channel[net]
+        path(cell, MET3, [(x, level), (x, height - PIN_LENGTH)], SPINE)
+        pins[net] = rect(cell, MET3, x - SPINE / 2, height - PIN_LENGTH, x + SPINE / 2, height)
+
+    # Bias nets rise in the strip right of the passives and reach the devices' spines on met4
+    # over the block; vss comes down the same strip to its rail.
+    strip = {net: region["passives"][0] + qx1 - qx0 + 2.0 + i * SPINE_PITCH for i, net in enumerate(STRIP_NETS)}
+    if max(strip.values()) + SPINE > region["passives"][2]:
+        raise ValueError("the strip beside OTA1's passives is too narrow")
+    for i, (net, level) in enumerate(STRIP_NETS.items()):
+        x = strip[net]
+        y = floor + 2.0 + i * 2.0
+        if level is None:
+            path(cell, MET3, [(x, y), (x, rail_vss[0])], SPINE)
+            to_rail(x, rail_vss)
+        else:
+            px, py = centre(pins[net][1])
+            # ncas has no route yet, nbias already runs on met2 there, vmid and pbias on met3
+            if net == "ncas":
+                path(cell, MET3, [(px, py), (px, level)], SPINE)
+                via(cell, VIA2, px, py)
+            if net != "nbias":
+                via(cell, VIA2, px, level)
+            path(cell, MET2, [(px, level), (x, level)], SPINE)
+            via(cell, VIA2, x, level)
+            path(cell, MET3, [(x, level), (x, y)], SPINE)
+        via(cell, VIA3, x, y)
+        target = device[net][0]
+        path(cell, MET4, [(x, y), (target, y)], SPINE)
+        via(cell, VIA3, target, y)
+    x = passive["vss"][0]
+    y = passive["vss"][1] - 1.5
+    path(cell, MET3, [(x, passive["vss"][1] + 0.3), (x, y)], SPINE)
+    path(cell, MET2, [(x, y), (strip["vss"], y)], SPINE)
+    via(cell, VIA2, x, y)
+    via(cell, VIA2, strip["vss"], y)
+
     for net in PORTS:
         label(cell, *pins[net], net)
     rect(cell, BOUNDARY, 0, 0, width, height)
@@ -1342,8 +1806,16 @@ def main():
     icmfb = icmfb_block(lib)
     write(icmfb_test_cell(lib, *icmfb), folder)
 
+    print("layout: OTA1 devices block")
+    devices = ota1_devices_block(lib)
+    write(ota1_devices_test_cell(lib, *devices), folder)
+
+    print("layout: OTA1 passives block")
+    passives = ota1_passives_block(lib)
+    write(ota1_passives_test_cell(lib, *passives), folder)
+
     print("layout: core")
-    core_gds = write(core(lib, array, array_pins, clamp, reset, icmfb), folder)
+    core_gds = write(core(lib, array, array_pins, clamp, reset, icmfb, devices, passives), folder)
 
     if args.png:
         print(f"layout: picture {args.png}")
