@@ -51,45 +51,41 @@ v_clk clk_source 0 0
 r_clk clk_source clk 50
 x_comp vdd 0 clk v2p v2n q_comp qb_comp strix_comp
 
+* replicas of the first integrator's devices, one for each size
+* The extracted core's devices carry no names, so each core device's saturation voltage is read
+* from a replica of its size, biased in turn at that device's terminal voltages with its
+* source at ground.
+v_rep_gate rep_gate 0 0
+v_rep_drain rep_drain 0 0
+v_rep_body rep_body 0 0
+x_rep_pair rep_drain rep_gate 0 rep_body sky130_fd_pr__nfet_01v8_lvt w=6.4 l=2
+x_rep_sink rep_drain rep_gate 0 rep_body sky130_fd_pr__nfet_01v8 w=1 l=2
+x_rep_source rep_drain rep_gate 0 rep_body sky130_fd_pr__pfet_01v8 w=2 l=2
+x_rep_cascode rep_drain rep_gate 0 rep_body sky130_fd_pr__nfet_01v8 w=1 l=1
+x_rep_control_n rep_drain rep_gate 0 rep_body sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5
+x_rep_control_p rep_drain rep_gate 0 rep_body sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.5
+x_rep_output_p rep_drain rep_gate 0 rep_body sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.5
+x_rep_output_n rep_drain rep_gate 0 rep_body sky130_fd_pr__nfet_01v8 w=0.72 l=0.5
+x_rep_common rep_drain rep_gate 0 rep_body sky130_fd_pr__nfet_01v8 w=10 l=8
+v_ground ground 0 0
+
 .control
 set num_threads=1
-save v(vgp) v(vgn) v(v1p) v(v1n) v(v2p) v(v2n) v(vmid)
 let least_margin_mv = -999
+set least_device = none
+let least = 1e3
+let listed = 0
+let read = 0
+let vs = 0
+let vg = 0
+let vd = 0
+let vb = 0
+let index = 0
+let kind = 0
 op
 
 * devices that must stay saturated
 set devices = ( )
-
-* ota1 pair, tail, folding sources, cascodes and branch sinks
-set devices = ( $devices m.x_int1.xcore.xota.xm1.msky130_fd_pr__nfet_01v8_lvt )
-set devices = ( $devices m.x_int1.xcore.xota.xm2.msky130_fd_pr__nfet_01v8_lvt )
-set devices = ( $devices m.x_int1.xcore.xota.xm3.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices m.x_int1.xcore.xota.xm4.msky130_fd_pr__pfet_01v8 )
-set devices = ( $devices m.x_int1.xcore.xota.xm5.msky130_fd_pr__pfet_01v8 )
-set devices = ( $devices m.x_int1.xcore.xota.xm12.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices m.x_int1.xcore.xota.xm13.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices m.x_int1.xcore.xota.xm14.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices m.x_int1.xcore.xota.xm15.msky130_fd_pr__nfet_01v8 )
-
-* ota1 class-ab and output devices
-set devices = ( $devices m.x_int1.xcore.xota.xm8.msky130_fd_pr__nfet_01v8_lvt )
-set devices = ( $devices m.x_int1.xcore.xota.xm9.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices m.x_int1.xcore.xota.xm10.msky130_fd_pr__nfet_01v8_lvt )
-set devices = ( $devices m.x_int1.xcore.xota.xm11.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices m.x_int1.xcore.xota.xm18.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices m.x_int1.xcore.xota.xm19.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices m.x_int1.xcore.xota.xm20.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices m.x_int1.xcore.xota.xm21.msky130_fd_pr__nfet_01v8 )
-
-* ota1 cmfb tails
-set devices = ( $devices m.x_int1.xcore.xota.xm28.msky130_fd_pr__pfet_01v8 )
-set devices = ( $devices m.x_int1.xcore.xota.xm31.msky130_fd_pr__pfet_01v8 )
-set devices = ( $devices m.x_int1.xcore.xota.xm36.msky130_fd_pr__pfet_01v8 )
-set devices = ( $devices m.x_int1.xcore.xota.xm39.msky130_fd_pr__pfet_01v8 )
-
-* icmfb sinks
-set devices = ( $devices m.x_int1.xcore.xicmfb.xkp.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices m.x_int1.xcore.xicmfb.xkn.msky130_fd_pr__nfet_01v8 )
 
 * dac1 sinks and cascodes
 set devices = ( $devices m.x_dac1_0.xms.msky130_fd_pr__nfet_01v8 )
@@ -131,15 +127,73 @@ set devices = ( $devices m.x_int2.x_ota2.xm63.msky130_fd_pr__nfet_01v8_lvt )
 set devices = ( $devices m.x_int2.x_ota2.xm64.msky130_fd_pr__pfet_01v8 )
 set devices = ( $devices m.x_int2.x_ota2.xm67.msky130_fd_pr__nfet_01v8 )
 
+* first integrator: OTA1's pair, tail, folding sources, cascodes, branch sinks, class-AB and
+* output devices, its CMFB tails, and the input common-mode loop's sinks, by their extracted nets
+set core = ( xm1 xm2 xm3 xm4 xm5 xm12 xm13 xm14 xm15 xm8 xm9 xm10 xm11 xm18 xm19 xm20 xm21 )
+set core = ( $core xm28 xm31 xm36 xm39 xkp xkn )
+set replica = ( pair pair sink source source cascode cascode sink sink control_n control_p )
+set replica = ( $replica control_n control_p output_p output_n output_p output_n source source )
+set replica = ( $replica source source common common )
+set drain = ( x_int1.xcore.xota_top_p x_int1.xcore.xota_top_n x_int1.xcore.xota_tail x_int1.xcore.xota_top_p )
+set drain = ( $drain x_int1.xcore.xota_top_n x_int1.xcore.xota_bottom_p x_int1.xcore.xota_bottom_n x_int1.xcore.xota_sink_p )
+set drain = ( $drain x_int1.xcore.xota_sink_n x_int1.xcore.xota_top_p x_int1.xcore.xota_bottom_p x_int1.xcore.xota_top_n )
+set drain = ( $drain x_int1.xcore.xota_bottom_n v1p v1p v1n v1n x_int1.xcore.xota_cmfb1_tail_p )
+set drain = ( $drain x_int1.xcore.xota_cmfb1_tail_n x_int1.xcore.xota_cmfb2_tail x_int1.xcore.xota_cmfb2_tail vgp vgn )
+set gate = ( vgp vgn nbias x_int1.cmfb1_top x_int1.cmfb1_top ncas ncas nbias nbias )
+set gate = ( $gate x_int1.xcore.xota_float_n x_int1.xcore.xota_float_p x_int1.xcore.xota_float_n x_int1.xcore.xota_float_p )
+set gate = ( $gate x_int1.xcore.xota_top_p x_int1.xcore.xota_bottom_p x_int1.xcore.xota_top_n x_int1.xcore.xota_bottom_n )
+set gate = ( $gate pbias pbias pbias pbias x_int1.xcore.xicmfb_control x_int1.xcore.xicmfb_control )
+set source = ( x_int1.xcore.xota_tail x_int1.xcore.xota_tail ground vdd vdd x_int1.xcore.xota_sink_p x_int1.xcore.xota_sink_n )
+set source = ( $source ground ground x_int1.xcore.xota_bottom_p x_int1.xcore.xota_top_p x_int1.xcore.xota_bottom_n )
+set source = ( $source x_int1.xcore.xota_top_n vdd ground vdd ground vdd vdd vdd vdd )
+set source = ( $source x_int1.xcore.xicmfb_sink_p x_int1.xcore.xicmfb_sink_n )
+set body = ( ground ground ground vdd vdd ground ground ground ground ground vdd ground vdd vdd ground )
+set body = ( $body vdd ground vdd vdd vdd vdd ground ground )
+set model = ( nfet_01v8_lvt nfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8_lvt pfet_01v8_lvt pfet_01v8_lvt )
+set model = ( $model nfet_01v8 nfet_01v8 )
+set sizes = ( pair sink source cascode control_n control_p output_p output_n common )
+
+set vds = "[vds]"
+set vdsat = "[vdsat]"
+foreach device $core
+  let index = index + 1
+  let listed = listed + 1
+  set nets = ( $drain[$&index] $gate[$&index] $source[$&index] $body[$&index] )
+
+  * bias the replica of this size as the device, source at ground
+  let vs = v($nets[3])
+  let vd = v($nets[1]) - vs
+  let vg = v($nets[2]) - vs
+  let vb = v($nets[4]) - vs
+  alter v_rep_drain dc = $&vd
+  alter v_rep_gate dc = $&vg
+  alter v_rep_body dc = $&vb
+  op
+  let kind = 0
+  foreach size $sizes
+    let kind = kind + 1
+    strcmp other $replica[$&index] $size
+    if $other = 0
+      set flavour = $model[$&kind]
+    end
+  end
+  set instance = m.x_rep_$replica[$&index].msky130_fd_pr__$flavour
+  let drop = 1e3*abs(@$instance$vds)
+  let saturation = 1e3*abs(@$instance$vdsat)
+  let margin = drop - saturation
+  if length(margin) = 1
+    let read = read + 1
+    echo "margin_mv $&margin vds_mv $&drop vdsat_mv $&saturation x_int1.$device"
+    if margin < least
+      let least = margin
+      set least_device = x_int1.$device
+    end
+  end
+end
+
 * least vds - vdsat, magnitudes so that both polarities read alike
 * A device that cannot be read leaves the failing default in place. ngspice takes
 * $device[vds] as an element of a list, so the brackets come from variables.
-set vds = "[vds]"
-set vdsat = "[vdsat]"
-let least = 1e3
-let listed = 0
-let read = 0
-set least_device = none
 foreach device $devices
   let listed = listed + 1
   let drain = 1e3*abs(@$device$vds)

@@ -62,6 +62,14 @@ v_clk clk_source 0 0
 r_clk clk_source clk 50
 x_comp vdd 0 clk v2p v2n q_comp qb_comp strix_comp
 
+* replica of one unit of OTA1's input device
+* The extracted core's devices carry no names, so the pair's transconductance is read from a
+* replica biased at XM1's terminal voltages with its source at ground.
+v_rep_gate rep_gate 0 0
+v_rep_drain rep_drain 0 0
+v_rep_body rep_body 0 0
+x_rep_pair rep_drain rep_gate 0 rep_body sky130_fd_pr__nfet_01v8_lvt w=6.4 l=2
+
 .tran 1n {tedge+tclk} 0 2n
 
 .control
@@ -73,10 +81,20 @@ let idd_int1_ua = -1
 let gm1_us = -1
 
 * first stage's transconductance at the operating point
-* One output side of the first stage moves gm/2 per volt of differential input.
-save @m.xdut.xcore.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+* One output side of the first stage moves gm/2 per volt of differential input, and XM1 is
+* four units.
+let rep_drain = 0
+let rep_gate = 0
+let rep_body = 0
 op
-let gm1_us = @m.xdut.xcore.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]/2*1e6
+let rep_drain = v(xdut.xcore.xota_top_p) - v(xdut.xcore.xota_tail)
+let rep_gate = v(vgp) - v(xdut.xcore.xota_tail)
+let rep_body = -v(xdut.xcore.xota_tail)
+alter v_rep_drain dc = $&rep_drain
+alter v_rep_gate dc = $&rep_gate
+alter v_rep_body dc = $&rep_body
+op
+let gm1_us = 4*@m.x_rep_pair.msky130_fd_pr__nfet_01v8_lvt[gm]/2*1e6
 print gm1_us
 
 save v(vgp) v(vgn) v(v1p) v(v1n) v_int#branch

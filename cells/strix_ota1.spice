@@ -40,10 +40,10 @@ XM20 outn top_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.5 m=9 mult=9 ad=0
 XM21 outn bottom_n vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 m=18 mult=18 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ matched to XM19
 
 * miller compensation
-XC1 miller_top_p outp sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF, half of Cc
-XC2 miller_bottom_p outp sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF
-XC3 miller_top_n outn sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF
-XC4 miller_bottom_n outn sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF
+XC1 miller_top_p outp sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, half of Cc, sized on the extracted core's loads
+XC2 miller_bottom_p outp sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
+XC3 miller_top_n outn sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
+XC4 miller_bottom_n outn sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
 XR1 miller_top_p top_p vss sky130_fd_pr__res_high_po w=0.5 l=300 $ about 0.2 MOhm, zero near the output pole with the input capacitor
 XR2 miller_bottom_p bottom_p vss sky130_fd_pr__res_high_po w=0.5 l=300 $ about 0.2 MOhm
 XR3 miller_top_n top_n vss sky130_fd_pr__res_high_po w=0.5 l=300 $ about 0.2 MOhm
@@ -82,15 +82,15 @@ XC5 outp output_cm sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF, several 
 XC6 outn output_cm sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ matched to XC5
 
 * output cmfb
-* Two pairs compare the output mean with vmid; the degeneration of the first cut was removed
-* for loop gain. Target gets the vmid halves' current less half the sense halves', in one
+* Two pairs on one tail node compare the output mean with vmid; the degeneration of the first
+* cut was removed for loop gain, and with it the reason for separate tails. Target gets the vmid halves' current less half the sense halves', in one
 * finger of the output nmos, so a high output common mode raises target.
-XM36 cmfb2_tail_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
-XM37 cmfb2_dump output_cm cmfb2_tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ 0.25 uA, gm/ID 16
-XM38 target vmid cmfb2_tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ matched to XM37
-XM39 cmfb2_tail_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
-XM40 cmfb2_dump output_cm cmfb2_tail_n vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ matched to XM37
-XM41 target vmid cmfb2_tail_n vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ matched to XM37
+XM36 cmfb2_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
+XM37 cmfb2_dump output_cm cmfb2_tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ 0.25 uA, gm/ID 16
+XM38 target vmid cmfb2_tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ matched to XM37
+XM39 cmfb2_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
+XM40 cmfb2_dump output_cm cmfb2_tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ matched to XM37
+XM41 target vmid cmfb2_tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ matched to XM37
 XM42 target target vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ one finger of XM19, 0.25 uA at balance
 XM43 cmfb2_dump cmfb2_dump vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 m=2 mult=2 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ two fingers, 0.5 uA at balance
 XM44 target cmfb2_dump vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ takes half the sense current from target, three times the gain

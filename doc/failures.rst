@@ -419,3 +419,19 @@ Clamp loop at 35 to 37 degrees on the first whole extraction (clamp_pm, strix_in
    mode net coupled to one input turns the loop's common-mode drive into a
    differential signal. vdd now runs between the inputs and the common-mode
    nets, and the clamp loop reads 75 to 86 degrees extracted.
+
+OTA1's loops short of margin on the extracted core (int1_pm, cmfb1_pm, signoff run of strix.toml)
+   With the whole core extracted, the differential loop read 43.5 to 45.2
+   degrees and the common-mode loops -24 to 12 degrees, against 53 and 61
+   on the schematic. Removing the extraction's capacitors net by net showed
+   no single cause. The output gates (top_p, top_n) carry about 100 fF and
+   the bottom gates 73 fF where the schematic estimated 3 fF, and the
+   loop-break nets of both common-mode loops ran 260 um side by side to pins
+   on the top edge, 26 fF across each break. Guards tied to vdd between
+   those nets brought the coupling to 5 fF but loaded each net with 45 to 59
+   fF, and the common-mode loops read 20 to 33 degrees. The break ports are
+   now labelled where the nets leave OTA1's devices, and the Miller
+   capacitors are 15 um a side (0.45 pF) instead of 11.2 um. The loops read
+   59.7 to 61.3 degrees (differential) and 53.0 to 61.1 degrees (common
+   mode) at tt, ss and ff extracted, and the step still holds at 13.5 mV
+   (ss).

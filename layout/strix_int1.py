@@ -118,9 +118,11 @@ ROUTE_GAP = 8.0             # between rows of regions, room for the jogs of OTA1
 # then OTA1's devices and passives, then the clamp
 RESET_WIDTH = 24.0
 CLAMP_HEIGHT = 70.0
-# OTA1's nets that rise through the channel right of the input common-mode block, with vdd
-# between the inputs and the common-mode nets, which must not couple to one input alone
-CHANNEL_NETS = ("inp", "inn", "vdd", "cmfb1_top", "cmfb1_gate", "target", "target_gate")
+# OTA1's nets that rise through the channel right of the input common-mode block
+CHANNEL_NETS = ("inp", "inn", "vdd")
+# OTA1's loop-break ports, labelled where they leave the devices, since a route to the core's
+# edge would load both common-mode loops with some 50 fF a net
+BREAK_PORTS = ("cmfb1_top", "cmfb1_gate", "target", "target_gate")
 # bias nets that rise from the bottom pins in the strip right of the passives, with their met2 levels
 STRIP_NETS = {"vmid": 10.5, "nbias": 3.0, "ncas": 8.6, "pbias": 11.3, "vss": None}
 PORTS = ("vdd vss vgp vgn v1p v1n rst vmid nbias ncas pbias pcas c1_outp c1_outn clamp_p clamp_n "
@@ -1065,9 +1067,9 @@ OTA1_UNITS = {
     "m32": (0.5, 2, "cmfb1_sense", "bottom_n", "cmfb1_tail_n"),
     "m33": (0.5, 2, "cmfb1_dump", "target_gate", "cmfb1_tail_n"),
     "m34": (1, 2, "cmfb1_sense", "cmfb1_sense", "vss"), "m35": (1, 2, "cmfb1_dump", "cmfb1_dump", "vss"),
-    "m36": (2, 2, "cmfb2_tail_p", "pbias", "vdd"), "m39": (2, 2, "cmfb2_tail_n", "pbias", "vdd"),
-    "m37": (2.7, 1, "cmfb2_dump", "output_cm", "cmfb2_tail_p"), "m38": (2.7, 1, "target", "vmid", "cmfb2_tail_p"),
-    "m40": (2.7, 1, "cmfb2_dump", "output_cm", "cmfb2_tail_n"), "m41": (2.7, 1, "target", "vmid", "cmfb2_tail_n"),
+    "m36": (2, 2, "cmfb2_tail", "pbias", "vdd"), "m39": (2, 2, "cmfb2_tail", "pbias", "vdd"),
+    "m37": (2.7, 1, "cmfb2_dump", "output_cm", "cmfb2_tail"), "m38": (2.7, 1, "target", "vmid", "cmfb2_tail"),
+    "m40": (2.7, 1, "cmfb2_dump", "output_cm", "cmfb2_tail"), "m41": (2.7, 1, "target", "vmid", "cmfb2_tail"),
     "m42": (0.72, 0.5, "target", "target", "vss"), "m43": (0.72, 0.5, "cmfb2_dump", "cmfb2_dump", "vss"),
     "m44": (0.72, 0.5, "target", "cmfb2_dump", "vss"),
 }
@@ -1101,7 +1103,7 @@ OTA1_ROWS = (
       ("pfet_01v8_lvt", "vdd", "d m29 m30 m33 m32 d")),
      ("bottom_p cmfb2_dump vdd vmid bottom_n target vss output_cm target_gate cmfb1_sense cmfb1_dump pbias "
       "cmfb1_top nbias ncas").split(),
-     ("vss sink_p sink_n cmfb2_dump target cmfb2_tail_p cmfb2_tail_n cmfb1_tail_p cmfb1_tail_n").split(), True),
+     ("vss sink_p sink_n cmfb2_dump target cmfb2_tail cmfb1_tail_p cmfb1_tail_n").split(), True),
 )
 OTA1_POWER = ("vdd", "vss")
 # nets joined between the two lower rows: the side in the lower row and in the upper one
@@ -1230,8 +1232,8 @@ PASSIVE_ENDS = {("r9", 0): "outp", ("r9", 1): "output_cm", ("r10", 0): "outn", (
 # Capacitors in one row from the left, as (top plate, bottom plate, side): the sense pair, then
 # the Miller four mirrored between the halves.
 PASSIVE_CAPACITORS = [("outp", "output_cm", 16.0), ("outn", "output_cm", 16.0),
-                      ("miller_top_p", "outp", 11.2), ("miller_bottom_p", "outp", 11.2),
-                      ("miller_bottom_n", "outn", 11.2), ("miller_top_n", "outn", 11.2)]
+                      ("miller_top_p", "outp", 15.0), ("miller_bottom_p", "outp", 15.0),
+                      ("miller_bottom_n", "outn", 15.0), ("miller_top_n", "outn", 15.0)]
 # met2 lines above the Miller resistors, from the bottom up. Each Miller net runs beside its own
 # half's output, so that its coupling adds to its own capacitor, and beside no net of the other half.
 PASSIVE_LINES = ("miller_top_p", "outp", "miller_bottom_p", "output_cm", "miller_bottom_n", "outn", "miller_top_n")
@@ -1654,11 +1656,13 @@ def core(lib, array, array_pins, clamp, reset, icmfb, devices, passives):
         via(cell, VIA2, x0, level)
         via(cell, VIA2, x1, level)
         channel[net] = (x1, level)
+    for net in BREAK_PORTS:
+        x = device[net][0]
+        pins[net] = rect(cell, MET3, x - SPINE / 2, top_of_devices - PIN_LENGTH, x + SPINE / 2, top_of_devices)
     if top_of_devices + 1.0 + len(CHANNEL_NETS) * 0.8 > region["icmfb"][1]:
         raise ValueError("the gap above OTA1's devices holds too few levels")
 
-    # In the channel the inputs rise to the virtual grounds, vdd to its rail and the common-mode
-    # nets to their pins on the top edge.
+    # In the channel the inputs rise to the virtual grounds and vdd to its rail.
     for net, line in (("inp", "vgp"), ("inn", "vgn")):
         x, level = channel[net]
         y = centre(pins[line][1])[1]
@@ -1667,10 +1671,6 @@ def core(lib, array, array_pins, clamp, reset, icmfb, devices, passives):
     x, level = channel["vdd"]
     path(cell, MET3, [(x, level), (x, rail_vdd[1])], SPINE)
     to_rail(x, rail_vdd)
-    for net in ("cmfb1_top", "cmfb1_gate", "target", "target_gate"):
-        x, level = channel[net]
-        path(cell, MET3, [(x, level), (x, height - PIN_LENGTH)], SPINE)
-        pins[net] = rect(cell, MET3, x - SPINE / 2, height - PIN_LENGTH, x + SPINE / 2, height)
 
     # Bias nets rise in the strip right of the passives and reach the devices' spines on met4
     # over the block; vss comes down the same strip to its rail.
@@ -1767,7 +1767,8 @@ view.set_config("text-visible", "false")
 for layer in view.each_layer():
     layer.visible = (layer.source_layer, layer.source_datatype) in {shown!r}
 view.zoom_fit()
-view.save_image({str(png)!r}, 900, 460)
+box = view.active_cellview().cell.bbox()
+view.save_image({str(png)!r}, 900, round(900 * box.height() / box.width()))
 """
     python = os.environ.get("PYTHON_EXE", sys.executable)
     subprocess.run([python, "-c", script], check=True)
