@@ -124,7 +124,7 @@ not exist yet and stands on ``signoff/pending``.
      - A configuration of kind analog for strix_int1 runs clamp_loop and
        ota1_ac on the extracted netlist at every locked corner, with DRC
        and LVS.
-     - ``signoff/strix_int1.toml`` (*not built*; on ``signoff/pending``)
+     - ``signoff/strix_int1.toml``, which ends SIGNOFF PASS
 
 Review of the first cut
 -----------------------
@@ -132,8 +132,10 @@ Review of the first cut
 The first cut was read cell by cell and checked with runs that no bench made
 then: a .noise of the front end, a static operating point of the converting
 core at the corners and crossings, the kit's mismatch scaling, and the whole
-modulator near full scale. F1 to F8 are its findings. Figures are from the
-schematic and name the bench and corner that gave them.
+modulator near full scale. F1 to F8 are its findings. Figures in the failing
+cases are from the first cut's schematic. Figures in the fixes are from the
+signoff run of the finished core, whose benches simulate the extracted first
+integrator, and name the bench and corner that gave them.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +165,7 @@ schematic and name the bench and corner that gave them.
      - OTA1's PMOS cascodes are removed, since the lvt output PMOS's
        VSG at ff and 100 C cannot hold two saturated devices, and the output
        stage is 1.5 times wider. The least margin is 130, 75 and 123 mV at
-       tt, ss and ff, and OTA1's DC gain 70 to 73 dB at every corner.
+       tt, ss and ff, and OTA1's DC gain 68.7 to 73.1 dB at every corner.
      - ``headroom`` at every corner, row ``headroom`` (50 mV), and its
        crossing runs in doc/crossings.rst, where slow transistors with low R
        and C leave 15 mV on OTA1's CMFB tails (*open*)
@@ -178,10 +180,9 @@ schematic and name the bench and corner that gave them.
        resonance's phase through 0 degrees, so no crossing nears -1; the
        resonance itself is still in the return ratio.
      - every int1 bench loads OTA1 with strix_int2 (benches/lib/int1_bench.sp);
-       ``benches/lib/loop_margin.sp`` judges every crossing. At ff, 1.62 V
-       and 100 C the opened loop reads -0.8 degrees while the closed circuit
-       settles from a common-mode kick; a bench of both loops together is
-       *not built*
+       ``benches/lib/loop_margin.sp`` judges every crossing; ``cmfb1_loop``
+       reads 53.0 to 61.1 degrees at the locked corners and 49.4 to 91.6 at
+       the crossings (doc/crossings.rst), all on the extracted core
    * - F4
      - The loop benches built an integrator without XCD, and the clamp's
        knee reference loop had no bench. Its margin was 26 to 33 degrees.
@@ -189,10 +190,10 @@ schematic and name the bench and corner that gave them.
      - The loop benches instantiate strix_int1_core, whose ports open each
        loop (C1's driven plates, the clamp's sources, the input common-mode
        connection, both CMFB nets, the knee loop), and strix_int1 ties them.
-       A zero resistor in the knee loop gives 77 to 79 degrees.
+       A zero resistor in the knee loop gives 68.6 to 70.9 degrees.
      - ``clamp_loop``, ``int1_loop``, ``cmfb1_loop``, ``icmfb_loop``,
        ``knee_loop`` (row ``knee_pm``, 45 degrees); the planted fault
-       ``knee_inputs_swapped``
+       ``knee_inputs_swapped``, a patch to the layout script
    * - F5
      - Kit devices written with m=N drew one finger's mismatch for the
        whole array, and step_hold_mismatch read 19.98 mV against 20.
@@ -214,10 +215,12 @@ schematic and name the bench and corner that gave them.
      - two binding rows on the wrong netlist
      - ``signoff/strix_int1.toml`` of kind analog includes the locked
        strix_int1 limits, with DRC, LVS and extraction of the drawn core.
-       C1, XCD, the clamp and the reset switches are drawn; OTA1 and the
-       input common-mode loop are not.
-     - ``signoff/strix_int1.toml``; the rows on the extracted core are
-       *open* until the core is drawn whole
+       The whole core is drawn, and strix.toml gives it its layout key, so
+       every bench of both configurations runs its extraction. On it
+       clamp_pm reads 75.2 to 86.2 degrees and ota1_gain 68.7 to 73.1 dB at
+       tt, ss and ff.
+     - ``signoff/strix_int1.toml`` (drc, lvs, pex, clamp_pm, ota1_gain); the
+       planted layout fault ``input_vias_missing``, caught by lvs
    * - F8
      - The second integrator's limiter conducted inside the normal range and
        pushed OTA2's common mode up 180 to 200 mV while it limited. Every
@@ -251,5 +254,7 @@ on ``signoff/pending``.
   locked mismatch row holds the step's hold only.
 - OTA2's sense followers have their bodies on their sources, so the nmos
   followers need a deep n-well when the second integrator is drawn.
-- In the core drawn so far, vgp carries 1005 fF of wiring and vgn 1326 fF
-  (signoff extraction of the partial core), from the array and the clamp.
+- OTA1's loop-break ports (cmfb1_top, cmfb1_gate, target, target_gate) are
+  labelled inside the core, where the nets leave OTA1's devices, because a
+  route to the core's edge loaded both common-mode loops with some 50 fF a
+  net. The level above must join each pair there with a short strap.

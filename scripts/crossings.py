@@ -127,10 +127,12 @@ def write_report(results, path):
     lines = [
         "Crossing runs", "=============", "",
         ".. Written by scripts/crossings.py (make crossings); do not edit by hand.", "",
-        "Each block's shortest bench was run once on the schematic at the corners that the",
-        "supply and temperature ranges allow beyond the locked tt, ss and ff, with no mismatch",
-        "samples. A figure marked outside a row misses that row's limit, whether or not the",
-        "row is held at this corner, and a row named after the figures missed there.",
+        "Each block's shortest bench was run once at the corners that the supply and",
+        "temperature ranges allow beyond the locked tt, ss and ff, with no mismatch samples,",
+        "on the extracted first-integrator core and the other blocks' schematics. A figure",
+        "marked outside a row misses that row's limit, whether or not the row is held at this",
+        "corner, and a row named after the figures missed there. signoff words every verdict",
+        "of this configuration as on the schematic.",
         "",
     ]
     for name, process, vdd, temp, passives, words in CROSSINGS:

@@ -54,9 +54,11 @@ DAC1 copies iref four times into its eight units, and a one-bit DAC turns any no
 
 ## Layout
 
-The first integrator's core is drawn by `layout/strix_int1.py` (`make layout` writes build/gds/). C1 and XCD, the clamp, the input common-mode loop and the reset switches are placed and wired, and the core is DRC clean in Magic and KLayout. OTA1 is not drawn yet, and the array holds 6 of XCD's 18 units, so the core does not yet match its schematic and the rows that the specification judges on the extracted core (clamp_pm, ota1_gain) stand on `signoff/pending`. The picture is written by `python3 layout/strix_int1.py --out build/gds --png doc/strix_int1_layout.png`.
+The first integrator's core (strix_int1_core) is drawn by `layout/strix_int1.py`, and `make layout` writes it to build/gds/. C1 and XCD share one grid of 48 MIM units inside a ring of dummies. C1's two arrays interleave with a common centroid, and XCD's halves have their plates swapped so that both virtual grounds see the same plate parasitics. OTA1's input pair is common-centroid between the halves of its tail, and its folding sources, output devices and common-mode pairs are interleaved with dummies at the ends of each row. The clamp's units are interleaved about their replica, and the input common-mode loop's sinks and resistors are matched the same way.
 
-![strix_int1_core as drawn so far](doc/strix_int1_layout.png)
+The core is 511 by 336 um, DRC clean in Magic and KLayout and matched by netgen, and signoff extracts it with capacitance only. Both sign-off configurations simulate that extraction, so every row in the results table that involves the first integrator is judged on the extracted core. OTA1's loop-break ports (cmfb1_top with cmfb1_gate, target with target_gate) are labelled where the nets leave OTA1's devices, inside the core, and the level above must join each pair there with a short strap. The picture is written by `python3 layout/strix_int1.py --out build/gds --png doc/strix_int1_layout.png`.
+
+![strix_int1_core](doc/strix_int1_layout.png)
 
 ## Layout of the project
 
@@ -76,4 +78,4 @@ The first integrator's core is drawn by `layout/strix_int1.py` (`make layout` wr
 
 ## Signoff
 
-`signoff/strix.toml` includes `signoff/strix.limits.toml`, the locked limits, and lists the leaf blocks, the benches and the kit's standard-cell SPICE for the logic. It adds its own rows: the step at 100 C with high capacitance, the noise-limited SNR, the headroom of the converting core, the clamp's knee loop and the second integrator's limiter. `signoff/strix_int1.toml` (kind analog) includes `signoff/strix_int1.limits.toml` and judges the drawn core with DRC, LVS and extraction. Every row that is not met, and every part of the design that is not built yet, stands on `signoff/pending` with its best figure and its reason. `make check` prints that list before the verdicts.
+`signoff/strix.toml` includes `signoff/strix.limits.toml`, the locked limits, and lists the leaf blocks, the drawn first-integrator core with its layout, the benches and the kit's standard-cell SPICE for the logic. It adds its own rows: the step at 100 C with high capacitance, the noise-limited SNR, the headroom of the converting core, the clamp's knee loop and the second integrator's limiter. `signoff/strix_int1.toml` (kind analog) includes `signoff/strix_int1.limits.toml` and judges the drawn core with DRC, LVS, extraction, the clamp loop and OTA1's gain. Each configuration plants one fault of its own: the knee reference's inputs exchanged in the drawing (strix.toml, caught by knee_pm) and the vias of OTA1's inputs left out (strix_int1.toml, caught by lvs). Every row that is not met, and every part of the design that is not built yet, stands on `signoff/pending` with its best figure and its reason. `make check` prints that list before the verdicts.
