@@ -1205,7 +1205,7 @@ def ota1_devices_block(lib):
             via(cell, VIA2, spine_x[net] + SPINE / 2, (box[1] + box[3]) / 2)
     width = spine_x[OTA1_RIGHT[-1]] + SPINE + 0.5
     rect(cell, BOUNDARY, 0, block_bottom, width, block_top)
-    print(f"layout: first OTA devices {width:.1f} x {block_top - block_bottom:.1f} um")
+    print(f"layout: OTA1 devices block {width:.1f} x {block_top - block_bottom:.1f} um")
     return cell, pins
 
 
@@ -1795,28 +1795,20 @@ def main():
     print("layout: device test cell")
     write(device_test_cell(lib), folder)
 
-    print("layout: clamp block")
-    clamp = clamp_block(lib)
-    write(clamp_test_cell(lib, *clamp), folder)
-
-    print("layout: reset block")
-    reset = reset_block(lib)
-    write(reset_test_cell(lib, *reset), folder)
-
-    print("layout: input common-mode block")
-    icmfb = icmfb_block(lib)
-    write(icmfb_test_cell(lib, *icmfb), folder)
-
-    print("layout: OTA1 devices block")
-    devices = ota1_devices_block(lib)
-    write(ota1_devices_test_cell(lib, *devices), folder)
-
-    print("layout: OTA1 passives block")
-    passives = ota1_passives_block(lib)
-    write(ota1_passives_test_cell(lib, *passives), folder)
+    # blocks, each written with a test cell that labels its pins
+    blocks = []
+    for title, draw, test_cell in (("clamp", clamp_block, clamp_test_cell),
+                                   ("reset", reset_block, reset_test_cell),
+                                   ("input common-mode", icmfb_block, icmfb_test_cell),
+                                   ("OTA1 devices", ota1_devices_block, ota1_devices_test_cell),
+                                   ("OTA1 passives", ota1_passives_block, ota1_passives_test_cell)):
+        print(f"layout: {title} block")
+        block = draw(lib)
+        write(test_cell(lib, *block), folder)
+        blocks.append(block)
 
     print("layout: core")
-    core_gds = write(core(lib, array, array_pins, clamp, reset, icmfb, devices, passives), folder)
+    core_gds = write(core(lib, array, array_pins, *blocks), folder)
 
     if args.png:
         print(f"layout: picture {args.png}")
