@@ -15,7 +15,34 @@ Strix is a microwatt current-input telemetry front end for a processor die, in S
 
 ## Results
 
-RESULTS_TABLE
+Figures are the worst over the locked corners (tt; ss at 1.62 V and 0 C with high R and C; ff at 1.98 V and 100 C with low R and C) and the locked mismatch samples. They come from the `signoff run` of both configurations inside `.ci/run` on a clean clone of commit 5754c88. Every bench simulates the extracted first-integrator core (C only) with the other blocks as schematics, except clamp_leak, whose bench holds two clamp cells alone as schematics. signoff words each verdict of strix.toml as "on the schematic", although its decks carry the extraction (each run's cells.spice begins "strix_int1_core, extracted by Magic").
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| density_quarter, ones-density error at 1/4 FS | ≤ 0.02 | 0 | every corner | met |
+| density_quarter_mismatch | ≤ 0.02 | 0 | tt, 5 samples | met |
+| transfer, density error at −3 to +3 µA | ≤ 0.02 | 0 | tt | met |
+| step_hold, virtual-ground excursion in a 3 × FS step | ≤ 20 mV | 13.66 mV | tt | met |
+| step_hold_mismatch | ≤ 20 mV | 17.65 mV | tt sample 1 | met |
+| step_recovery | ≤ 20 cycles | 18 | ss, ff | met |
+| step_recovery_hot_high_cap (project row) | ≤ 20 cycles | 24 | ss, 100 C | missed, pending |
+| supply_current | ≤ 60 µA | 41.2 µA | tt | met |
+| clamp_leak | ≤ 2 nA | 1.06 nA | ff sample 1 (schematic clamp) | met |
+| clamp_pm (both configurations) | ≥ 55° | 74.6° | ss | met |
+| ota1_gain (both configurations) | ≥ 55 dB | 68.7 dB | ff | met |
+| int1_pm | ≥ 45° | 59.7° | ss | met |
+| cmfb1_pm | ≥ 45° | 53.0° | ss | met |
+| icmfb_pm | ≥ 45° | 51.7° | ff | met |
+| cmfb2_pm | ≥ 45° | 80.5° | ff | met |
+| startup | ≤ 100 µs | 6.3 µs | ss | met |
+| noise_snr, .noise estimate (project row) | ≥ 76 dB | 84.9 dB | ff | met, and the 83 dB stretch |
+| headroom (project row) | ≥ 50 mV | 74.7 mV | ss | met |
+| knee_pm (project row) | ≥ 45° | 68.6° | ff | met |
+| limiter_leak at 0.875 FS (project row) | ≤ 2 nA | 0.77 nA | ff | met |
+| sndr_peak, burst_loss (model) | ≥ 70 dB, ≤ 3 dB | | | not built, pending |
+| logic_bench, logic_reset, flow slack and violations | | | | not built, pending |
+
+strix_int1.toml passes DRC (Magic and KLayout), LVS (netgen) and extraction of the core, catches its planted layout fault and ends SIGNOFF PASS. strix.toml ends SIGNOFF OPEN, with every failure on `signoff/pending`.
 
 ## Ports
 
@@ -44,7 +71,7 @@ Run the tests (unit tests, then `signoff run` on every configuration in `signoff
 make check
 ```
 
-`.ci/run` installs the Python packages, checks that the tools are present, compares the locked limits with `signoff lock` and then runs `make check`. The whole run takes about 25 minutes on 8 cores. Two more targets run outside CI. `make blocks` runs the block benches that carry no row (bias_op, ota1_hold, ota2_dc, comp_dc, loop_coeff) at tt, ss and ff. `make crossings` runs each block's shortest bench at the corners that the supply and temperature ranges allow beyond the locked three, and writes doc/crossings.rst.
+`.ci/run` installs the Python packages, checks that the tools are present, compares the locked limits with `signoff lock` and then runs `make check`. The whole run took 15 minutes on 8 cores. Two more targets run outside CI. `make blocks` runs the block benches that carry no row (bias_op, ota1_hold, ota2_dc, comp_dc, loop_coeff) at tt, ss and ff. `make crossings` runs each block's shortest bench at the corners that the supply and temperature ranges allow beyond the locked three, and writes doc/crossings.rst.
 
 ## Reference current
 
