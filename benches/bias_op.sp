@@ -23,7 +23,7 @@ XUP mid_p pbias vddu vddu sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 
 .control
 set num_threads=1
-save vdd vdd#branch vsn#branch vsr#branch vsd#branch vsp#branch vmid mid_n mid_p @m.xun.msky130_fd_pr__nfet_01v8[vdsat] @m.xup.msky130_fd_pr__pfet_01v8[vdsat]
+save vdd vdd#branch vsn#branch vsr#branch vsd#branch vsp#branch vmid iref mid_n mid_p @m.xun.msky130_fd_pr__nfet_01v8[vdsat] @m.xup.msky130_fd_pr__pfet_01v8[vdsat]
 tran 20n 100u 0 20n
 
 * final values over the last 10 us
@@ -40,6 +40,7 @@ meas tran idd avg vdd#branch from=90u to=100u
 meas tran v_sink_n avg v(mid_n) from=90u to=100u
 meas tran v_source_p avg v(mid_p) from=90u to=100u
 meas tran v_supply avg v(vdd) from=90u to=100u
+meas tran v_iref avg v(iref) from=90u to=100u
 meas tran vdsat_n avg @m.xun.msky130_fd_pr__nfet_01v8[vdsat] from=90u to=100u
 meas tran vdsat_p avg @m.xup.msky130_fd_pr__pfet_01v8[vdsat] from=90u to=100u
 

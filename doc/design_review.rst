@@ -133,9 +133,10 @@ The first cut was read cell by cell and checked with runs that no bench made
 then: a .noise of the front end, a static operating point of the converting
 core at the corners and crossings, the kit's mismatch scaling, and the whole
 modulator near full scale. F1 to F8 are its findings. Figures in the failing
-cases are from the first cut's schematic. Figures in the fixes are from the
-signoff run of the finished core, whose benches simulate the extracted first
-integrator, and name the bench and corner that gave them.
+cases are from the first cut's schematic. Figures in the fixes name the bench
+that gave them. Unless a fix says otherwise, they come from the signoff run
+inside .ci/run on a clean clone of commit 5754c88, whose benches simulate the
+extracted first integrator.
 
 .. list-table::
    :header-rows: 1
@@ -153,9 +154,9 @@ integrator, and name the bench and corner that gave them.
      - blocks sndr_peak and the 80 dB stretch
      - Each DAC1 unit and each reference copy sinks through 440 kOhm of
        res_high_po under a 48 um2 device; the ICMFB sinks sit over 65 kOhm.
-       The noise bench gives i_dac 0.128 nA and i_floor 0.076 nA, and 86.1,
-       86.9 and 85.0 dB at tt, ss and ff. iref may carry 0.148 nA rms in band
-       for 76 dB and 43 pA for 83 dB.
+       The noise bench gives i_dac 0.128 nA and i_floor 0.076 nA at tt, and
+       86.1, 86.9 and 84.9 dB at tt, ss and ff. iref may carry 0.148 nA rms
+       in band for 76 dB and 43 pA for 83 dB (noise bench at ff, schematic).
      - ``noise`` at every corner, row ``noise_snr`` (76 dB) and the stretch
        row ``noise_snr_stretch`` (83 dB)
    * - F2
@@ -199,14 +200,16 @@ integrator, and name the bench and corner that gave them.
        whole array, and step_hold_mismatch read 19.98 mV against 20.
      - mismatch rows misread; no hold margin for layout
      - Every kit device with m=N carries mult=N. XCD went from 10.8 to 32.4 pF, the output stage 1.5 times wider and the
-       input pair four times larger; the input offset sigma is 1.1 mV.
+       input pair four times larger; the input offset sigma is 1.1 mV
+       (schematic, a design run before the core was drawn).
      - ``density_quarter_mismatch``, ``step_hold_mismatch``, ``clamp_leak``
        re-run in the signoff run; ``ota1_hold`` prints offset_mv
    * - F6
      - Recovery at 100 C with high R and C took 21 cycles.
      - blocks step_recovery where it is worst
-     - Three further attempts are recorded in doc/failures.rst. The best
-       is 22 cycles at ss and 100 C (20 at tt and 100 C). The loop model
+     - Three further attempts are recorded in doc/failures.rst. They gave
+       21, 22 and 22 cycles at ss and 100 C on the schematic, and the
+       extracted core gives 24. The loop model
        shows that the second state's limit in units, which grows with R and
        C, keeps it above 20.
      - row ``step_recovery_hot_high_cap``; *open*, on ``signoff/pending``
@@ -232,8 +235,10 @@ integrator, and name the bench and corner that gave them.
        towards the overload edge and the limiter acts there by design. OTA2
        senses its common mode with complementary degenerated followers, odd
        about vmid, so v2's common mode moves 8 mV while limited at tt and
-       ss, and 33 to 40 mV where the limiter lets v2 past 0.6 V a side (ff,
-       100 C). The DAC edge is 2.7 to 4.9 mV after the OTA1 changes.
+       ss, and 34 to 40 mV where the limiter lets v2 past 0.6 V a side (ff, and
+       ss at 100 C, step bench). The DAC edge moves the virtual ground 4.9 mV
+       at tt (ota1_hold, extracted core, signoff sim) and 2.7 to 4.9 mV over
+       the corners on the schematic before the core was drawn.
      - ``limiter_leak`` at every corner (row ``limiter_leak``, 2 nA at
        3.5 uA); ``step`` prints v2_cm_mv and v2_peak_mv; ``cmfb2_loop``
        prints cm_swing_mv at +-0.6 V a side; ``ota1_hold`` prints

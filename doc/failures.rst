@@ -435,3 +435,17 @@ OTA1's loops short of margin on the extracted core (int1_pm, cmfb1_pm, signoff r
    59.7 to 61.3 degrees (differential) and 53.0 to 61.1 degrees (common
    mode) at tt, ss and ff extracted, and the step still holds at 13.5 mV
    (ss).
+
+Headroom bench void on the extracted core (headroom, signoff run of strix.toml)
+   The bench read vds and vdsat of OTA1's and the ICMFB's devices by their
+   schematic names, which the extraction renumbers, so every corner gave no
+   value. Each core device's margin now comes from a replica of its size
+   biased at its extracted terminals' voltages. The two cmfb2 tails had no
+   name in the extraction either, because LVS cannot tell the two parallel
+   halves apart, so they are now one net in the schematic and the layout.
+
+Knee fault not caught once the core was extracted (faults, signoff run of strix.toml)
+   knee_inputs_swapped patched cells/strix_clamp.spice, but the benches now
+   simulate the drawn core, so knee_pm did not move. The fault is now a
+   patch to the layout script, rebuilt with make layout, and knee_pm
+   catches it.

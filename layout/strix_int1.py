@@ -54,9 +54,6 @@ MET1_END_OVER_MCON = 0.06
 MET1_STRIP = 0.26           # holds a via1 with 0.055 each side
 MET1_MIN_LENGTH = 0.4       # met1 area 0.083 um2 at that width
 MET1_TO_GATE_BAR = 0.2
-SOURCE_BAR = 0.26
-DRAIN_STRAP = 0.32          # met2 past via1 by 0.085
-STUB = 0.5                  # terminals reach past the ring
 IMPLANT_OVER_DIFF = 0.125
 TAP_GAP = 0.34              # diffusion to tap ring
 TAP_WIDTH = 0.17
@@ -181,92 +178,7 @@ def label(cell, layer, box, name):
     cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=pin[0], texttype=pin[1]))
 
 
-# devices
-
-def mosfet(cell, kind, x, y, w, l, fingers=1):
-    """Draw a kit MOS with its tap ring at (x, y), the lower left of its diffusion.
-
-    Returns the terminals as metal boxes: gate and source on met1, drain on met2, body on met1.
-    """
-    if w < 0.42 or l < 0.15:
-        raise ValueError(f"{kind} w={w} l={l} is below the kit's smallest modelled size")
-    pmos = kind.startswith("pfet")
-    pitch = l + SOURCE_DRAIN
-    width = fingers * pitch + SOURCE_DRAIN
-    diff = rect(cell, DIFF, x, y, x + width, y + w)[1]
-    rect(cell, PSDM if pmos else NSDM, *grow(diff, IMPLANT_OVER_DIFF))
-
-    # gates, joined by a contacted poly bar above the diffusion
-    gate_bottom = y + w + GATE_CONTACT_GAP
-    gate_top = gate_bottom + CONTACT
-    contacts = [snap(x + SOURCE_DRAIN + k * pitch + (l - CONTACT) / 2) for k in range(fingers)]
-    first, last = contacts[0], contacts[-1] + CONTACT
-    for k in range(fingers):
-        gx = x + SOURCE_DRAIN + k * pitch
-        rect(cell, POLY, gx, y - ENDCAP, gx + l, gate_bottom)
-    rect(cell, POLY, min(x + SOURCE_DRAIN, first - END_OVER_CONTACT), gate_bottom - POLY_OVER_CONTACT,
-         max(x + width - SOURCE_DRAIN, last + END_OVER_CONTACT), gate_top + POLY_OVER_CONTACT)
-    for c in contacts:
-        rect(cell, LICON, c, gate_bottom, c + CONTACT, gate_top)
-        rect(cell, MCON, c, gate_bottom, c + CONTACT, gate_top)
-    rect(cell, NPC, *grow((first, gate_bottom, last, gate_top), NPC_OVER_CONTACT))
-    rect(cell, LI, first - END_OVER_CONTACT, gate_bottom, last + END_OVER_CONTACT, gate_top)
-    gate = rect(cell, MET1, min(x, first - END_OVER_CONTACT), gate_bottom - MET1_OVER_MCON,
-                max(x + width, last + END_OVER_CONTACT), gate_top + MET1_OVER_MCON)
-
-    # source and drain strips, sources joined below on met1, drains on a met2 strap
-    licons = math.floor((w - 2 * CONTACT_END_GAP - CONTACT) / LICON_PITCH + 1e-6) + 1
-    licon_span = licons * LICON_PITCH - (LICON_PITCH - CONTACT)
-    li_span = licon_span + 2 * LI_OVER_CONTACT
-    mcons = math.floor((min(li_span, w - MET1_TO_GATE_BAR) - CONTACT) / MCON_PITCH + 1e-6) + 1
-    mcon_span = mcons * MCON_PITCH - (MCON_PITCH - CONTACT)
-    metal_span = max(mcon_span + 2 * MET1_END_OVER_MCON, MET1_MIN_LENGTH)
-    source_bar = (y - MET1_TO_GATE_BAR - SOURCE_BAR, y - MET1_TO_GATE_BAR)
-    margin = (MET1_STRIP - CONTACT) / 2
-    drains = []
-    for k in range(fingers + 1):
-        sx = x + k * pitch + DIFF_OVER_CONTACT
-        licon_y = snap(y + (w - licon_span) / 2)
-        for i in range(licons):
-            rect(cell, LICON, sx, licon_y + i * LICON_PITCH, sx + CONTACT, licon_y + i * LICON_PITCH + CONTACT)
-        rect(cell, LI, sx, licon_y - LI_OVER_CONTACT, sx + CONTACT, licon_y + licon_span + LI_OVER_CONTACT)
-        mcon_y = snap(y + (w - mcon_span) / 2)
-        for i in range(mcons):
-            rect(cell, MCON, sx, mcon_y + i * MCON_PITCH, sx + CONTACT, mcon_y + i * MCON_PITCH + CONTACT)
-        top = snap(y + (w + metal_span) / 2)
-        bottom = source_bar[0] if k % 2 == 0 else snap(y + (w - metal_span) / 2)
-        strip = rect(cell, MET1, sx - margin, bottom, sx + CONTACT + margin, top)[1]
-        if k % 2:
-            drains.append(sx + CONTACT / 2)
-        else:
-            source_right = strip[2]
-
-    # tap ring
-    inner = (x - TAP_GAP, y - TAP_GAP, x + width + TAP_GAP, gate_top + POLY_OVER_CONTACT + RING_TO_GATE_BAR)
-    outer = grow(inner, TAP_WIDTH)
-    ring(cell, TAP, inner, TAP_WIDTH)
-    ring(cell, LI, inner, TAP_WIDTH)
-    ring(cell, NSDM if pmos else PSDM, grow(inner, -IMPLANT_OVER_DIFF), TAP_WIDTH + 2 * IMPLANT_OVER_DIFF)
-    for side in (inner[0] - TAP_WIDTH, inner[2]):
-        cuts(cell, LICON, (side, inner[1], side + TAP_WIDTH, inner[3]), CONTACT, LICON_PITCH, (0, TAP_OVER_CONTACT))
-    cuts(cell, MCON, (inner[2], inner[1], outer[2], inner[3]), CONTACT, MCON_PITCH, (0, MET1_END_OVER_MCON))
-    body = rect(cell, MET1, inner[2] - MET1_OVER_MCON, outer[1], outer[2] + MET1_OVER_MCON, outer[3])
-    if pmos:
-        rect(cell, NWELL, *grow(outer, WELL_OVER_TAP))
-    if kind.endswith("lvt"):
-        rect(cell, LVTN, *grow((x + SOURCE_DRAIN, y, x + width - SOURCE_DRAIN, y + w), LVTN_OVER_GATE))
-
-    # terminals
-    source = rect(cell, MET1, outer[0] - STUB, source_bar[0], source_right, source_bar[1])
-    drain = None
-    if drains:
-        strap = (y + (w - DRAIN_STRAP) / 2, y + (w + DRAIN_STRAP) / 2)
-        drain = rect(cell, MET2, drains[0] - DRAIN_STRAP / 2, strap[0], outer[2] + STUB, strap[1])
-        for dx in drains:
-            rect(cell, VIA1, *grow((dx, y + w / 2, dx, y + w / 2), VIA1_SIZE / 2))
-    extent = bounds(grow(outer, WELL_OVER_TAP if pmos else 0), source[1], *([drain[1]] if drain else []))
-    return {"g": gate, "s": source, "d": drain, "b": body, "box": extent}
-
+# resistors and capacitors
 
 def resistor(cell, x, y, w, l, implants=True):
     """Draw a res_high_po of body w by l, upright, its body starting at height y.
@@ -1032,8 +944,9 @@ def icmfb_block(lib):
     return cell, pins
 
 
-def icmfb_test_cell(lib, block, pins):
-    cell = lib.new_cell("strix_int1_icmfb_test")
+def spine_test_cell(lib, block, pins):
+    """Place a block whose pins are met3 spines and label each spine at its top."""
+    cell = lib.new_cell(block.name.removesuffix("_block") + "_test")
     cell.add(gdstk.Reference(block))
     for net, (layer, box) in pins.items():
         label(cell, MET3, (box[0], box[3] - 1.0, box[2], box[3]), net)
@@ -1209,14 +1122,6 @@ def ota1_devices_block(lib):
     return cell, pins
 
 
-def ota1_devices_test_cell(lib, block, pins):
-    cell = lib.new_cell("strix_int1_ota1_devices_test")
-    cell.add(gdstk.Reference(block))
-    for net, (layer, box) in pins.items():
-        label(cell, MET3, (box[0], box[3] - 1.0, box[2], box[3]), net)
-    return cell
-
-
 # OTA1 passives
 
 OUTPUT_SENSE_SEGMENTS = 10  # XR9 and XR10, 215 um each
@@ -1365,14 +1270,6 @@ def ota1_passives_block(lib):
     rect(cell, BOUNDARY, 0, block_bottom, width, block_top)
     print(f"layout: OTA1 passives block {width:.1f} x {block_top - block_bottom:.1f} um")
     return cell, pins
-
-
-def ota1_passives_test_cell(lib, block, pins):
-    cell = lib.new_cell("strix_int1_ota1_passives_test")
-    cell.add(gdstk.Reference(block))
-    for net, (layer, box) in pins.items():
-        label(cell, MET3, (box[0], box[3] - 1.0, box[2], box[3]), net)
-    return cell
 
 
 # placement
@@ -1712,37 +1609,6 @@ def core(lib, array, array_pins, clamp, reset, icmfb, devices, passives):
     return cell
 
 
-def device_test_cell(lib):
-    """One of each device flavour, for DRC and LVS of the drawing functions."""
-    cell = lib.new_cell("strix_int1_devices")
-    x = 0.0
-    pins = {}
-    wells = []
-    for name, kind, w, l, fingers in (("n1", "nfet_01v8", 1, 2, 1), ("n2", "nfet_01v8", 0.72, 0.5, 4),
-                                      ("n3", "nfet_01v8_lvt", 2, 0.5, 2), ("n4", "nfet_01v8", 0.42, 0.15, 1),
-                                      ("p1", "pfet_01v8", 2, 2, 2), ("p2", "pfet_01v8_lvt", 0.72, 0.5, 6),
-                                      ("p3", "pfet_01v8", 0.84, 0.15, 1)):
-        terminals = mosfet(cell, kind, x, 0, w, l, fingers)
-        for key in "gsd":
-            pins[name + key] = terminals[key]
-        pins[("vdd" if kind.startswith("p") else "vss") + name] = terminals["b"]
-        if kind.startswith("p"):
-            wells.append(terminals["b"][1])
-        x = terminals["box"][2] + 2.5
-    for body in wells:
-        rect(cell, MET1, body[0], -2.5, body[2], body[1])
-    rect(cell, MET1, wells[0][0], -2.5, wells[-1][2], -2.2)
-    for name, w, l, segments in (("r1", 0.35, 20, 1), ("r2", 0.5, 10, 1), ("r3", 0.35, 60, 4)):
-        ends = resistor_chain(cell, x + 1, 0, w, l, segments)
-        pins[name + "a"] = ends["a"]
-        pins[name + "b"] = ends["b"]
-        x = ends["box"][2] + 2.5
-    for name, (layer, box) in pins.items():
-        net = name[:3] if name[:3] in ("vdd", "vss") else name
-        label(cell, layer, box, net)
-    return cell
-
-
 def write(cell, folder):
     path = folder / f"{cell.name}.gds"
     out = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -1792,16 +1658,13 @@ def main():
     label(array, *array_pins["vss"], "vss")
     write(array, folder)
 
-    print("layout: device test cell")
-    write(device_test_cell(lib), folder)
-
     # blocks, each written with a test cell that labels its pins
     blocks = []
     for title, draw, test_cell in (("clamp", clamp_block, clamp_test_cell),
                                    ("reset", reset_block, reset_test_cell),
-                                   ("input common-mode", icmfb_block, icmfb_test_cell),
-                                   ("OTA1 devices", ota1_devices_block, ota1_devices_test_cell),
-                                   ("OTA1 passives", ota1_passives_block, ota1_passives_test_cell)):
+                                   ("input common-mode", icmfb_block, spine_test_cell),
+                                   ("OTA1 devices", ota1_devices_block, spine_test_cell),
+                                   ("OTA1 passives", ota1_passives_block, spine_test_cell)):
         print(f"layout: {title} block")
         block = draw(lib)
         write(test_cell(lib, *block), folder)

@@ -75,7 +75,7 @@ make check
 
 ## Reference current
 
-iref must come from a source of high output resistance, such as a cascoded mirror. The benches model it as 1 µA with 1 GΩ. The pin sits at 0.80 V at tt (0.86 V at ss, 0.71 V at ff), so 20 MΩ would move the full scale by about 4%.
+iref must come from a source of high output resistance, such as a cascoded mirror. The benches model it as 1 µA with 1 GΩ. The pin sits at 0.80 V at tt (0.86 V at ss, 0.71 V at ff; v_iref of the bias_op bench, schematic, `signoff sim` at each corner), so 20 MΩ would move the full scale by about 4%.
 
 DAC1 copies iref four times into its eight units, and a one-bit DAC turns any noise on its current into gain noise. For a −3 dBFS tone to keep the noise bench's 76 dB, iref may carry at most 0.148 nA rms from 10 Hz to 4 kHz (19 pA/√Hz at 10 Hz for a 1/f spectrum, 2.3 pA/√Hz if white). The 83 dB that an 80 dB peak SNDR needs allows 43 pA rms (5.5 pA/√Hz at 10 Hz, 0.67 pA/√Hz white). These budgets are .noise estimates of the schematic at ff, the worst corner (noise bench).
 
