@@ -135,7 +135,7 @@ core at the corners and crossings, the kit's mismatch scaling, and the whole
 modulator near full scale. F1 to F8 are its findings. Figures in the failing
 cases are from the first cut's schematic. Figures in the fixes name the bench
 that gave them. Unless a fix says otherwise, they come from the signoff run
-inside .ci/run on a clean clone of commit 5754c88, whose benches simulate the
+inside .ci/run on a clean clone of commit 6706acb, whose benches simulate the
 extracted first integrator.
 
 .. list-table::

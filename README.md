@@ -15,7 +15,7 @@ Strix is a microwatt current-input telemetry front end for a processor die, in S
 
 ## Results
 
-Figures are the worst over the locked corners (tt; ss at 1.62 V and 0 C with high R and C; ff at 1.98 V and 100 C with low R and C) and the locked mismatch samples. They come from the `signoff run` of both configurations inside `.ci/run` on a clean clone of commit 5754c88. Every bench simulates the extracted first-integrator core (C only) with the other blocks as schematics, except clamp_leak, whose bench holds two clamp cells alone as schematics. signoff words each verdict of strix.toml as "on the schematic", although its decks carry the extraction (each run's cells.spice begins "strix_int1_core, extracted by Magic").
+Figures are the worst over the locked corners (tt; ss at 1.62 V and 0 C with high R and C; ff at 1.98 V and 100 C with low R and C) and the locked mismatch samples. They come from the `signoff run` of both configurations inside `.ci/run` on a clean clone of commit 6706acb. Every bench simulates the extracted first-integrator core (C only) with the other blocks as schematics, except clamp_leak, whose bench holds two clamp cells alone as schematics. signoff words each verdict of strix.toml as "on the schematic", although its decks carry the extraction (each run's cells.spice begins "strix_int1_core, extracted by Magic").
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -71,7 +71,7 @@ Run the tests (unit tests, then `signoff run` on every configuration in `signoff
 make check
 ```
 
-`.ci/run` installs the Python packages, checks that the tools are present, compares the locked limits with `signoff lock` and then runs `make check`. The whole run took 15 minutes on 8 cores. Two more targets run outside CI. `make blocks` runs the block benches that carry no row (bias_op, ota1_hold, ota2_dc, comp_dc, loop_coeff) at tt, ss and ff. `make crossings` runs each block's shortest bench at the corners that the supply and temperature ranges allow beyond the locked three, and writes doc/crossings.rst.
+`.ci/run` installs the Python packages, checks that the tools are present, compares the locked limits with `signoff lock` and then runs `make check`. The whole run took 14 minutes on 8 cores. Two more targets run outside CI. `make blocks` runs the block benches that carry no row (bias_op, ota1_hold, ota2_dc, comp_dc, loop_coeff) at tt, ss and ff. `make crossings` runs each block's shortest bench at the corners that the supply and temperature ranges allow beyond the locked three, and writes doc/crossings.rst.
 
 ## Reference current
 
