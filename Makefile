@@ -63,3 +63,56 @@ check: all test
 
 clean:
 	rm -rf build
+
+# the logic's Icarus bench on the RTL and the gate-level netlist, and its stock OpenROAD flow
+.PHONY: logic_tb flow
+
+logic_tb: logic
+	$(PYTHON) benches/logic/logic_tb.py
+
+flow:
+	FLOW_HOME=$${FLOW_HOME:-/opt/orfs/flow} $(PYTHON) scripts/logic_flow.py
+
+# abnormal conditions at the typical corner, outside CI, with each post script's figures beside its log
+ABNORMAL_BENCHES = clock_stop reset_pulse iref_absent
+.PHONY: abnormal
+abnormal: all
+	mkdir -p build/abnormal
+	status=0; for bench in $(ABNORMAL_BENCHES); do \
+		log=build/abnormal/$$bench.log; \
+		echo "$$bench at tt"; \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 > $$log 2>&1 || status=1; \
+		cat $$log; \
+		figures=build/abnormal/$$bench.figures; \
+		cp build/signoff/strix.sim.$$bench/spec/$$bench/tt/post.log $$figures || status=1; \
+		grep -q '^recovery_cycles = ' $$figures || { echo "$$bench: no recovery_cycles in $$figures"; status=1; }; \
+	done; exit $$status
+
+# the datasheet's plots in doc/, each from its bench's run at the typical corner, outside CI
+PLOTS = plot_transfer plot_step plot_clamp plot_clamp_loop plot_spectrum plot_layout
+.PHONY: plots $(PLOTS)
+plots: $(PLOTS)
+
+plot_transfer: all
+	signoff sim $(CONFIG) transfer --corner tt --samples 0 -j 2
+	$(PYTHON) scripts/plots.py dc_transfer
+
+plot_step: all
+	signoff sim $(CONFIG) step --corner tt --samples 0
+	$(PYTHON) scripts/plots.py step_response
+
+plot_clamp:
+	signoff sim $(CONFIG) clamp_curve --corner tt,ss,ff --samples 0 -j 2
+	$(PYTHON) scripts/plots.py clamp_injection
+
+plot_clamp_loop: all
+	signoff sim $(CONFIG) clamp_loop --corner tt --samples 0
+	$(PYTHON) scripts/plots.py clamp_loop_gain
+
+plot_spectrum: all
+	signoff sim $(CONFIG) model --corner tt --samples 0
+	$(PYTHON) scripts/plots.py model_spectrum
+
+# the picture's GDS goes to a folder of its own, so that build/gds and the runs that read it stay untouched
+plot_layout:
+	$(PYTHON) layout/strix_int1.py --out build/plots/gds --png doc/strix_int1_layout.png

@@ -50,5 +50,8 @@ meas ac phase_1k_raw find loop_deg at=1e3
 let turns = floor((phase_1k_raw + 270)/360)
 .include benches/lib/loop_margin.sp
 print ugf_hz crossings pm_deg
+
+* loop gain for the datasheet
+wrdata clamp_loop_gain.dat loop_db margin_deg
 .endc
 .end

@@ -209,9 +209,11 @@ let charge_first = 0
 let charge_second = 0
 let step_first = 0
 let step_second = 0
+let level_one = 0
+let level_zero = 0
 
 * first pass: first state unit and loop delay
-save v(v1p_unit) v(v1n_unit) v(clk_delay) i(v_sense_p)
+save v(v1p_unit) v(v1n_unit) v(clk_delay) i(v_sense_p) i(v_sense_n)
 let t_stop = trelease + 7.25*tclk
 tran 1n $&t_stop 0 2n
 
@@ -240,6 +242,10 @@ let t_after = t_edge_first + 300n
 let t_window = t_edge_first + 100n
 meas tran i_first_before find i(v_sense_p) at=$&t_before
 meas tran i_first_after find i(v_sense_p) at=$&t_after
+meas tran n_first_before find i(v_sense_n) at=$&t_before
+meas tran n_first_after find i(v_sense_n) at=$&t_after
+let level_one = i_first_before - n_first_before
+let level_zero = n_first_after - i_first_after
 meas tran q_first integ i(v_sense_p) from=$&t_edge_first to=$&t_window
 let step_first = i_first_after - i_first_before
 let i_first_mid = (i_first_before + i_first_after) / 2
@@ -330,8 +336,24 @@ if steps_full & delays_valid & charges_valid
   echo "delay_ns = $&delay_ns"
   echo "delay_fraction = $&delay_fraction"
   echo "delay_charge_ns = $&delay_charge_ns"
+
+  * each direction alone, for the model: the first edge takes q from 1 to 0
+  let delay_down_ns = charge_first * 1e9
+  let delay_up_ns = charge_second * 1e9
+  echo "delay_down_ns = $&delay_down_ns"
+  echo "delay_up_ns = $&delay_up_ns"
 else
   echo "loop_coeff: the bit did not move DAC1 fully on both edges; no delay printed"
+end
+
+* DAC1's differential level on each side of the first edge
+if steps_full & (level_one gt 3u) & (level_zero gt 3u)
+  let dac_one_ua = level_one * 1e6
+  let dac_zero_ua = level_zero * 1e6
+  echo "dac_one_ua = $&dac_one_ua"
+  echo "dac_zero_ua = $&dac_zero_ua"
+else
+  echo "loop_coeff: DAC1 did not steer fully to each side; no level printed"
 end
 .endc
 

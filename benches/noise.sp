@@ -131,6 +131,55 @@ if snr_noise_db > 83
 end
 print iref_76_na iref_83_na
 
+* the same split in two bands, from which the model takes the 1/f and white parts
+set band_read = 0
+if floor_sq > 0 & trimmed
+  set band_read = 1
+end
+foreach band 1 2
+  if $band = 1
+    noise v(v1p,v1n) i_test dec 20 10 400 1
+  else
+    noise v(v1p,v1n) i_test dec 20 400 4k 1
+  end
+  let dac_sq = 0
+  foreach k 0 1 2 3 4 5 6 7
+    foreach part .xms.msky130_fd_pr__nfet_01v8 .xmc.msky130_fd_pr__nfet_01v8_lvt .xmp.msky130_fd_pr__nfet_01v8 .xmn.msky130_fd_pr__nfet_01v8
+      let term = inoise_total.m.x_dac$k$part
+      let dac_sq = dac_sq + term*term
+    end
+    let term = inoise_total_r.x_dac$k$body
+    let dac_sq = dac_sq + term*term
+    let term = inoise_total_r.x_dac$k$head
+    let dac_sq = dac_sq + term*term
+  end
+  foreach name $reference
+    let term = $name
+    let dac_sq = dac_sq + term*term
+  end
+  let floor_sq = inoise_total*inoise_total - dac_sq
+  if floor_sq > 0
+    let i_dac_band = 2e9*sqrt(dac_sq)
+    let i_floor_band = 2e9*sqrt(floor_sq)
+    if $band = 1
+      set dac_low = $&i_dac_band
+      set floor_low = $&i_floor_band
+    else
+      set dac_high = $&i_dac_band
+      set floor_high = $&i_floor_band
+    end
+  else
+    set band_read = 0
+  end
+end
+if $band_read = 1
+  let i_dac_low_na = $dac_low
+  let i_dac_high_na = $dac_high
+  let i_floor_low_na = $floor_low
+  let i_floor_high_na = $floor_high
+  print i_dac_low_na i_dac_high_na i_floor_low_na i_floor_high_na
+end
+
 * poly resistor against 4kT/R
 alter r_plain = $r_poly_value
 noise v(poly) i_poly dec 5 10 4k 1

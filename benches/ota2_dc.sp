@@ -59,5 +59,8 @@ if n = 61
   let i_side_peak_ua = i_side[60] * 1e6 - i_side[30] * 1e6
   print gm_us gm_ratio ratio_high ratio_low i_side_peak_ua
 end
+
+* the whole curve, per side against v1 per side, for the model
+wrdata ota2_curve.dat i_side
 .endc
 .end

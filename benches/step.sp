@@ -29,7 +29,7 @@ xdut vdd 0 iin_p iin_n iref clk rst_n bs strix_top
 
 .control
 set num_threads=1
-save v(bs) v(iin_p) v(iin_n) v(xdut.v2p) v(xdut.v2n) v(xdut.vmid)
+save v(bs) v(iin_p) v(iin_n) v(xdut.v2p) v(xdut.v2n) v(xdut.vmid) v(xdut.v1p) v(xdut.v1n)
 
 * the first step lands right after the rising edge of cycle 26
 echo "first_sample_s 7.09008e-06" > cycles.txt
@@ -37,7 +37,7 @@ echo "first_cycle 6" >> cycles.txt
 echo "cycles 143" >> cycles.txt
 echo "final_density 0.75" >> cycles.txt
 run
-wrdata step0.dat v(bs) v(iin_p) v(iin_n) v(xdut.v2p) v(xdut.v2n) v(xdut.vmid)
+wrdata step0.dat v(bs) v(iin_p) v(iin_n) v(xdut.v2p) v(xdut.v2n) v(xdut.vmid) v(xdut.v1p) v(xdut.v1n)
 echo "step_cycle0 26" >> cycles.txt
 let step_s0 = 10n + 26*976.5625n + 20n
 echo "step_s0 $&step_s0" >> cycles.txt
@@ -72,6 +72,6 @@ echo "down_cycle1 $&down1" >> cycles.txt
 alterparam step_cycle = $&cycle1
 reset
 run
-wrdata step1.dat v(bs) v(iin_p) v(iin_n) v(xdut.v2p) v(xdut.v2n) v(xdut.vmid)
+wrdata step1.dat v(bs) v(iin_p) v(iin_n) v(xdut.v2p) v(xdut.v2n) v(xdut.vmid) v(xdut.v1p) v(xdut.v1n)
 .endc
 .end

@@ -7,8 +7,7 @@ reviewed once more as a whole circuit. The first review found
 R1 to R10 and the plan was fixed before any circuit was drawn. The second
 review found S1 to S4 against the fixed plan; each was checked here with the
 shortest run that shows it. The table gives each failing case, its severity,
-the fix, and the test or run that covers it. A test marked *not built* does
-not exist yet and stands on ``signoff/pending``.
+the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -46,15 +45,20 @@ not exist yet and stands on ``signoff/pending``.
      - blocks burst_loss
      - Reference is the input clipped to full scale; loss is the SNDR
        difference with and without bursts.
-     - model tests (*not built*)
+     - ``tests/test_model.py``: a burst-free stream and a perfect clipped
+       converter lose 0 +- 0.3 dB, 40 forced ones after each burst lose
+       over 3 dB, a garbled or missing stream fails; row ``burst_loss``
+       through the ``model`` bench
    * - R5
      - No figure measured the loop coefficients; a Gm defined per side in
        one block and differentially in another doubles k2 unseen.
      - blocks sndr_peak
      - Every Gm is i_side / v_id; Gm2 and DAC2 both come from the
        constant-gm core; the model reads measured coefficients.
-     - ``loop_coeff`` block bench (``make blocks``), which prints k3_ratio
-       at each corner; it carries no locked row
+     - ``loop_coeff`` block bench, which prints k3_ratio at each corner; the
+       ``model`` bench runs it at every corner and takes k1, k2, k3, the
+       excess delay and DAC1's levels from it; the planted fault
+       ``ota2_resistor_wide`` raises Gm2 and is caught by ``sndr_peak``
    * - R6
      - A running count within +-1.5 reported recovery while the stream was
        still stuck; 26 stuck cycles would read as 20.
@@ -69,7 +73,8 @@ not exist yet and stands on ``signoff/pending``.
      - degrades sndr_peak at ss
      - nfet_01v8_lvt pair, degeneration resistor between the sources, two
        tail sinks.
-     - ``ota2_dc`` gm_ratio at ss
+     - ``ota2_dc`` gm_ratio at ss; the ``model`` bench reads OTA2's whole
+       measured curve from it
    * - R8
      - The constant-gm core's current falls 12% at ss with res_high_po.
      - degrades margin
@@ -81,7 +86,8 @@ not exist yet and stands on ``signoff/pending``.
      - release at risk
      - The whole int1 schematic is settled before it is drawn; OTA2 and
        DAC2 reuse cells.
-     - ``signoff/pending`` (int1 layout *not built*)
+     - ``signoff/strix_int1.toml`` judges the drawn core (drc, lvs, pex,
+       clamp_pm, ota1_gain)
    * - R10
      - A locked row with samples and no corners is judged at tt alone.
      - two binding rows unchecked at two corners
@@ -96,7 +102,9 @@ not exist yet and stands on ``signoff/pending``.
      - Gain and delay are fitted out of both runs, and SNDR comes from
        decimated words whose window excludes each burst and the 20 cycles
        allowed for recovery, the same words in both runs.
-     - model tests (*not built*; the rule stands on ``signoff/pending``)
+     - ``tests/test_model.py`` (a stream delayed by two cycles is fitted;
+       20 forced ones after each burst are forgiven, 40 lose over 3 dB);
+       row ``burst_loss`` through the ``model`` bench
    * - S2
      - At 100 C with high capacitance the first state at full clamp
        reaches about 8.8 units, past the 7.5 that recovery in 20 cycles

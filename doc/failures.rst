@@ -449,3 +449,30 @@ Knee fault not caught once the core was extracted (faults, signoff run of strix.
    simulate the drawn core, so knee_pm did not move. The fault is now a
    patch to the layout script, rebuilt with make layout, and knee_pm
    catches it.
+
+The model and its measurements
+------------------------------
+
+Burst loss blind to wrong bits after the recovery allowance (tests/test_model.py)
+   The first burst measure took words of a sinc^4 filter every 64 cycles,
+   whose 253-cycle windows all overlapped a burst or its 20 allowed
+   cycles whenever they held any of the 20 cycles after them. Forty forced
+   ones after each burst read the same loss as twenty. The words now come
+   from a sinc^3 filter of 46 cycles, read every 16 cycles counted from the
+   first clean cycle of each run, and 22, 25, 30 and 40 forced ones read
+   0.06, 1.5, 11 and 28 dB while 20 read none.
+
+Burst loss noisy between two streams of one converter (tests/test_model.py)
+   A perfect clipped converter was first an ideal loop fed the clipped
+   input. Its quantization error differs from the quiet run's after the
+   first burst, and the two SNDRs differed by 0.8 to 2.3 dB for that alone.
+   The test's perfect converter is now the quiet stream plus the difference
+   of the two clipped inputs, which keeps the same quantization error, so a
+   loss of 0 +- 0.3 dB tests the measure and not the chance between two
+   streams. The model's own loss keeps both runs on one noise sequence.
+
+Model bench out of time at tt (model, signoff sim)
+   The eight block decks ran one after another, and with four other
+   simulations on the machine the quarter-scale run alone took over 12
+   minutes, so the bench passed signoff's 30 minutes. The decks now run two
+   at a time, longest first, and the bench allows 60 minutes.

@@ -2,14 +2,23 @@
 
 The second-order CIFB loop in the leaky-integrator form of the anti-windup
 paper (section 2), with states in units of the full-scale step per cycle.
+Time runs in clock periods. The first state x1 is in units of u1 (the first
+integrator's change over one period at full DAC1 current), the second state
+x2 in units of u2 (the second integrator's change over one period with the
+first state at one unit).
 """
 
+from dataclasses import dataclass, field
+
 import numpy as np
+
+FULL_SCALE = 4e-6
+CLOCK_HZ = 1.024e6
 
 
 def modulate(u, k1=1.0, k2=1.0, k3=1.5, state=(0.0, 0.0), gain=np.inf,
              limit1=np.inf, limit2=np.inf):
-    """Bitstream (0/1) for inputs u in full-scale units, one per cycle.
+    """Bitstream (0/1) of the ideal loop for inputs u in full-scale units, one per cycle.
 
     gain is the first OTA's DC gain A0; limit1 and limit2 clip the states.
     """
@@ -30,3 +39,205 @@ def modulate(u, k1=1.0, k2=1.0, k3=1.5, state=(0.0, 0.0), gain=np.inf,
         x1 = min(max(x1, -limit1), limit1)
         x2 = min(max(x2, -limit2), limit2)
     return bits
+
+
+@dataclass
+class Curve:
+    """A measured odd curve: y at x, both in model units, x ascending."""
+
+    x: np.ndarray
+    y: np.ndarray
+
+    def __post_init__(self):
+        self.x = np.asarray(self.x, dtype=float)
+        self.y = np.asarray(self.y, dtype=float)
+        if self.x.ndim != 1 or self.x.shape != self.y.shape or len(self.x) < 3:
+            raise ValueError("a curve needs matching x and y of three points or more")
+        if not (np.all(np.isfinite(self.x)) and np.all(np.isfinite(self.y))):
+            raise ValueError("a curve holds values that are not numbers")
+        if np.any(np.diff(self.x) <= 0):
+            raise ValueError("a curve's x must rise")
+
+    def __call__(self, value):
+        return np.interp(value, self.x, self.y)
+
+    def slope_at_zero(self):
+        return float(np.interp(0.0, self.x[1:] / 2 + self.x[:-1] / 2, np.diff(self.y) / np.diff(self.x)))
+
+
+def linear_curve(slope=1.0, span=50.0):
+    return Curve(np.array([-span, 0.0, span]), np.array([-slope * span, 0.0, slope * span]))
+
+
+def zero_curve(span=50.0):
+    return Curve(np.array([-span, 0.0, span]), np.zeros(3))
+
+
+@dataclass
+class NoiseSpectrum:
+    """One-sided current noise density white + corner / f, in A^2/Hz, referred to I_d."""
+
+    white: float = 0.0
+    flicker: float = 0.0
+
+    def density(self, frequency):
+        return self.white + self.flicker / frequency
+
+    def band_power(self, low, high):
+        return self.white * (high - low) + self.flicker * np.log(high / low)
+
+    @classmethod
+    def from_bands(cls, low_band, high_band, rms_low, rms_high):
+        """The white and 1/f parts that give rms_low over low_band and rms_high over high_band."""
+        (f1, f2), (f3, f4) = low_band, high_band
+        matrix = np.array([[f2 - f1, np.log(f2 / f1)], [f4 - f3, np.log(f4 / f3)]])
+        white, flicker = np.linalg.solve(matrix, np.array([rms_low ** 2, rms_high ** 2]))
+        # a part that fits below zero is taken as absent, and the other refitted
+        if white < 0:
+            white, flicker = 0.0, (rms_low ** 2 + rms_high ** 2) / np.log(f4 / f1 * f2 / f3)
+        if flicker < 0:
+            white, flicker = (rms_low ** 2 + rms_high ** 2) / (f2 - f1 + f4 - f3), 0.0
+        return cls(float(white), float(flicker))
+
+
+def shaped_noise(spectrum, cycles, seed, clock_hz=CLOCK_HZ):
+    """A seeded sequence of cycle means whose one-sided density is the spectrum's, in A."""
+    rng = np.random.default_rng(seed)
+    frequency = np.fft.rfftfreq(cycles, 1 / clock_hz)
+    density = np.zeros_like(frequency)
+    density[1:] = spectrum.density(frequency[1:])
+    scale = np.sqrt(density * clock_hz * cycles / 2)
+    phasor = (rng.standard_normal(len(frequency)) + 1j * rng.standard_normal(len(frequency))) / np.sqrt(2)
+    return np.fft.irfft(scale * phasor, n=cycles)
+
+
+@dataclass
+class Parameters:
+    """Block figures of one corner, in model units unless named otherwise."""
+
+    k1: float = 1.0
+    k2: float = 1.0
+    k3: float = 1.5
+    delay_up: float = 0.0           # DAC edge after the decision, in periods, bit 0 to 1
+    delay_down: float = 0.0         # the same for bit 1 to 0
+    ota1_gain: float = np.inf       # A0
+    dac_one: float = 1.0            # DAC1's differential level at bit 1, in units of its mean
+    dac_zero: float = 1.0           # its magnitude at bit 0
+    dac_gain: float = 1.0           # DAC1's mean level over the nominal full scale
+    ota2: Curve = field(default_factory=linear_curve)       # second OTA, x2 per period against x1
+    clamp: Curve = field(default_factory=zero_curve)        # injection against x1, restoring, input units
+    limiter: Curve = field(default_factory=zero_curve)      # limiter against x2, restoring, x2 per period
+    offset: float = 0.0             # comparator threshold, x2 units
+    hysteresis: float = 0.0         # threshold moves by half of it towards the last bit
+    floor_noise: NoiseSpectrum = field(default_factory=NoiseSpectrum)
+    dac_noise: NoiseSpectrum = field(default_factory=NoiseSpectrum)
+    substeps: int = 4
+
+
+def ideal_parameters():
+    return Parameters()
+
+
+def _implicit_table(curve, step, alpha, leak):
+    """x against rhs for x (1 + step leak) + step alpha curve(x) = rhs, a rising line through the table."""
+    x = curve.x
+    rhs = x * (1 + step * leak) + step * alpha * curve.y
+    if np.any(np.diff(rhs) <= 0):
+        raise ValueError("a restoring curve must not fall")
+    return rhs, x
+
+
+def simulate(params, inputs, cycles_settle=0, state=(0.0, 0.0), noise_seed=None, last_bit=False):
+    """Bits (0/1) of the loop for each row of inputs (full-scale units, one value per cycle).
+
+    inputs has shape (runs, cycles); every run shares the noise sequences. The
+    first cycles_settle cycles run on the first input value and are dropped.
+    """
+    inputs = np.atleast_2d(np.asarray(inputs, dtype=float))
+    runs, cycles = inputs.shape
+    total = cycles + cycles_settle
+    drive = np.concatenate([np.repeat(inputs[:, :1], cycles_settle, axis=1), inputs], axis=1)
+
+    # input scaled to DAC1's own level
+    drive = drive / params.dac_gain
+
+    # noise from .noise, as additive floor and DAC1 gain noise
+    if noise_seed is None:
+        floor = np.zeros(total)
+        gain_noise = np.zeros(total)
+    else:
+        level = FULL_SCALE * params.dac_gain
+        floor = shaped_noise(params.floor_noise, total, noise_seed) / level
+        gain_noise = shaped_noise(params.dac_noise, total, noise_seed + 1) / level
+
+    # leaky integrator: H(s) = alpha fs / (s + gamma)
+    a0 = params.ota1_gain
+    alpha = a0 / (1 + a0) if np.isfinite(a0) else 1.0
+    leak = 1 / (1 + a0) if np.isfinite(a0) else 0.0
+    gain1 = alpha * params.k1
+
+    # implicit steps through the clamp and the limiter, which are stiff
+    h = 1.0 / params.substeps
+    clamp_rhs, clamp_x = _implicit_table(params.clamp, h, gain1, leak)
+    limit_rhs, limit_x = _implicit_table(params.limiter, h, 1.0, 0.0)
+
+    x1 = np.full(runs, float(state[0]))
+    x2 = np.full(runs, float(state[1]))
+    bit = np.full(runs, bool(last_bit))
+    bits = np.empty((runs, total), dtype=np.int8)
+
+    for n in range(total):
+        # decide on the second state, the threshold moved towards the last bit
+        threshold = params.offset - np.where(bit, 0.5, -0.5) * params.hysteresis
+        new_bit = x2 > threshold
+        bits[:, n] = new_bit
+
+        # DAC levels, DAC1's with its gain noise
+        scale = 1 + gain_noise[n]
+        old_dac1 = np.where(bit, params.dac_one, -params.dac_zero) * scale
+        new_dac1 = np.where(new_bit, params.dac_one, -params.dac_zero) * scale
+        old_dac2 = np.where(bit, 1.0, -1.0)
+        new_dac2 = np.where(new_bit, 1.0, -1.0)
+
+        # the old bit drives both DACs until the latch settles: its charge lands at the edge
+        delay = np.where(new_bit & ~bit, params.delay_up, np.where(bit & ~new_bit, params.delay_down, 0.0))
+        x1 = x1 - gain1 * delay * (old_dac1 - new_dac1)
+        x2 = x2 - params.k3 * delay * (old_dac2 - new_dac2)
+
+        # integrate the period on the new bit
+        drive_now = drive[:, n] + floor[n] - new_dac1
+        for _ in range(params.substeps):
+            x1_next = np.interp(x1 + h * gain1 * drive_now, clamp_rhs, clamp_x)
+            ota2 = (params.ota2(x1) + params.ota2(x1_next)) / 2
+            x2 = np.interp(x2 + h * (params.k2 * ota2 - params.k3 * new_dac2), limit_rhs, limit_x)
+            x1 = x1_next
+        bit = new_bit
+
+    return bits[:, cycles_settle:]
+
+
+def overlap(start, stop, first, last):
+    """Length of [start, stop) inside [first, last), elementwise."""
+    return np.clip(np.minimum(stop, last) - np.maximum(start, first), 0.0, None)
+
+
+def tone_with_bursts(cycles, tone_bin, amplitude, burst_level=0.0, first=0, every=0, length=0.0,
+                     delay=0.0, clip=None):
+    """Cycle means of a tone replaced by bursts, in full-scale units, delayed by delay cycles.
+
+    The tone completes tone_bin periods over the record. Each burst lasts
+    length cycles from cycle first, then every cycles. With clip the input is
+    clipped to +-clip, as an ideal converter represents it.
+    """
+    start = np.arange(cycles) - delay
+    middle = start + 0.5
+    signal = amplitude * np.sin(2 * np.pi * tone_bin * middle / cycles)
+    if clip is not None:
+        signal = np.clip(signal, -clip, clip)
+    if every > 0 and length > 0:
+        level = burst_level if clip is None else float(np.clip(burst_level, -clip, clip))
+        covered = np.zeros(cycles)
+        for burst_start in range(first, cycles, every):
+            covered += overlap(start, start + 1, burst_start, burst_start + length)
+        signal = signal * (1 - covered) + level * covered
+    return signal

@@ -145,6 +145,47 @@ def steady_pattern(k1=1.0, k2=1.0, k3=1.5, density=0.75, starts=64, cycles=600, 
     return math.ceil(worst * 4) / 4, run
 
 
+def _span(time, start, stop):
+    """Samples from start to stop, which the record must cover."""
+    if stop <= start:
+        raise MeasureError(f"empty window {start:.4g} to {stop:.4g} s")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"record {time[0]:.4g} to {time[-1]:.4g} s does not span {start:.4g} to {stop:.4g} s")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two samples from {start:.4g} to {stop:.4g} s")
+    return inside
+
+
+def peak_difference(time, first, second, start, stop):
+    """Largest abs(first - second) from start to stop; second may be a constant."""
+    inside = _span(time, start, stop)
+    second = np.broadcast_to(second, np.shape(time))
+    return float(np.max(np.abs(first[inside] - second[inside])))
+
+
+def mean_over(time, value, start, stop):
+    """Time average of value from start to stop, by the trapezoidal rule."""
+    inside = _span(time, start, stop)
+    time = time[inside]
+    value = value[inside]
+    area = np.sum((value[1:] + value[:-1]) / 2 * np.diff(time))
+    return float(area / (time[-1] - time[0]))
+
+
+def crossings(time, value, threshold, start, stop):
+    """Times at which value crosses threshold from start to stop, and +1 rising or -1 falling for each."""
+    inside = _span(time, start, stop)
+    time = time[inside]
+    value = value[inside]
+    above = value > threshold
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
+    instants = time[index] + fraction * (time[index + 1] - time[index])
+    directions = np.where(above[index + 1], 1, -1)
+    return instants, directions
+
+
 def settle_time(time, conditions, hold_from=None):
     """First time after which every condition (a boolean array over time) stays true."""
     ok = np.ones_like(time, dtype=bool)
@@ -207,7 +248,7 @@ def post_step(folder, vdd):
     allowance, steady_run = steady_pattern(density=timing["final_density"])
     results = []
     for run in (0, 1):
-        wave = read_wrdata(folder / f"step{run}.dat", ["bs", "vgp", "vgn", "v2p", "v2n", "vmid"])
+        wave = read_wrdata(folder / f"step{run}.dat", ["bs", "vgp", "vgn", "v2p", "v2n", "vmid", "v1p", "v1n"])
         first = timing["first_sample_s"]
         count = int(timing["cycles"])
         bits = sample_bits(wave["time"], wave["bs"], first, count, vdd / 2)
@@ -272,11 +313,181 @@ def post_startup(folder, vdd):
     return {"settle_us": 1e6 * (max(analog, digital) - timing["ramp_end_s"])}
 
 
+def _sample_time(timing, cycle):
+    """Instant at which bs holds the decision of this clock cycle."""
+    return timing["first_sample_s"] + (cycle - int(timing["first_cycle"])) * PERIOD
+
+
+def _edge_time(timing, cycle):
+    """Start of this cycle's rising clock edge."""
+    return _sample_time(timing, cycle) - 1.25 * PERIOD
+
+
+def _recovery(wave, timing, cycle, vdd, allowance, steady_run):
+    """Stuck and recovery cycles of the bits decided from this cycle on."""
+    bits = sample_bits(wave["time"], wave["bs"], _sample_time(timing, cycle), int(timing["cycles"]), vdd / 2)
+    return stuck_cycles(bits), recovery_cycles(bits, timing["final_density"], allowance, steady_run)
+
+
+def post_clock_stop(folder, vdd):
+    timing = _timing(folder)
+    allowance, steady_run = steady_pattern(density=timing["final_density"])
+    threshold = vdd / 2
+    runs = {}
+    for run in (0, 1, 2):
+        wave = read_wrdata(folder / f"stop{run}.dat", ["bs", "q", "vgp", "vgn", "v1p", "v1n", "vmid"])
+        time = wave["time"]
+        middle = (wave["vgp"] + wave["vgn"]) / 2
+        stop = timing[f"stop_s{run}"]
+        restart = timing[f"restart_s{run}"]
+
+        # the DAC's bit and the bitstream while the clock is stopped
+        settled = stop + 0.25 * PERIOD
+        held = int(sample_bits(time, wave["q"], (settled + restart) / 2, 1, threshold)[0])
+        q_changes = crossings(time, wave["q"], threshold, settled, restart)[0].size
+        bs_changes = crossings(time, wave["bs"], threshold, settled, restart)[0].size
+
+        # the first integrator's output and inputs from the stop on
+        v1 = wave["v1p"] - wave["v1n"]
+        v1_peak = peak_difference(time, wave["v1p"], wave["v1n"], stop, restart)
+        v1_end = float(np.interp(restart, time, v1))
+        hold = peak_difference(time, wave["vgp"], wave["vgn"], stop, time[-1])
+        common = peak_difference(time, middle, vdd / 2, stop, time[-1])
+        vmid = peak_difference(time, wave["vmid"], vdd / 2, stop, time[-1])
+        stuck, recovery = _recovery(wave, timing, int(timing[f"restart_cycle{run}"]), vdd, allowance, steady_run)
+
+        name = f"{'high' if int(timing[f'stop_high{run}']) else 'low'}{held}"
+        if name in runs:
+            raise MeasureError(f"two runs stopped {name[:-1]} with a {held} held; the bench must hold both bits")
+        runs[name] = {
+            "hold_mv": 1e3 * hold,
+            "common_mv": 1e3 * common,
+            "vmid_mv": 1e3 * vmid,
+            "v1_peak_mv": 1e3 * v1_peak,
+            "v1_end_mv": 1e3 * v1_end,
+            "q_changes": q_changes,
+            "bs_changes": bs_changes,
+            "stuck_cycles": stuck,
+            "recovery_cycles": recovery,
+        }
+        if run == 0:
+            converting = peak_difference(time, wave["v1p"], wave["v1n"], timing["first_sample_s"], stop)
+            common_before = peak_difference(time, middle, vdd / 2, timing["first_sample_s"], stop)
+    if not {"low0", "low1"} <= set(runs):
+        raise MeasureError(f"the clock stopped low in {sorted(runs)}; the bench must hold both bits")
+    figures = {
+        "hold_mv": max(run["hold_mv"] for run in runs.values()),
+        "common_mv": max(run["common_mv"] for run in runs.values()),
+        "common_before_mv": 1e3 * common_before,
+        "vmid_mv": max(run["vmid_mv"] for run in runs.values()),
+        "stuck_cycles": max(run["stuck_cycles"] for run in runs.values()),
+        "recovery_cycles": max(run["recovery_cycles"] for run in runs.values()),
+        "allowance": allowance,
+        "v1_converting_mv": 1e3 * converting,
+    }
+    for name in sorted(runs):
+        for key, value in runs[name].items():
+            figures[f"{name}_{key}"] = value
+    return figures
+
+
+def post_reset_pulse(folder, vdd):
+    timing = _timing(folder)
+    allowance, steady_run = steady_pattern(density=timing["final_density"])
+    threshold = vdd / 2
+    wave = read_wrdata(folder / "reset.dat", ["bs", "rst_n", "rst", "vgp", "vgn", "v1p", "v1n", "v2p", "v2n", "vmid"])
+    time = wave["time"]
+    first = timing["first_sample_s"]
+    middle = (wave["vgp"] + wave["vgn"]) / 2
+
+    # one pulse on rst_n, and the integrators' reset that it makes
+    pin, pin_edges = crossings(time, wave["rst_n"], threshold, first, time[-1])
+    if list(pin_edges) != [-1, 1]:
+        raise MeasureError(f"rst_n has edges {list(pin_edges)} after the first sample, not one low pulse")
+    held, held_edges = crossings(time, wave["rst"], threshold, first, time[-1])
+    if list(held_edges) != [1, -1]:
+        raise MeasureError(f"the integrators' reset has edges {list(held_edges)}, not one pulse")
+    if held[0] < pin[0]:
+        raise MeasureError("the integrators' reset rose before rst_n fell")
+
+    # the rising edge that released the integrators, counted from rst_n's rise
+    origin = _edge_time(timing, 0)
+    release_cycle = int(math.floor((held[1] - origin) / PERIOD))
+    release_edges = release_cycle - int(math.ceil((pin[1] - origin) / PERIOD)) + 1
+
+    # the states at the release, and bs while rst_n is low
+    settled = held[1] - 0.25 * PERIOD
+    v1_reset = peak_difference(time, wave["v1p"], wave["v1n"], settled, held[1])
+    v2_reset = peak_difference(time, wave["v2p"], wave["v2n"], settled, held[1])
+    bs_in_reset = int(sample_bits(time, wave["bs"], (pin[0] + pin[1]) / 2, 1, threshold)[0])
+
+    stuck, recovery = _recovery(wave, timing, release_cycle, vdd, allowance, steady_run)
+    return {
+        "hold_mv": 1e3 * peak_difference(time, wave["vgp"], wave["vgn"], pin[0], time[-1]),
+        "hold_before_mv": 1e3 * peak_difference(time, wave["vgp"], wave["vgn"], first, pin[0]),
+        "common_mv": 1e3 * peak_difference(time, middle, vdd / 2, pin[0], time[-1]),
+        "common_before_mv": 1e3 * peak_difference(time, middle, vdd / 2, first, pin[0]),
+        "vmid_mv": 1e3 * peak_difference(time, wave["vmid"], vdd / 2, pin[0], time[-1]),
+        "assert_ns": 1e9 * (held[0] - pin[0]),
+        "release_edges": release_edges,
+        "release_cycle": release_cycle,
+        "reset_cycles": (held[1] - held[0]) / PERIOD,
+        "v1_reset_mv": 1e3 * v1_reset,
+        "v2_reset_mv": 1e3 * v2_reset,
+        "bs_in_reset": bs_in_reset,
+        "stuck_cycles": stuck,
+        "recovery_cycles": recovery,
+        "allowance": allowance,
+    }
+
+
+def post_iref_absent(folder, vdd):
+    timing = _timing(folder)
+    allowance, steady_run = steady_pattern(density=timing["final_density"])
+    wave = read_wrdata(folder / "iref.dat", ["bs", "iref", "vgp", "vgn", "v1p", "v1n", "vmid", "nbias", "idd"])
+    time = wave["time"]
+    first = timing["first_sample_s"]
+    arrive = timing["arrive_s"]
+    arrive_cycle = int(timing["arrive_cycle"])
+    end = time[-1]
+    last = end - WINDOW_MAX * PERIOD
+    middle = (wave["vgp"] + wave["vgn"]) / 2
+
+    # the cycles decided before the reference arrives
+    open_count = arrive_cycle - int(timing["first_cycle"])
+    open_bits = sample_bits(time, wave["bs"], first, open_count, vdd / 2)
+
+    stuck, recovery = _recovery(wave, timing, arrive_cycle, vdd, allowance, steady_run)
+    return {
+        "iref_open_mv": 1e3 * mean_over(time, wave["iref"], first, arrive),
+        "iref_mv": 1e3 * mean_over(time, wave["iref"], last, end),
+        "nbias_open_mv": 1e3 * mean_over(time, wave["nbias"], first, arrive),
+        "nbias_mv": 1e3 * mean_over(time, wave["nbias"], last, end),
+        "idd_open_ua": -1e6 * mean_over(time, wave["idd"], first, arrive),
+        "idd_ua": -1e6 * mean_over(time, wave["idd"], last, end),
+        "density_open": float(open_bits.mean()),
+        "stuck_open_cycles": stuck_cycles(open_bits[::-1]),
+        "v1_open_mv": 1e3 * peak_difference(time, wave["v1p"], wave["v1n"], first, arrive),
+        "hold_open_mv": 1e3 * peak_difference(time, wave["vgp"], wave["vgn"], first, arrive),
+        "common_open_mv": 1e3 * peak_difference(time, middle, vdd / 2, first, arrive),
+        "vmid_open_mv": 1e3 * peak_difference(time, wave["vmid"], vdd / 2, first, arrive),
+        "hold_mv": 1e3 * peak_difference(time, wave["vgp"], wave["vgn"], arrive, end),
+        "common_mv": 1e3 * peak_difference(time, middle, vdd / 2, arrive, end),
+        "vmid_mv": 1e3 * peak_difference(time, wave["vmid"], vdd / 2, arrive, end),
+        "stuck_cycles": stuck,
+        "recovery_cycles": recovery,
+        "allowance": allowance,
+    }
+
+
 BENCHES = {
     "density": post_density,
     "transfer": None,
     "step": post_step,
     "startup": post_startup,
+    "clock_stop": post_clock_stop,
+    "reset_pulse": post_reset_pulse,
+    "iref_absent": post_iref_absent,
 }
 
 

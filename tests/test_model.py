@@ -1,0 +1,217 @@
+"""Tests of the behavioural model and its SNDR measurements"""
+
+import numpy as np
+import pytest
+
+from model import measure
+from model.measure import MeasureError
+from model.strix_model import (CLOCK_HZ, Curve, NoiseSpectrum, Parameters, modulate, shaped_noise, simulate,
+                               tone_with_bursts)
+
+CYCLES = 65536
+TONE_BIN = 67
+OSR = 128
+
+
+def formula_sqnr_db(amplitude):
+    """Second-order NTF (1 - 1/z)^2 with a 1-bit quantizer's white error of variance 1/3.
+
+    In-band error power: sigma^2 pi^4 / (5 OSR^5) (any delta-sigma text, the
+    noise-shaping chapter).
+    """
+    noise = (1 / 3) * np.pi ** 4 / (5 * OSR ** 5)
+    return 10 * np.log10(amplitude ** 2 / 2 / noise)
+
+
+def sweep_deviation(params, levels_dbfs=(-30, -25, -20, -15)):
+    amplitudes = 10 ** (np.array(levels_dbfs) / 20)
+    inputs = np.vstack([tone_with_bursts(CYCLES, TONE_BIN, a) for a in amplitudes])
+    bits = simulate(params, inputs, cycles_settle=1000)
+    values = []
+    for row, amplitude in zip(bits, amplitudes):
+        try:
+            values.append(measure.sndr_db(measure.to_levels(row), TONE_BIN) - formula_sqnr_db(amplitude))
+        except MeasureError:
+            values.append(-200.0)
+    return float(np.mean(values))
+
+
+# the loop against an independent reference
+
+def test_ideal_loop_matches_the_published_sqnr():
+    print("ideal loop against the second-order formula")
+    assert abs(sweep_deviation(Parameters())) < 2.0
+
+
+def test_doubled_k2_is_caught():
+    assert sweep_deviation(Parameters(k2=2.0)) < -4.0
+
+
+def test_swapped_dac_sign_is_caught():
+    assert sweep_deviation(Parameters(dac_one=-1.0, dac_zero=-1.0)) < -20.0
+
+
+def test_model_matches_the_plain_loop():
+    u = tone_with_bursts(3000, 5, 0.5)
+    assert np.array_equal(simulate(Parameters(), u[None, :])[0], modulate(u))
+
+
+def test_density_follows_the_input():
+    bits = simulate(Parameters(), np.full((2, 4000), [[0.25], [-0.5]]))
+    assert np.mean(bits[0]) == pytest.approx(0.625, abs=0.002)
+    assert np.mean(bits[1]) == pytest.approx(0.25, abs=0.002)
+
+
+def test_clamp_holds_the_first_state():
+    clamp = Curve([-10, -3, -2, 2, 3, 10], [-70, -7, 0, 0, 7, 70])
+    params = Parameters(clamp=clamp)
+    # three times full scale for 20 cycles: the first state stops near where the clamp takes 2
+    free = simulate(Parameters(), np.full((1, 20), 3.0))
+    held = simulate(params, np.full((1, 20), 3.0))
+    assert free.shape == held.shape
+    assert np.all(held[0, 3:] == 1)
+
+
+# noise from .noise
+
+def test_noise_spectrum_from_two_bands():
+    truth = NoiseSpectrum(white=4e-26, flicker=2e-23)
+    low = np.sqrt(truth.band_power(10, 400))
+    high = np.sqrt(truth.band_power(400, 4000))
+    fitted = NoiseSpectrum.from_bands((10, 400), (400, 4000), low, high)
+    assert fitted.white == pytest.approx(truth.white, rel=1e-9)
+    assert fitted.flicker == pytest.approx(truth.flicker, rel=1e-9)
+
+
+def test_noise_spectrum_with_one_part_absent():
+    truth = NoiseSpectrum(white=0.0, flicker=2e-23)
+    fitted = NoiseSpectrum.from_bands((10, 400), (400, 4000), np.sqrt(truth.band_power(10, 400)) * 1.01,
+                                      np.sqrt(truth.band_power(400, 4000)))
+    assert fitted.white >= 0 and fitted.flicker > 0
+
+
+def test_shaped_noise_has_the_band_power():
+    spectrum = NoiseSpectrum(white=1e-26, flicker=1e-23)
+    sequence = shaped_noise(spectrum, CYCLES, seed=5)
+    frequency = np.fft.rfftfreq(CYCLES, 1 / CLOCK_HZ)
+    power = np.abs(np.fft.rfft(sequence)) ** 2 * 2 / CYCLES ** 2
+    band = (frequency >= 10) & (frequency <= 4000)
+    assert np.sum(power[band]) == pytest.approx(spectrum.band_power(10, 4000), rel=0.15)
+    assert np.array_equal(sequence, shaped_noise(spectrum, CYCLES, seed=5))
+
+
+def test_dac_noise_is_gain_noise():
+    # 1/f DAC noise rides on the signal, so its SNR holds with amplitude; an additive floor's does not
+    noise = NoiseSpectrum(flicker=(40e-9) ** 2 / np.log(4000 / 10))
+    levels = (-6, -12)
+
+    def sndr(params):
+        amplitudes = 10 ** (np.array(levels) / 20)
+        inputs = np.vstack([tone_with_bursts(CYCLES, TONE_BIN, a) for a in amplitudes])
+        bits = simulate(params, inputs, cycles_settle=1000, noise_seed=3)
+        return [measure.sndr_db(measure.to_levels(row), TONE_BIN) for row in bits]
+
+    gain = sndr(Parameters(dac_noise=noise))
+    floor = sndr(Parameters(floor_noise=noise))
+    assert abs(gain[0] - gain[1]) < 1.5
+    assert floor[0] - floor[1] == pytest.approx(6.0, abs=1.5)
+    assert gain[0] == pytest.approx(20 * np.log10(4e-6 / 40e-9), abs=2.0)
+
+
+# the SNDR code
+
+def test_sndr_of_a_sine_of_known_snr():
+    rng = np.random.default_rng(11)
+    sigma = 1e-3
+    stream = tone_with_bursts(CYCLES, TONE_BIN, 0.5) + sigma * rng.standard_normal(CYCLES)
+    expected = 10 * np.log10(0.125 / (sigma ** 2 * 4000 / (CLOCK_HZ / 2)))
+    assert measure.sndr_db(stream, TONE_BIN) == pytest.approx(expected, abs=0.5)
+    doubled = tone_with_bursts(CYCLES, TONE_BIN, 1.0) + sigma * rng.standard_normal(CYCLES)
+    assert measure.sndr_db(doubled, TONE_BIN) == pytest.approx(expected + 6.02, abs=0.5)
+
+
+@pytest.mark.parametrize("stream", [np.array([]), np.full(CYCLES, np.nan), np.ones((2, CYCLES)), np.ones(10)])
+def test_garbled_stream_fails(stream):
+    with pytest.raises(MeasureError):
+        measure.sndr_db(stream, TONE_BIN)
+
+
+@pytest.mark.parametrize("bits", [np.array([]), np.array([0, 1, 2]), np.array([0.5, 1.0])])
+def test_garbled_bits_fail(bits):
+    with pytest.raises(MeasureError):
+        measure.to_levels(bits)
+
+
+def test_tone_outside_the_band_fails():
+    with pytest.raises(MeasureError):
+        measure.sndr_db(tone_with_bursts(CYCLES, 300, 0.5), 300)
+
+
+# burst loss
+
+LENGTH = 20e-6 * CLOCK_HZ
+AMPLITUDE = 0.5
+SPANS = measure.burst_spans(CYCLES, 4096, 8192, int(np.ceil(LENGTH)))
+
+
+def quiet_reference(delay):
+    return tone_with_bursts(CYCLES, TONE_BIN, AMPLITUDE, delay=delay)
+
+
+def burst_reference(delay):
+    return tone_with_bursts(CYCLES, TONE_BIN, AMPLITUDE, 3.0, 4096, 8192, LENGTH, delay=delay, clip=1.0)
+
+
+@pytest.fixture(scope="module")
+def quiet_stream():
+    bits = simulate(Parameters(), quiet_reference(0.0)[None, :], cycles_settle=1000)
+    return measure.to_levels(bits[0])
+
+
+def loss(quiet, bursty, reference=burst_reference, spans=SPANS):
+    return measure.burst_loss_db(quiet, bursty, quiet_reference, reference, spans, 20, AMPLITUDE ** 2 / 2)[0]
+
+
+def test_burst_free_stream_loses_nothing(quiet_stream):
+    assert abs(loss(quiet_stream, quiet_stream, quiet_reference)) <= 0.3
+
+
+def test_perfect_clipped_converter_loses_nothing(quiet_stream):
+    # the same quantization error on top of the clipped input
+    perfect = quiet_stream + burst_reference(0.0) - quiet_reference(0.0)
+    assert abs(loss(quiet_stream, perfect)) <= 0.3
+
+
+def test_forty_wrong_bits_after_each_burst_lose_over_3_db(quiet_stream):
+    forced = quiet_stream + burst_reference(0.0) - quiet_reference(0.0)
+    for _, last in SPANS:
+        forced[last + 1:last + 41] = 1.0
+    assert loss(quiet_stream, forced) > 3.0
+
+
+def test_wrong_bits_inside_the_recovery_allowance_are_forgiven(quiet_stream):
+    forced = quiet_stream + burst_reference(0.0) - quiet_reference(0.0)
+    for _, last in SPANS:
+        forced[last + 1:last + 21] = 1.0
+    assert abs(loss(quiet_stream, forced)) <= 0.3
+
+
+def test_delayed_stream_is_fitted(quiet_stream):
+    # the two cycles that wrap round are set aside like a burst
+    delayed = np.roll(quiet_stream, 2)
+    assert abs(loss(quiet_stream, delayed, quiet_reference, [(0, 1)] + SPANS)) <= 0.3
+
+
+@pytest.mark.parametrize("bad", [np.array([]), np.full(CYCLES, np.nan), np.ones(100)])
+def test_missing_or_garbled_burst_stream_fails(quiet_stream, bad):
+    with pytest.raises(MeasureError):
+        loss(quiet_stream, bad)
+
+
+# measured curves
+
+@pytest.mark.parametrize("x, y", [([0, 1], [0, 1]), ([0, 2, 1], [0, 1, 2]), ([0, 1, np.nan], [0, 1, 2]),
+                                  ([0, 1, 2], [0, 1])])
+def test_garbled_curve_fails(x, y):
+    with pytest.raises(ValueError):
+        Curve(x, y)

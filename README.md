@@ -15,7 +15,7 @@ Strix is a microwatt current-input telemetry front end for a processor die, in S
 
 ## Results
 
-Figures are the worst over the locked corners (tt; ss at 1.62 V and 0 C with high R and C; ff at 1.98 V and 100 C with low R and C) and the locked mismatch samples. They come from the `signoff run` of both configurations inside `.ci/run` on a clean clone of commit 6706acb. Every bench simulates the extracted first-integrator core (C only) with the other blocks as schematics, except clamp_leak, whose bench holds two clamp cells alone as schematics. signoff words each verdict of strix.toml as "on the schematic", although its decks carry the extraction (each run's cells.spice begins "strix_int1_core, extracted by Magic").
+Figures are the worst over the locked corners (tt; ss at 1.62 V and 0 C with high R and C; ff at 1.98 V and 100 C with low R and C) and the locked mismatch samples. The circuit figures come from the `signoff run` of both configurations inside `.ci/run` on a clean clone of commit 6706acb. The model and logic figures come from `signoff sim` of the model, logic_tb and logic_flow benches at each corner of the commit that added them. doc/datasheet.md gives every row with its corner and netlist. Every bench simulates the extracted first-integrator core (C only) with the other blocks as schematics, except clamp_leak, whose bench holds two clamp cells alone as schematics. signoff words each verdict of strix.toml as "on the schematic", although its decks carry the extraction (each run's cells.spice begins "strix_int1_core, extracted by Magic").
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -39,8 +39,11 @@ Figures are the worst over the locked corners (tt; ss at 1.62 V and 0 C with hig
 | headroom (project row) | ≥ 50 mV | 74.7 mV | ss | met |
 | knee_pm (project row) | ≥ 45° | 68.6° | ff | met |
 | limiter_leak at 0.875 FS (project row) | ≤ 2 nA | 0.77 nA | ff | met |
-| sndr_peak, burst_loss (model) | ≥ 70 dB, ≤ 3 dB | | | not built, pending |
-| logic_bench, logic_reset, flow slack and violations | | | | not built, pending |
+| sndr_peak (model) | ≥ 70 dB | 80.02 dB | tt | met, and the 80 dB stretch |
+| burst_loss (model) | ≤ 3 dB | 0.54 dB | ff | met |
+| model_agreement, model against transistors on density (stretch) | ≤ 0.01 | 0 | every corner | met |
+| logic_bench, logic_reset (Icarus) | 0 failures, 0 unknown | 0, 0 | RTL and gate level | met |
+| flow_slow_slack, flow_fast_slack, flow_violations (stock OpenROAD flow) | ≥ 0 ns, ≥ 0 ns, 0 | 1.515 ns, 0.441 ns, 0 | slow and fast Liberty | met |
 
 strix_int1.toml passes DRC (Magic and KLayout), LVS (netgen) and extraction of the core, catches its planted layout fault and ends SIGNOFF PASS. strix.toml ends SIGNOFF OPEN, with every failure on `signoff/pending`.
 
@@ -57,7 +60,7 @@ strix_int1.toml passes DRC (Magic and KLayout), LVS (netgen) and extraction of t
 
 ## Getting started
 
-The project needs ngspice, Yosys (with read_slang), Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy, pytest and gdstk, and **signoff**, the project's sign-off tool. signoff judges every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`.
+The project needs ngspice, Yosys (with read_slang), Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy, pytest and gdstk (matplotlib for `make plots` only), and **signoff**, the project's sign-off tool. signoff judges every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`.
 
 Run the whole modulator at the typical corner (a quarter-scale DC input over 200 cycles, printing its ones density, density error and supply current):
 
@@ -71,7 +74,7 @@ Run the tests (unit tests, then `signoff run` on every configuration in `signoff
 make check
 ```
 
-`.ci/run` installs the Python packages, checks that the tools are present, compares the locked limits with `signoff lock` and then runs `make check`. The whole run took 14 minutes on 8 cores. Two more targets run outside CI. `make blocks` runs the block benches that carry no row (bias_op, ota1_hold, ota2_dc, comp_dc, loop_coeff) at tt, ss and ff. `make crossings` runs each block's shortest bench at the corners that the supply and temperature ranges allow beyond the locked three, and writes doc/crossings.rst.
+`.ci/run` installs the Python packages, checks that the tools are present, compares the locked limits with `signoff lock` and then runs `make check`. More targets run outside CI. `make plots` writes the datasheet's curves, `make abnormal` runs the clock-stop, reset-pulse and missing-iref benches (doc/abnormal.rst), and `make logic_tb` and `make flow` run the logic's Icarus bench and its OpenROAD flow. `make blocks` runs the block benches that carry no row (bias_op, ota1_hold, ota2_dc, comp_dc, loop_coeff) at tt, ss and ff. `make crossings` runs each block's shortest bench at the corners that the supply and temperature ranges allow beyond the locked three, and writes doc/crossings.rst.
 
 ## Reference current
 
@@ -97,12 +100,13 @@ The core is 511 by 336 um, DRC clean in Magic and KLayout and matched by netgen,
 | rtl/ | strix_logic.sv, synthesised by `make logic` onto sky130_fd_sc_hd and written as SPICE of kit cells |
 | strixlib/ | gm/ID tables, the gate-netlist writer and the bitstream measurements |
 | sizing/ | sizing scripts that read the gm/ID tables (`make tables`) |
-| model/ | the behavioural model of the loop |
-| scripts/ | logic synthesis, and the crossing runs |
+| model/ | the behavioural model of the loop, its SNDR and burst measurements, and the model bench that feeds it from block runs |
+| flow/ | the stock OpenROAD flow's configuration for the logic |
+| scripts/ | logic synthesis, the logic's flow script, the crossing runs and the datasheet's plots |
 | signoff/ | the sign-off configurations, the project's copies of the locked limits, and the pending list |
-| doc/ | design review, failure log, crossing runs |
+| doc/ | datasheet, design review, failure log, crossing runs, abnormal conditions |
 | tests/ | unit tests of the project's own measurements, and the planted faults |
 
 ## Signoff
 
-`signoff/strix.toml` includes `signoff/strix.limits.toml`, the locked limits, and lists the leaf blocks, the drawn first-integrator core with its layout, the benches and the kit's standard-cell SPICE for the logic. It adds its own rows: the step at 100 C with high capacitance, the noise-limited SNR, the headroom of the converting core, the clamp's knee loop and the second integrator's limiter. `signoff/strix_int1.toml` (kind analog) includes `signoff/strix_int1.limits.toml` and judges the drawn core with DRC, LVS, extraction, the clamp loop and OTA1's gain. Each configuration plants one fault of its own: the knee reference's inputs exchanged in the drawing (strix.toml, caught by knee_pm) and the vias of OTA1's inputs left out (strix_int1.toml, caught by lvs). Every row that is not met, and every part of the design that is not built yet, stands on `signoff/pending` with its best figure and its reason. `make check` prints that list before the verdicts.
+`signoff/strix.toml` includes `signoff/strix.limits.toml`, the locked limits, and lists the leaf blocks, the drawn first-integrator core with its layout, the benches and the kit's standard-cell SPICE for the logic. It adds its own rows: the step at 100 C with high capacitance, the noise-limited SNR, the headroom of the converting core, the clamp's knee loop and the second integrator's limiter. `signoff/strix_int1.toml` (kind analog) includes `signoff/strix_int1.limits.toml` and judges the drawn core with DRC, LVS, extraction, the clamp loop and OTA1's gain. Four faults are planted: the knee reference's inputs exchanged in the drawing (strix.toml, caught by knee_pm), OTA2's degeneration resistor drawn too wide (strix.toml, caught by sndr_peak through the model), the bitstream retimed on the rising edge (strix.toml, caught by logic_bench) and the vias of OTA1's inputs left out (strix_int1.toml, caught by lvs). Every row that is not met, and every part of the design that is not built yet, stands on `signoff/pending` with its best figure and its reason. `make check` prints that list before the verdicts.

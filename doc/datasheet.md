@@ -1,0 +1,161 @@
+# Strix datasheet
+
+Strix is a current-input telemetry front end for a processor die, in SKY130 at 1.8 V. It converts the differential sense current of a power-gated core into a one-bit stream with a second-order continuous-time delta-sigma modulator, clocked at 1.024 MHz, for a 4 kHz band (OSR 128) and a differential full scale of ±4 µA. Its first integrator carries a source-coupled saturation clamp, so that a load step several times past full scale neither winds the integrator up nor moves its virtual ground. The modulator draws about 41 µA from the supply.
+
+```
+                 vgp/vgn              v1p/v1n              v2p/v2n
+ iin_p/iin_n ──► [ INT1 ]─────────────►[ INT2 ]─────────────►[ COMP + SR ]──► q ──► [ LOGIC ]──► bs
+  (virtual        OTA1, C1 27 pF,       OTA2 Gm-C,             StrongARM,     │       retiming,
+   ground)        XCD 32 pF, ICMFB,     C2 5 pF, limiter       NAND latch     │       reset sync
+     ▲            clamp                   ▲                                   │
+     └────── DAC1, 8 × 0.5 µA ◄───────────┼───────────────────────────────────┤
+                                          └──── DAC2, 4 × 0.17 µA  ◄──────────┘
+ BIAS: constant-gm core with start-up, iref mirror, cascode biases, vmid = VDD/2
+```
+
+The input currents flow straight into the first integrator's virtual grounds, a two-stage Miller integrator on MIM capacitors with an input common-mode loop (ICMFB) that removes the sense pair's common-mode current. The second integrator is a degenerated Gm-C stage. A StrongARM comparator decides on the rising clock edge, and its SR latch drives both NRZ current-steering DACs for the whole period. The logic retimes the bit on the falling edge and synchronises the release of reset.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| iin_p, iin_n | current in | sense pair, I_cm ± I_d/2 into the virtual grounds; I_d = iin_p − iin_n |
+| iref | current in | 1 µA reference sunk by the IP; it sets DAC1's full scale |
+| clk | in | 1.024 MHz, CMOS levels |
+| rst_n | in | low holds both integrators at zero and the logic in reset |
+| bs | out | bitstream, retimed on the falling clock edge; ones density = (1 + I_d / 4 µA) / 2 |
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | 0 to 100 C |
+| clock | 1.024 MHz, 50% duty cycle |
+| signal band | 4 kHz |
+| differential full scale | ±4 µA |
+| input common-mode current I_cm | 8 µA a side, so that a step to 12 µA leaves 2 µA on the low side |
+| sense source | each side 20 MΩ and 2 pF to vss in every testbench |
+| iref | 1 µA from a high-impedance source (the testbenches use 1 GΩ); the pin sits at 0.80 V at tt |
+| iref noise | at most 0.148 nA rms from 10 Hz to 4 kHz for 76 dB, 43 pA for 83 dB (noise bench at ff, a .noise estimate) |
+| reset | rst_n low for at least one clock period; the integrators leave reset on the second rising clock edge after rst_n rises |
+
+## Results
+
+Each row gives the specification's limit, the worst figure over the locked corners and samples, where it occurs, and the netlist behind it. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 100 C, low R and C). "Extracted" means the Magic extraction of the first integrator's core (capacitance only) with every other block as a schematic. Circuit figures come from the `signoff run` inside `.ci/run` on a clean clone of commit 6706acb, whose circuits are those described here. The model and logic figures come from `signoff sim signoff/strix.toml BENCH --corner C` at each corner of the working tree committed with this datasheet. signoff words every verdict of strix.toml as "on the schematic", although its runs simulate the extracted core.
+
+| row | limit | worst | where | from |
+|---|---|---|---|---|
+| clamp_leak, clamp current at the linear swing limit | ≤ 2 nA | 1.06 nA | ff, 100 C, sample 1 of 5 | schematic clamp cell |
+| clamp_pm, clamp loop phase margin | ≥ 55° (stretch 65°) | 74.6° | ss | extracted |
+| ota1_gain, first OTA DC gain | ≥ 55 dB | 68.7 dB | ff | extracted |
+| density_quarter, ones-density error at 1/4 FS | ≤ 0.02 | 0 | every corner | extracted |
+| density_quarter_mismatch | ≤ 0.02 | 0 | tt, 5 samples | extracted |
+| step_hold, virtual-ground excursion in a 3 × FS step | ≤ 20 mV | 13.66 mV | tt | extracted |
+| step_hold_mismatch | ≤ 20 mV | 17.65 mV | tt, sample 1 of 3 | extracted |
+| step_recovery, cycles to correct density after the step | ≤ 20 | 18 | ss, ff | extracted |
+| sndr_peak, peak SNDR in 4 kHz | ≥ 70 dB (stretch 80 dB) | 80.02 dB at −3.5 dBFS | tt | model |
+| burst_loss, −6 dBFS tone with 20 µs bursts at 3 × FS | ≤ 3 dB | 0.54 dB | ff | model |
+| model_agreement, density against the transistors (stretch) | ≤ 0.01 | 0 | every corner | model and extracted |
+| supply_current | ≤ 60 µA | 41.2 µA | tt | extracted |
+| transfer, density error at −3, −1, 0, 2, 3 µA | ≤ 0.02 | 0 | tt | extracted |
+| int1_pm | ≥ 45° | 59.7° | ss | extracted |
+| cmfb1_pm | ≥ 45° | 53.0° | ss | extracted |
+| icmfb_pm | ≥ 45° | 51.7° | ff | extracted |
+| cmfb2_pm | ≥ 45° | 80.5° | ff | extracted |
+| startup, from a 10 µs supply ramp | ≤ 100 µs | 6.3 µs | ss | extracted |
+| logic_bench, failed checks | 0 | 0 | Icarus, RTL and gate level | logic |
+| logic_reset, unknown outputs after reset | 0 | 0 | Icarus, RTL and gate level | logic |
+| flow_slow_slack, worst setup and hold | ≥ 0 ns | 1.515 ns | ss, 1.60 V, −40 C Liberty | routed logic |
+| flow_fast_slack | ≥ 0 ns | 0.441 ns | ff, 1.95 V, −40 C Liberty | routed logic |
+| flow_violations, routing DRC and antenna | 0 | 0 | | routed logic |
+| noise_snr, −3 dBFS tone against the noise (project row, .noise estimate) | ≥ 76 dB (stretch 83 dB) | 84.9 dB | ff | extracted |
+| headroom, least vds − vdsat (project row) | ≥ 50 mV | 74.7 mV | ss | extracted |
+| knee_pm, the clamp's knee loop (project row) | ≥ 45° | 68.6° | ff | extracted |
+| limiter_leak at 0.875 FS (project row) | ≤ 2 nA | 0.77 nA | ff | extracted |
+| step_recovery_hot_high_cap, the step at ss and 100 C (project row) | ≤ 20 | 24 | ss, 100 C | extracted, **not met** |
+
+The first integrator's own configuration, signoff/strix_int1.toml, passes DRC in Magic and KLayout, LVS in netgen and extraction, and holds clamp_pm and ota1_gain on the extracted core at the same three corners.
+
+The model's peak SNDR is 80.02, 81.21 and 80.15 dB at tt, ss and ff, and its burst loss −0.34, −0.26 and 0.54 dB. A negative loss means that the measured words of the run with bursts happened to carry less error than those of the quiet run. The two runs share one noise sequence, but their quantization error differs after the first burst, by a few tenths of a dB.
+
+### Not met
+
+The step recovers in 24 cycles at ss and 100 C, against 20. Three further sizings of C1, the clamp's knee and the second integrator's limit gave 21, 22 and 22 cycles on the schematic (doc/failures.rst). The second state's limit in units grows with R and C, which holds recovery above 20 there. The row is printed as missed and stands on `signoff/pending` with the other open items listed there: headroom and clamp leak at some corner crossings (doc/crossings.rst), the clamp leak's spread over twenty samples, recovery over mismatch samples, and recovery after a clock stop or after iref arrives (below).
+
+## Main curves
+
+Each plot is made by `make plots` from its bench's run at tt (`scripts/plots.py`).
+
+![DC transfer](dc_transfer.png)
+
+The DC transfer is the ones density over 200 cycles at each of the transfer bench's five inputs, extracted core.
+
+![Model output spectrum](model_spectrum.png)
+
+The model's output spectrum is at the sweep's peak, −3.5 dBFS at tt, over 65,536 cycles with a Blackman-Harris window. Its noise comes from the .noise estimate of the front end, applied as an additive floor and as DAC1 gain noise, and is an estimate.
+
+![Step response](step_response.png)
+
+The step response shows the virtual grounds' difference, the first state and the bits through a 20 µs step to +12 µA and the return to +2 µA (step bench, extracted core).
+
+![Clamp injection](clamp_injection.png)
+
+The clamp's injection against the first state is measured on the clamp cell alone (clamp_curve bench, schematic), with its terminals through 1 kΩ.
+
+![Clamp loop gain](clamp_loop_gain.png)
+
+The clamp's loop gain is that of the clamp_loop bench, with the integrator held clamped by an 8 µA excess and the loop broken at the engaged clamp pair's sources (extracted core).
+
+![Layout of strix_int1_core](strix_int1_layout.png)
+
+The first integrator's core is 511 by 336 µm.
+
+## The behavioural model
+
+model/strix_model.py is the loop in the leaky-integrator form of the anti-windup paper (section 2), H(s) = α fs / (s + γ) with α = A0/(1 + A0) and γ = fs/(1 + A0), with OTA1's measured DC gain as A0. Its coefficients are measured, never designed. At each corner the model bench (`python3 -m model.bench`, a command bench of strix.toml) runs these decks through signoff's header and netlist, two at a time, and reads what they print and write:
+
+| deck | what the model takes from it |
+|---|---|
+| loop_coeff | k1, k2, k3, the units of both states, the DAC edges' delays in each direction, DAC1's two levels |
+| ota1_ac | OTA1's DC gain |
+| ota2_dc | OTA2's whole current against the first state |
+| clamp_curve | the clamp's injection against the first state |
+| limiter_curve | the second integrator's limiter against the second state |
+| comp_dc | the comparator's offset and hysteresis |
+| noise | the additive floor and DAC1's noise in 10 to 400 Hz and 400 Hz to 4 kHz, from which their white and 1/f parts are solved |
+| density | the transistors' ones density at a quarter of full scale, for the agreement figure |
+
+The noise is a seeded sequence shaped by each spectrum. DAC1's noise multiplies the DAC's current, and so the bitstream, as in the circuit. The first state is integrated implicitly through the clamp's curve, and the second through the limiter's, because both are stiff. The peak SNDR is the best of a sweep from −12 to −1 dBFS. The burst loss compares a −6 dBFS tone with the same tone replaced by +12 µA for 20 µs every 8,192 cycles from cycle 4,096. Its reference is the input clipped to full scale, gain and delay are fitted out of each run, and the SNDR comes from the same sinc³ words in both runs, clear of each burst and the 20 cycles after it. The model's density agrees with the transistors' to 0 at every corner; the model runs without noise there, because transistors are silent in a transient.
+
+## The logic
+
+rtl/strix_logic.sv holds a two-flop reset synchroniser and the falling-edge retiming register, synthesised onto sky130_fd_sc_hd. The kit has no Liberty at 0 or 100 C, so the stock OpenROAD flow (`scripts/logic_flow.py`) times the routed block with the ss 1.60 V and ff 1.95 V views at −40 C, which timed slower and faster than their 100 C views on this block, with a 5% derate. The Icarus testbench (`benches/logic/`) checks the retimed bit, the release edge and mid-run rst_n pulses over 40,040 cycles on the RTL and on the gate netlist with the kit's functional cell models, so gate delays are not simulated there.
+
+## Abnormal conditions
+
+doc/abnormal.rst describes each case and its run (clock_stop, reset_pulse and iref_absent at tt, extracted core). In short:
+
+- A clock stopped for 20 µs leaves the DACs on the last bit, so the first integrator winds into the clamp, which holds the virtual grounds within 6.5 mV. After the restart the stream recovers in 18 cycles when a 0 was held and in 25 when a 1 was held. Discard the first 25 bits after a restart, and stop the clock low.
+- rst_n low for one period resets both integrators within 1 ns, and the loop converts correctly from the release on the second rising edge after rst_n rises. Each reset edge moves vmid by about 52 mV for about 1.2 µs.
+- With iref absent, DAC1 carries no current and bs reads all ones, like an input over range. The clamp holds the inputs, the bias core is unaffected and the supply current is 42.5 µA. When iref arrives, the stream recovers in 24 cycles.
+
+## Changes from the 90 nm design
+
+The saturation-control paper (1.2 V, 90 nm) puts its clamp on a single-stage folded-cascode integrator with continuous-time common-mode feedback. Strix keeps the clamp's structure, two source-driven devices on each integrator output that hold both inputs at common mode, and changes the rest as follows.
+
+- **Supply.** The kit's 1.8 V devices run from 1.62 to 1.98 V, and every level follows vmid = VDD/2 from a diode divider. The clamp's knee comes from a replica held to vmid by its own error amplifier, so it follows the supply and the threshold voltage.
+- **Clamp threshold against the rail.** The linear swing limit is ±0.25 V a side about vmid, and C1 is 27 pF so that three units of the first state fit inside it at the low-capacitance corner. The clamp's current moves a decade per U_T·ln 10 (74 mV at 100 C), and four decades between the limit and full clamp must still leave the output 0.15 V from the rail at 1.62 V. A class-AB output stage gives that room.
+- **OTA topology.** A load step to three times full scale puts 8 µA on each side of the integrator before the clamp moves. A single-stage OTA would need about 60 µA to hold it within 18 mV, so OTA1 has two stages, a folded-cascode first stage and a class-AB output stage, Miller compensated, and the clamp sits on the output stage. The clamp mirror is 1:8 rather than 1:1, so that its injection costs the OTA about half of itself. The clamp loop keeps 74.6° at its worst corner without a compensation network of its own, against the paper's about 70°.
+- **Cascode headroom.** OTA1's lvt output PMOS loses about 170 mV of VSG from tt to ff at 100 C, which left no room for PMOS cascodes above the folding sources, so they are left out and OTA1's gain rests on its two stages (68.7 dB at worst, extracted).
+- **Device choices.** The input pairs of both OTAs are nfet_01v8_lvt, to keep the second OTA's sources clear of its tail sinks at ss. DAC1's unit sinks and its reference each sink through 440 kΩ of res_high_po under a 48 µm² device, because a one-bit DAC turns its current's 1/f noise into gain noise. The capacitors are cap_mim_m3_1, and every multi-finger kit device carries mult so that its mismatch is the array's.
+
+## Planted faults
+
+| fault | what it changes | caught by |
+|---|---|---|
+| knee_inputs_swapped | the knee amplifier's inputs exchanged in the drawn core | knee_pm |
+| ota2_resistor_wide | OTA2's degeneration resistor drawn 1 µm wide, Gm2 about 2.4 times too large | sndr_peak, through the model (58.35 dB at tt) |
+| input_vias_missing | the vias of OTA1's inputs left out of the layout | lvs (strix_int1.toml) |
+| retime_on_rising_edge | bs clocked on the rising edge | logic_bench |
