@@ -98,7 +98,7 @@ plot_transfer: all
 	$(PYTHON) scripts/plots.py dc_transfer
 
 plot_step: all
-	signoff sim $(CONFIG) step --corner tt --samples 0
+	signoff sim $(CONFIG) step --corner tt --samples 0 -j 2
 	$(PYTHON) scripts/plots.py step_response
 
 plot_clamp:

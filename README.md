@@ -15,7 +15,7 @@ Strix is a microwatt current-input telemetry front end for a processor die, in S
 
 ## Results
 
-Figures are the worst over the locked corners (tt; ss at 1.62 V and 0 C with high R and C; ff at 1.98 V and 100 C with low R and C) and the locked mismatch samples. The circuit figures come from the `signoff run` of both configurations inside `.ci/run` on a clean clone of commit 6706acb. The model and logic figures come from `signoff sim` of the model, logic_tb and logic_flow benches at each corner of the commit that added them. doc/datasheet.md gives every row with its corner and netlist. Every bench simulates the extracted first-integrator core (C only) with the other blocks as schematics, except clamp_leak, whose bench holds two clamp cells alone as schematics. signoff words each verdict of strix.toml as "on the schematic", although its decks carry the extraction (each run's cells.spice begins "strix_int1_core, extracted by Magic").
+Figures are the worst over the locked corners (tt; ss at 1.62 V and 0 C with high R and C; ff at 1.98 V and 100 C with low R and C) and the locked mismatch samples. They come from the `signoff run` of both configurations inside `.ci/run` on a clean clone of commit b342d83, which took 31 minutes on 8 cores. doc/datasheet.md gives every row with its corner and netlist. Every bench simulates the extracted first-integrator core (C only) with the other blocks as schematics, except clamp_leak, whose bench holds two clamp cells alone as schematics. signoff words each verdict of strix.toml as "on the schematic", although its decks carry the extraction (each run's cells.spice begins "strix_int1_core, extracted by Magic").
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|

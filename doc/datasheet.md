@@ -43,7 +43,7 @@ The input currents flow straight into the first integrator's virtual grounds, a 
 
 ## Results
 
-Each row gives the specification's limit, the worst figure over the locked corners and samples, where it occurs, and the netlist behind it. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 100 C, low R and C). "Extracted" means the Magic extraction of the first integrator's core (capacitance only) with every other block as a schematic. Circuit figures come from the `signoff run` inside `.ci/run` on a clean clone of commit 6706acb, whose circuits are those described here. The model and logic figures come from `signoff sim signoff/strix.toml BENCH --corner C` at each corner of the working tree committed with this datasheet. signoff words every verdict of strix.toml as "on the schematic", although its runs simulate the extracted core.
+Each row gives the specification's limit, the worst figure over the locked corners and samples, where it occurs, and the netlist behind it. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 100 C, low R and C). "Extracted" means the Magic extraction of the first integrator's core (capacitance only) with every other block as a schematic. Every figure comes from the `signoff run` of both configurations inside `.ci/run` on a clean clone of commit b342d83, which took 31 minutes on 8 cores and ended SIGNOFF OPEN for strix.toml, with only step_recovery_hot_high_cap failing, and SIGNOFF PASS for strix_int1.toml. The circuit figures are the same, digit for digit, as those of the earlier clean-clone run of commit 6706acb. signoff words every verdict of strix.toml as "on the schematic", although its runs simulate the extracted core.
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
@@ -82,11 +82,11 @@ The model's peak SNDR is 80.02, 81.21 and 80.15 dB at tt, ss and ff, and its bur
 
 ### Not met
 
-The step recovers in 24 cycles at ss and 100 C, against 20. Three further sizings of C1, the clamp's knee and the second integrator's limit gave 21, 22 and 22 cycles on the schematic (doc/failures.rst). The second state's limit in units grows with R and C, which holds recovery above 20 there. The row is printed as missed and stands on `signoff/pending` with the other open items listed there: headroom and clamp leak at some corner crossings (doc/crossings.rst), the clamp leak's spread over twenty samples, recovery over mismatch samples, and recovery after a clock stop or after iref arrives (below).
+The step recovers in 24 cycles at ss and 100 C, against 20. Three further sizings of C1, the clamp's knee and the second integrator's limit gave 21, 22 and 22 cycles on the schematic (doc/failures.rst). The second state's limit in units grows with R and C, which holds recovery above 20 there. The row is printed as missed and stands on `signoff/pending` with the other open items listed there: headroom and clamp leak at some corner crossings (doc/crossings.rst), the clamp leak's spread over twenty samples, the clamp's injection at the linear swing limit at ss (8.3 nA as I_d, about 4 nA a terminal, clamp_curve on the schematic cell, where the locked row holds ff only), recovery over mismatch samples, and recovery after a clock stop or after iref arrives (below).
 
 ## Main curves
 
-Each plot is made by `make plots` from its bench's run at tt (`scripts/plots.py`).
+Each plot is made by `make plots` from its bench's run at tt (`scripts/plots.py`). The model's spectrum was drawn from the spectrum.dat that the model bench wrote at tt in the clean-clone run of commit b342d83; the model is deterministic, so `make plot_spectrum` writes the same file.
 
 ![DC transfer](dc_transfer.png)
 
@@ -156,6 +156,6 @@ The saturation-control paper (1.2 V, 90 nm) puts its clamp on a single-stage fol
 | fault | what it changes | caught by |
 |---|---|---|
 | knee_inputs_swapped | the knee amplifier's inputs exchanged in the drawn core | knee_pm |
-| ota2_resistor_wide | OTA2's degeneration resistor drawn 1 µm wide, Gm2 about 2.4 times too large | sndr_peak, through the model (58.35 dB at tt) |
+| ota2_resistor_wide | OTA2's degeneration resistor drawn 1 µm wide, Gm2 about 2.6 times too large (k3 0.57) | sndr_peak, through the model (58.35 dB at tt, `signoff sim` on a patched copy) |
 | input_vias_missing | the vias of OTA1's inputs left out of the layout | lvs (strix_int1.toml) |
 | retime_on_rising_edge | bs clocked on the rising edge | logic_bench |
