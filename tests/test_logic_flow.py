@@ -13,14 +13,15 @@ logic_flow = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(logic_flow)
 FlowError = logic_flow.FlowError
 
-# logic_flow_route.log, logic_flow_drc.rpt and logic_flow_antenna.log come from one OpenROAD session on a
-# routed copy of the logic, with one cell moved onto another and the side-area antenna ratio of met1 to met3
-# lowered to 20, then detailed_route for one iteration and check_antennas.
-# logic_flow_timing_slow.log is timing.tcl's log at the slow corner of the clean flow.
-ROUTE_LOG = (CASES / "logic_flow_route.log").read_text()
+# Test inputs written from one OpenROAD session on a routed copy of the logic, with one cell moved onto
+# another and the side-area antenna ratio of met1 to met3 lowered to 20, then detailed_route for one
+# iteration and check_antennas: logic_flow_route.txt keeps only the log's violation totals, and
+# logic_flow_drc.rpt and logic_flow_antenna.txt are the session's two reports. logic_flow_timing_slow.txt
+# keeps the lines of timing.tcl's slow-corner log that the parser reads.
+ROUTE_LOG = (CASES / "logic_flow_route.txt").read_text()
 DRC_REPORT = (CASES / "logic_flow_drc.rpt").read_text()
-ANTENNA_REPORT = (CASES / "logic_flow_antenna.log").read_text()
-TIMING_SLOW = (CASES / "logic_flow_timing_slow.log").read_text()
+ANTENNA_REPORT = (CASES / "logic_flow_antenna.txt").read_text()
+TIMING_SLOW = (CASES / "logic_flow_timing_slow.txt").read_text()
 
 
 def with_slack(setup, hold):

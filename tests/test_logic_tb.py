@@ -27,29 +27,29 @@ def run_rtl(tmp_path, capsys, rtl):
 
 
 def test_summary_known_answer():
-    counts = logic_tb.parse_summary((CASES / "logic_tb_unreset.log").read_text(), least_cycles=2000)
+    counts = logic_tb.parse_summary((CASES / "logic_tb_unreset.txt").read_text(), least_cycles=2000)
     assert counts == {"view": "rtl", "cycles": 2197, "checks": 17590, "failures": 58, "unknown_outputs": 1}
 
 
 def test_summary_missing_fails():
     with pytest.raises(logic_tb.BenchError, match="no summary"):
-        logic_tb.parse_summary((CASES / "logic_tb_truncated.log").read_text())
+        logic_tb.parse_summary((CASES / "logic_tb_truncated.txt").read_text())
 
 
 def test_summary_garbled_fails():
     with pytest.raises(logic_tb.BenchError, match="garbled"):
-        logic_tb.parse_summary((CASES / "logic_tb_garbled.log").read_text())
+        logic_tb.parse_summary((CASES / "logic_tb_garbled.txt").read_text())
 
 
 def test_summary_twice_fails():
-    text = (CASES / "logic_tb_unreset.log").read_text()
+    text = (CASES / "logic_tb_unreset.txt").read_text()
     with pytest.raises(logic_tb.BenchError, match="2 summary lines"):
         logic_tb.parse_summary(text + text)
 
 
 def test_summary_short_run_fails():
     with pytest.raises(logic_tb.BenchError, match="stopped at cycle 2197"):
-        logic_tb.parse_summary((CASES / "logic_tb_unreset.log").read_text(), least_cycles=40000)
+        logic_tb.parse_summary((CASES / "logic_tb_unreset.txt").read_text(), least_cycles=40000)
 
 
 def test_design_passes(tmp_path, capsys):
