@@ -476,3 +476,12 @@ Model bench out of time at tt (model, signoff sim)
    simulations on the machine the quarter-scale run alone took over 12
    minutes, so the bench passed signoff's 30 minutes. The decks now run two
    at a time, longest first, and the bench allows 60 minutes.
+
+Band figures void in the noise and loop-coefficient benches (noise, loop_coeff, signoff sim at tt)
+   Both benches kept a flag or a measured level in a vector made with
+   ``let`` and read it after a later analysis. ngspice files such a vector
+   under the plot that was current, so the next analysis hid it, and the
+   runs stopped with "vector is not available" and "RHS invalid". The noise
+   bench now carries its flag and band results in ``set`` variables, and
+   loop_coeff sets DAC1's two levels into vectors made before the first
+   analysis, as its other figures are.
