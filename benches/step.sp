@@ -1,27 +1,11 @@
 Strix load step to three times full scale
-.include benches/lib/modulator.sp
+.include benches/lib/drive.sp
 .param step_cycle=26
 .param tstep={10n + step_cycle*tclk + 20n}
-
-* supply
-vsup vdd 0 {vdd}
-
-* reference current from a cascoded mirror on its own supply
-v_ref ref_supply 0 {vdd}
-x_ref iref ref_supply reference_source
-
-* clock and reset through 50 Ohm with 1 ns edges
-v_clk clk_src 0 pulse(0 {vdd} 10n 1n 1n {tclk/2-1n} {tclk})
-r_clk clk_src clk 50
-v_rst rst_src 0 pwl(0 0 2u 0 2.001u {vdd})
-r_rst rst_src rst_n 50
 
 * sense mirror: zero, +12 uA for 20 us, then +2 uA
 i_p 0 iin_p pwl(0 {icm} {tstep} {icm} {tstep+1n} {icm+6u} {tstep+20u} {icm+6u} {tstep+20u+1n} {icm+1u})
 i_n 0 iin_n pwl(0 {icm} {tstep} {icm} {tstep+1n} {icm-6u} {tstep+20u} {icm-6u} {tstep+20u+1n} {icm-1u})
-x_mirror iin_p iin_n 0 sense_mirror
-
-xdut vdd 0 iin_p iin_n iref clk rst_n bs strix_top
 
 * the StrongARM regenerates in a few ns; a tight truncation error keeps its decisions right
 .option reltol=1e-4 trtol=1

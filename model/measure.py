@@ -74,6 +74,37 @@ def sndr_db(stream, tone_bin, band_hz=BAND_HZ, clock_hz=CLOCK_HZ):
     return 10 * np.log10(signal / noise)
 
 
+RECORD_TONE_BINS = 1   # Hann main lobe of a coherent tone, each side
+RECORD_DC_BINS = 2
+
+
+def hann(length):
+    return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(length) / length)
+
+
+def record_sndr_db(stream, tone_bin, band_hz=BAND_HZ, clock_hz=CLOCK_HZ):
+    """SNDR of a short record holding a whole number of tone periods, through a Hann window.
+
+    A coherent tone fills its own bin and one on each side; DC fills the first
+    two. The noise of the set-aside bins is taken as the band's mean per bin.
+    """
+    stream = check_stream(stream)
+    window = hann(len(stream))
+    spectrum = np.abs(np.fft.rfft(stream * window)) ** 2
+    band_bin = int(band_hz * len(stream) / clock_hz)
+    if not RECORD_DC_BINS + RECORD_TONE_BINS <= tone_bin <= band_bin - RECORD_TONE_BINS - 1:
+        raise MeasureError(f"tone bin {tone_bin} is not inside the band (bins {RECORD_DC_BINS} to {band_bin})")
+    tone = slice(tone_bin - RECORD_TONE_BINS, tone_bin + RECORD_TONE_BINS + 1)
+    signal = np.sum(spectrum[tone])
+    counted = np.ones(band_bin + 1, dtype=bool)
+    counted[:RECORD_DC_BINS] = False
+    counted[tone] = False
+    noise = np.sum(spectrum[:band_bin + 1][counted]) * (band_bin + 1 - RECORD_DC_BINS) / np.count_nonzero(counted)
+    if signal <= 0 or noise <= 0:
+        raise MeasureError("no tone or no noise in the band")
+    return 10 * np.log10(signal / noise)
+
+
 def tone(cycles, tone_bin, amplitude, delay=0.0):
     n = np.arange(cycles) - delay
     return amplitude * np.sin(2 * np.pi * tone_bin * n / cycles)

@@ -197,6 +197,27 @@ def settle_time(time, conditions, hold_from=None):
     return float(time[0] if failing.size == 0 else time[failing[-1] + 1])
 
 
+def post_tone(folder, vdd):
+    from model.measure import record_sndr_db
+
+    timing = _timing(folder)
+    wave = read_wrdata(folder / "tone.dat", ["bs", "v1p", "v1n", "v2p", "v2n"])
+    first = timing["first_sample_s"]
+    count = int(timing["cycles"])
+    bits = sample_bits(wave["time"], wave["bs"], first, count, vdd / 2)
+    np.savetxt(folder / "bits.txt", bits, fmt="%d")
+    start = first - 0.5 * PERIOD
+    span = wave["time"] >= start
+    v1 = wave["v1p"][span] - wave["v1n"][span]
+    v2 = wave["v2p"][span] - wave["v2n"][span]
+    return {
+        "sndr_db": record_sndr_db(2.0 * bits - 1.0, int(timing["tone_bin"])),
+        "density": float(bits.mean()),
+        "v1_peak_mv": 1e3 * float(np.max(np.abs(v1))),
+        "v2_peak_mv": 1e3 * float(np.max(np.abs(v2))),
+    }
+
+
 # bench post scripts
 
 def _run_dir():
@@ -488,6 +509,7 @@ BENCHES = {
     "clock_stop": post_clock_stop,
     "reset_pulse": post_reset_pulse,
     "iref_absent": post_iref_absent,
+    "tone": post_tone,
 }
 
 
