@@ -8,7 +8,7 @@ KIT_SPICE = $(HD)/spice/sky130_fd_sc_hd.spice
 CONFIG = signoff/strix.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables logic layout sim blocks crossings test signoff check clean
+.PHONY: all tables logic layout fingerprint sim blocks crossings test signoff check clean
 
 all: tables logic layout
 
@@ -27,8 +27,13 @@ build/logic/strix_logic.spice: rtl/strix_logic.sv scripts/synth_logic.tcl strixl
 # the first integrator's core as drawn so far, and its picture
 layout: build/gds/strix_int1_core.gds
 
-build/gds/strix_int1_core.gds: layout/strix_int1.py
+build/gds/strix_int1_core.gds: layout/strix_int1.py layout/kit.py
 	$(PYTHON) layout/strix_int1.py --out build/gds
+
+# the drawn blocks' fingerprints that tests/test_layout.py compares, rewritten after a deliberate change
+fingerprint: layout
+	$(PYTHON) layout/fingerprint.py build/gds/strix_int1_core.gds strix_int1_core --script layout/strix_int1.py \
+		> tests/cases/strix_int1_core.fingerprint
 
 # the whole modulator at the typical corner
 sim: logic
