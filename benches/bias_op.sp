@@ -6,14 +6,14 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 vddu vddu 0 pwl(0 0 10u {vdd})
 x_ref iref vddu reference_source
 
-x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
+x_bias vdd 0 vmid nbias ncas pbias pcas ndac2 strix_bias
 
-* unit sinks and source, cascoded as the blocks use them
+* unit sinks and source, cascoded as the blocks use them, and the whole of DAC1
 vsn sink_n 0 {vdd/2}
 XCN sink_n ncas mid_n 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUN mid_n nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vsr sink_r 0 {vdd/2}
-x_unit vddu 0 vddu 0 sink_r sink_r nbias_ref ncas strix_dac1
+x_dac1 vddu 0 iref ncas vddu 0 vddu 0 sink_r sink_r strix_dac1
 vsd sink_d 0 {vdd/2}
 XCD sink_d ncas mid_d 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUD mid_d ndac2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -29,7 +29,7 @@ tran 20n 100u 0 20n
 * final values over the last 10 us
 let in = -vsn#branch
 let ip = vsp#branch
-let ir = -vsr#branch
+let ir = -vsr#branch/8
 let id = -vsd#branch
 meas tran i_nbias avg in from=90u to=100u
 meas tran i_pbias avg ip from=90u to=100u

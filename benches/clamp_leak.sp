@@ -2,9 +2,7 @@ clamp leak at the linear swing limit
 
 * supply and bias
 vsupply vdd 0 {vdd}
-iref vdd iref 1u
-rref vdd iref 1g
-x_bias vdd vss iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
+x_bias vdd vss vmid nbias ncas pbias pcas ndac2 strix_bias
 vss vss 0 0
 
 * terminals at vmid and vmid +- 0.25 V through 1 kOhm

@@ -11,7 +11,7 @@
 vsup vdd 0 {vdd}
 v_ref ref_supply 0 {vdd}
 x_ref iref ref_supply reference_source
-x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
+x_bias vdd 0 vmid nbias ncas pbias pcas ndac2 strix_bias
 
 * sense mirror at mid-scale
 i_p 0 vgp {icm}
@@ -31,14 +31,7 @@ r_hold_2 v2p v2n 100meg
 * DAC1 split four and four
 v_q q 0 {vdd}
 v_qb qb 0 0
-x_dac1_0 vdd 0 q qb vgp vgn nbias_ref ncas strix_dac1
-x_dac1_1 vdd 0 q qb vgp vgn nbias_ref ncas strix_dac1
-x_dac1_2 vdd 0 q qb vgp vgn nbias_ref ncas strix_dac1
-x_dac1_3 vdd 0 q qb vgp vgn nbias_ref ncas strix_dac1
-x_dac1_4 vdd 0 qb q vgp vgn nbias_ref ncas strix_dac1
-x_dac1_5 vdd 0 qb q vgp vgn nbias_ref ncas strix_dac1
-x_dac1_6 vdd 0 qb q vgp vgn nbias_ref ncas strix_dac1
-x_dac1_7 vdd 0 qb q vgp vgn nbias_ref ncas strix_dac1
+x_dac1 vdd 0 iref ncas q qb qb q vgp vgn strix_dac1
 
 * DAC2 split two and two
 x_dac2_0 vdd 0 q qb v2p v2n ndac2 ncas strix_dac

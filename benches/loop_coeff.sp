@@ -24,7 +24,7 @@ v_clk_idle clk_idle_source 0 0
 
 * first state unit: bias
 x_ref_unit iref_unit vdd reference_source
-x_bias_unit vdd 0 iref_unit vmid_unit nbias_unit ncas_unit pbias_unit pcas_unit nbias_ref_unit ndac2_unit strix_bias
+x_bias_unit vdd 0 vmid_unit nbias_unit ncas_unit pbias_unit pcas_unit ndac2_unit strix_bias
 
 * first state unit: zero input from the sense mirror
 i_p_unit 0 vgp_unit {icm}
@@ -47,14 +47,7 @@ x_int1_unit vdd 0 vgp_unit vgn_unit v1p_unit v1n_unit rst_unit vmid_unit nbias_u
 x_int2_unit vdd 0 v1p_unit v1n_unit v2p_unit v2n_unit rst_unit vmid_unit nbias_unit ncas_unit pbias_unit pcas_unit strix_int2
 r_clk_unit clk_idle_source clk_unit 50
 x_comp_unit vdd 0 clk_unit v2p_unit v2n_unit q_comp_unit qb_comp_unit strix_comp
-x_dac1_unit_0 vdd 0 q_unit qb_unit vgp_unit vgn_unit nbias_ref_unit ncas_unit strix_dac1
-x_dac1_unit_1 vdd 0 q_unit qb_unit vgp_unit vgn_unit nbias_ref_unit ncas_unit strix_dac1
-x_dac1_unit_2 vdd 0 q_unit qb_unit vgp_unit vgn_unit nbias_ref_unit ncas_unit strix_dac1
-x_dac1_unit_3 vdd 0 q_unit qb_unit vgp_unit vgn_unit nbias_ref_unit ncas_unit strix_dac1
-x_dac1_unit_4 vdd 0 q_unit qb_unit vgp_unit vgn_unit nbias_ref_unit ncas_unit strix_dac1
-x_dac1_unit_5 vdd 0 q_unit qb_unit vgp_unit vgn_unit nbias_ref_unit ncas_unit strix_dac1
-x_dac1_unit_6 vdd 0 q_unit qb_unit vgp_unit vgn_unit nbias_ref_unit ncas_unit strix_dac1
-x_dac1_unit_7 vdd 0 q_unit qb_unit vgp_unit vgn_unit nbias_ref_unit ncas_unit strix_dac1
+x_dac1_unit vdd 0 iref_unit ncas_unit q_unit qb_unit q_unit qb_unit vgp_unit vgn_unit strix_dac1
 x_dac2_unit_0 vdd 0 q_unit qb_unit v2p_unit v2n_unit ndac2_unit ncas_unit strix_dac
 x_dac2_unit_1 vdd 0 q_unit qb_unit v2p_unit v2n_unit ndac2_unit ncas_unit strix_dac
 x_dac2_unit_2 vdd 0 q_unit qb_unit v2p_unit v2n_unit ndac2_unit ncas_unit strix_dac
@@ -67,8 +60,7 @@ c_wire_v2p_unit v2p_unit 0 10f
 c_wire_v2n_unit v2n_unit 0 10f
 
 * second state: bias
-x_ref_state iref_state vdd reference_source
-x_bias_state vdd 0 iref_state vmid_state nbias_state ncas_state pbias_state pcas_state nbias_ref_state ndac2_state strix_bias
+x_bias_state vdd 0 vmid_state nbias_state ncas_state pbias_state pcas_state ndac2_state strix_bias
 
 * second state: first state held at +-half a unit about vmid
 * The second pass sets both sources to a quarter of the measured unit per side.
@@ -136,7 +128,7 @@ c_wire_v2n_m0 v2n_m0 0 10f
 
 * loop delay: bias
 x_ref_delay iref_delay vdd reference_source
-x_bias_delay vdd 0 iref_delay vmid_delay nbias_delay ncas_delay pbias_delay pcas_delay nbias_ref_delay ndac2_delay strix_bias
+x_bias_delay vdd 0 vmid_delay nbias_delay ncas_delay pbias_delay pcas_delay ndac2_delay strix_bias
 
 * loop delay: clock and reset through 50 Ohm with 1 ns edges
 v_clk clk_source 0 pulse(0 {vdd} 10n 1n 1n {tclk/2-1n} {tclk})
@@ -165,14 +157,7 @@ x_int2_delay vdd 0 v1p_delay v1n_delay v2p_delay v2n_delay rst_delay vmid_delay 
 x_comp_delay vdd 0 clk_delay decide_p decide_n q_delay qb_delay strix_comp
 v_sense_p vgp_delay dac1p_delay 0
 v_sense_n vgn_delay dac1n_delay 0
-x_dac1_delay_0 vdd 0 q_delay qb_delay dac1p_delay dac1n_delay nbias_ref_delay ncas_delay strix_dac1
-x_dac1_delay_1 vdd 0 q_delay qb_delay dac1p_delay dac1n_delay nbias_ref_delay ncas_delay strix_dac1
-x_dac1_delay_2 vdd 0 q_delay qb_delay dac1p_delay dac1n_delay nbias_ref_delay ncas_delay strix_dac1
-x_dac1_delay_3 vdd 0 q_delay qb_delay dac1p_delay dac1n_delay nbias_ref_delay ncas_delay strix_dac1
-x_dac1_delay_4 vdd 0 q_delay qb_delay dac1p_delay dac1n_delay nbias_ref_delay ncas_delay strix_dac1
-x_dac1_delay_5 vdd 0 q_delay qb_delay dac1p_delay dac1n_delay nbias_ref_delay ncas_delay strix_dac1
-x_dac1_delay_6 vdd 0 q_delay qb_delay dac1p_delay dac1n_delay nbias_ref_delay ncas_delay strix_dac1
-x_dac1_delay_7 vdd 0 q_delay qb_delay dac1p_delay dac1n_delay nbias_ref_delay ncas_delay strix_dac1
+x_dac1_delay vdd 0 iref_delay ncas_delay q_delay qb_delay q_delay qb_delay dac1p_delay dac1n_delay strix_dac1
 x_dac2_delay_0 vdd 0 q_delay qb_delay v2p_delay v2n_delay ndac2_delay ncas_delay strix_dac
 x_dac2_delay_1 vdd 0 q_delay qb_delay v2p_delay v2n_delay ndac2_delay ncas_delay strix_dac
 x_dac2_delay_2 vdd 0 q_delay qb_delay v2p_delay v2n_delay ndac2_delay ncas_delay strix_dac

@@ -8,7 +8,7 @@ Strix front-end noise
 vsupply vdd 0 {vdd}
 vss vss 0 0
 x_ref iref vdd reference_source
-x_bias vdd vss iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
+x_bias vdd vss vmid nbias ncas pbias pcas ndac2 strix_bias
 
 * sense mirror at I_cm = 8 uA, +4 uA differential against DAC1 at q = 1
 * i_trim takes up the DAC's own error, so that v1 sits near zero.
@@ -35,14 +35,7 @@ r_hold_n vgn v1p 10g noisy=0
 * hide its gain noise.
 vq q 0 {vdd}
 vqb qb 0 0
-x_dac0 vdd vss q qb vgp vgn nbias_ref ncas strix_dac1
-x_dac1 vdd vss q qb vgp vgn nbias_ref ncas strix_dac1
-x_dac2 vdd vss q qb vgp vgn nbias_ref ncas strix_dac1
-x_dac3 vdd vss q qb vgp vgn nbias_ref ncas strix_dac1
-x_dac4 vdd vss q qb vgp vgn nbias_ref ncas strix_dac1
-x_dac5 vdd vss q qb vgp vgn nbias_ref ncas strix_dac1
-x_dac6 vdd vss q qb vgp vgn nbias_ref ncas strix_dac1
-x_dac7 vdd vss q qb vgp vgn nbias_ref ncas strix_dac1
+x_dac1 vdd vss iref ncas q qb q qb vgp vgn strix_dac1
 
 * poly resistor beside an ideal one of the same value
 i_poly 0 poly dc 1n ac 1

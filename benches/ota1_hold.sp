@@ -18,7 +18,7 @@ vsup vdd 0 {vdd}
 v_int vdd_int 0 {vdd}
 v_ref ref_supply 0 {vdd}
 x_ref iref ref_supply reference_source
-x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
+x_bias vdd 0 vmid nbias ncas pbias pcas ndac2 strix_bias
 
 * Reset is released in the middle of a 1-bit cycle, so the state then swings about zero.
 v_rst rst_src 0 pwl(0 {vdd} {10n + 4.5*tclk} {vdd} {10n + 4.5*tclk + 1n} 0)
@@ -35,14 +35,7 @@ v_q q_src 0 pulse(0 {vdd} 10n 1n 1n {tclk-1n} {2*tclk})
 r_q q_src q 50
 v_qb qb_src 0 pulse({vdd} 0 10n 1n 1n {tclk-1n} {2*tclk})
 r_qb qb_src qb 50
-x_dac1_0 vdd 0 q qb vgp vgn nbias_ref ncas strix_dac1
-x_dac1_1 vdd 0 q qb vgp vgn nbias_ref ncas strix_dac1
-x_dac1_2 vdd 0 q qb vgp vgn nbias_ref ncas strix_dac1
-x_dac1_3 vdd 0 q qb vgp vgn nbias_ref ncas strix_dac1
-x_dac1_4 vdd 0 q qb vgp vgn nbias_ref ncas strix_dac1
-x_dac1_5 vdd 0 q qb vgp vgn nbias_ref ncas strix_dac1
-x_dac1_6 vdd 0 q qb vgp vgn nbias_ref ncas strix_dac1
-x_dac1_7 vdd 0 q qb vgp vgn nbias_ref ncas strix_dac1
+x_dac1 vdd 0 iref ncas q qb q qb vgp vgn strix_dac1
 
 * integrator under test
 xdut vdd_int 0 vgp vgn v1p v1n rst vmid nbias ncas pbias pcas strix_int1

@@ -1,6 +1,6 @@
 * Strix bias generator
 
-.subckt strix_bias vdd vss iref vmid nbias ncas pbias pcas nbias_ref ndac2
+.subckt strix_bias vdd vss vmid nbias ncas pbias pcas ndac2
 
 * constant-gm core
 XMN1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink, its own diode sets nbias
@@ -31,23 +31,12 @@ XMNPC pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 XMPD ndac2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
 XMND ndac2 ndac2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three units, so a unit sink carries a third of the unit source
 
-* reference mirror
-* Two copies of the DAC cell's degenerated sink and cascode, so that one copy carries half
-* of iref at the unit's current density and drop.
-XMRC iref ncas reference_drain vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two unit cascodes, so the diode's drain sits where a DAC cell's sink does
-XMR reference_drain iref reference_foot vss sky130_fd_pr__nfet_01v8 w=12 l=4 m=2 mult=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ two unit sinks
-XRR1 reference_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=440 $ unit resistor
-XRR2 reference_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=440 $ unit resistor
-XRREF iref nbias_ref vss sky130_fd_pr__res_high_po w=1 l=10 $ small, so its thermal noise on the gate line stays well below the diode's
-
 * vmid divider
 XMV1 vmid vmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ each in its own well, so the tap sits at VDD/2
 XMV2 vss vss vmid vmid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L keeps the string near 0.1 uA at tt
 
 * estimated wire loads
 Cw_start start vss 1f
-Cw_reference_drain reference_drain vss 2f
-Cw_reference_foot reference_foot vss 2f
 Cw_pull_mid pull_mid vss 1f
 Cw_core_source core_source vss 2f
 Cw_ncas_source ncas_source vss 2f

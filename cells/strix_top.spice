@@ -2,7 +2,7 @@
 .subckt strix_top vdd vss iin_p iin_n iref clk rst_n bs
 
 * bias
-x_bias vdd vss iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
+x_bias vdd vss vmid nbias ncas pbias pcas ndac2 strix_bias
 
 * integrators
 x_int1 vdd vss iin_p iin_n v1p v1n rst vmid nbias ncas pbias pcas strix_int1
@@ -11,15 +11,8 @@ x_int2 vdd vss v1p v1n v2p v2n rst vmid nbias ncas pbias pcas strix_int2
 * quantiser
 x_comp vdd vss clk v2p v2n q qb strix_comp
 
-* DAC1, eight 0.5 uA cells from iref
-x_dac1_0 vdd vss q qb iin_p iin_n nbias_ref ncas strix_dac1
-x_dac1_1 vdd vss q qb iin_p iin_n nbias_ref ncas strix_dac1
-x_dac1_2 vdd vss q qb iin_p iin_n nbias_ref ncas strix_dac1
-x_dac1_3 vdd vss q qb iin_p iin_n nbias_ref ncas strix_dac1
-x_dac1_4 vdd vss q qb iin_p iin_n nbias_ref ncas strix_dac1
-x_dac1_5 vdd vss q qb iin_p iin_n nbias_ref ncas strix_dac1
-x_dac1_6 vdd vss q qb iin_p iin_n nbias_ref ncas strix_dac1
-x_dac1_7 vdd vss q qb iin_p iin_n nbias_ref ncas strix_dac1
+* DAC1, eight 0.5 uA units mirrored from iref, both halves on the one bit
+x_dac1 vdd vss iref ncas q qb q qb iin_p iin_n strix_dac1
 
 * DAC2, four cells from the constant-gm core
 x_dac2_0 vdd vss q qb v2p v2n ndac2 ncas strix_dac

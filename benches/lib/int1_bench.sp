@@ -10,7 +10,7 @@
 vsup vdd 0 {vdd}
 v_ref ref_supply 0 {vdd}
 x_ref iref ref_supply reference_source
-x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
+x_bias vdd 0 vmid nbias ncas pbias pcas ndac2 strix_bias
 
 * sense mirror on the virtual grounds
 x_mirror vgp vgn 0 sense_mirror
@@ -19,14 +19,7 @@ x_mirror vgp vgn 0 sense_mirror
 v_rst rst 0 0
 
 * DAC1 in two halves, each steered by the bench through its own q and qb
-x_dac1_0 vdd 0 q1a qb1a vgp vgn nbias_ref ncas strix_dac1
-x_dac1_1 vdd 0 q1a qb1a vgp vgn nbias_ref ncas strix_dac1
-x_dac1_2 vdd 0 q1a qb1a vgp vgn nbias_ref ncas strix_dac1
-x_dac1_3 vdd 0 q1a qb1a vgp vgn nbias_ref ncas strix_dac1
-x_dac1_4 vdd 0 q1b qb1b vgp vgn nbias_ref ncas strix_dac1
-x_dac1_5 vdd 0 q1b qb1b vgp vgn nbias_ref ncas strix_dac1
-x_dac1_6 vdd 0 q1b qb1b vgp vgn nbias_ref ncas strix_dac1
-x_dac1_7 vdd 0 q1b qb1b vgp vgn nbias_ref ncas strix_dac1
+x_dac1 vdd 0 iref ncas q1a qb1a q1b qb1b vgp vgn strix_dac1
 
 * second integrator as the load
 * DAC2 is split two and two and a resistor across C2 holds its DC point, so v2 rests near
