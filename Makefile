@@ -24,11 +24,14 @@ build/logic/strix_logic.spice: rtl/strix_logic.sv scripts/synth_logic.tcl strixl
 	TMPDIR=/tmp LIBERTY=$(LIBERTY) OUT=build/logic yosys -q -l build/logic/yosys.log -c scripts/synth_logic.tcl
 	$(PYTHON) -m strixlib.netlist build/logic/strix_logic.json $(KIT_SPICE) $@
 
-# the first integrator's core as drawn so far, and its picture
-layout: build/gds/strix_int1_core.gds
+# the drawn blocks: the first integrator's core and DAC1
+layout: build/gds/strix_int1_core.gds build/gds/strix_dac1.gds
 
 build/gds/strix_int1_core.gds: layout/strix_int1.py layout/kit.py
 	$(PYTHON) layout/strix_int1.py --out build/gds
+
+build/gds/strix_dac1.gds: layout/strix_dac1.py layout/kit.py
+	$(PYTHON) layout/strix_dac1.py --out build/gds
 
 # the drawn blocks' fingerprints that tests/test_layout.py compares, rewritten after a deliberate change
 fingerprint: layout
