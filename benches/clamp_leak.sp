@@ -33,11 +33,16 @@ xclamp2 vdd vss p2 n2 vgp2 vgn2 vmid nbias ncas pbias pcas knee2 knee2 strix_cla
 
 .control
 set num_threads=1
-save i(vgp1) i(vgn1) i(vgp2) i(vgn2)
+save i(vgp1) i(vgn1) i(vgp2) i(vgn2) vmid xclamp1.knee
 op
-let forward = 1e9 * max(abs(i(vgp1)), abs(i(vgn1)))
-let swapped = 1e9 * max(abs(i(vgp2)), abs(i(vgn2)))
+
+* injection as a change of I_d, the difference of the two terminal currents
+* Each source's branch current flows into the clamp's terminal, so the sinking side reads
+* positive and the sourcing side negative.
+let forward = 1e9 * abs(i(vgp1) - i(vgn1))
+let swapped = 1e9 * abs(i(vgn2) - i(vgp2))
 let i_na = max(forward, swapped)
-print forward swapped i_na
+let knee_drop_mv = 1000 * (v(vmid) - v(xclamp1.knee))
+print forward swapped i_na knee_drop_mv
 .endc
 .end
