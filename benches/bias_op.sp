@@ -6,7 +6,7 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 vddu vddu 0 pwl(0 0 10u {vdd})
 x_ref iref vddu reference_source
 
-x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
+x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 knee_ref strix_bias
 
 * unit sinks and source, cascoded as the blocks use them
 vsn sink_n 0 {vdd/2}

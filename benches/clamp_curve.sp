@@ -4,7 +4,7 @@ Strix clamp injection against the first state
 vsupply vdd 0 {vdd}
 iref vdd iref 1u
 rref vdd iref 1g
-x_bias vdd vss iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
+x_bias vdd vss iref vmid nbias ncas pbias pcas nbias_ref ndac2 knee_ref strix_bias
 vss vss 0 0
 
 * vmid buffered for the terminals, since the bias generator's vmid drives gates only
@@ -24,7 +24,7 @@ r_gn vgn gn_meter 1k
 v_gp gp_meter level 0
 v_gn gn_meter level 0
 
-xclamp vdd vss v1p v1n vgp vgn vmid nbias ncas pbias pcas knee knee strix_clamp
+xclamp vdd vss v1p v1n vgp vgn knee_ref nbias ncas pbias pcas knee knee strix_clamp
 
 .control
 set num_threads=1

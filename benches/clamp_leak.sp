@@ -4,7 +4,7 @@ clamp leak at the linear swing limit
 vsupply vdd 0 {vdd}
 iref vdd iref 1u
 rref vdd iref 1g
-x_bias vdd vss iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
+x_bias vdd vss iref vmid nbias ncas pbias pcas nbias_ref ndac2 knee_ref strix_bias
 vss vss 0 0
 
 * terminals at vmid and vmid +- 0.25 V through 1 kOhm
@@ -20,7 +20,7 @@ vgp1 level gp1 0
 vgn1 level gn1 0
 rgp1 gp1 vgp1 1k
 rgn1 gn1 vgn1 1k
-xclamp1 vdd vss p1 n1 vgp1 vgn1 vmid nbias ncas pbias pcas knee1 knee1 strix_clamp
+xclamp1 vdd vss p1 n1 vgp1 vgn1 knee_ref nbias ncas pbias pcas knee1 knee1 strix_clamp
 
 * v1p low
 rp2 low p2 1k
@@ -29,7 +29,7 @@ vgp2 level gp2 0
 vgn2 level gn2 0
 rgp2 gp2 vgp2 1k
 rgn2 gn2 vgn2 1k
-xclamp2 vdd vss p2 n2 vgp2 vgn2 vmid nbias ncas pbias pcas knee2 knee2 strix_clamp
+xclamp2 vdd vss p2 n2 vgp2 vgn2 knee_ref nbias ncas pbias pcas knee2 knee2 strix_clamp
 
 .control
 set num_threads=1

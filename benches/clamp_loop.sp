@@ -12,7 +12,7 @@ v_qb1b qb1b 0 {vdd}
 * converting integrator, opened between v1n and the clamp's source terminal
 xcore vdd 0 vgp vgn v1p v1n rst vmid nbias ncas pbias pcas
 + v1p v1n v1p clamp_v1n vgp vgn cmfb1_top cmfb1_top target target
-+ knee_error knee_error strix_int1_core
++ knee_error knee_error knee_ref strix_int1_core
 
 * Tian probe
 vprobe clamp_v1n v1n dc 0 ac 1

@@ -12,7 +12,7 @@ v_qb1b qb1b 0 {vdd}
 * converting integrator, both common-mode nets brought out
 xcore vdd 0 vgp vgn v1p v1n rst vmid nbias ncas pbias pcas
 + v1p v1n v1p v1n vgp vgn cmfb1_top cmfb1_gate target target_gate
-+ knee_error knee_error strix_int1_core
++ knee_error knee_error knee_ref strix_int1_core
 
 * tian probes
 * The first-stage loop is broken at the gates of the folding sources, the output loop at

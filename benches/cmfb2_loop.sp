@@ -4,7 +4,7 @@ ota2 output common-mode loop
 vdd vdd 0 {vdd}
 iref vdd iref 1u
 rref vdd iref 1g
-x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
+x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 knee_ref strix_bias
 
 * inputs about vmid, through the first integrator's output resistance
 vfirst first 0 0

@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vdd_comp vdd_comp 0 {vdd}
 iref vdd iref 1u
 rref vdd iref 1g
-x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
+x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 knee_ref strix_bias
 
 * differential input around VDD/2: a ramp to +-25 mV and back, then +-1 mV steps that
 * alternate every cycle from cycle 210 to time the latch

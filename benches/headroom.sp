@@ -11,7 +11,7 @@
 vsup vdd 0 {vdd}
 v_ref ref_supply 0 {vdd}
 x_ref iref ref_supply reference_source
-x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
+x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 knee_ref strix_bias
 
 * sense mirror at mid-scale
 i_p 0 vgp {icm}
@@ -20,7 +20,7 @@ x_mirror vgp vgn 0 sense_mirror
 
 * integrators out of reset
 v_rst rst 0 0
-x_int1 vdd 0 vgp vgn v1p v1n rst vmid nbias ncas pbias pcas strix_int1
+x_int1 vdd 0 vgp vgn v1p v1n rst vmid nbias ncas pbias pcas knee_ref strix_int1
 x_int2 vdd 0 v1p v1n v2p v2n rst vmid nbias ncas pbias pcas strix_int2
 
 * Resistors across C1 and C2 give both integrators a DC point at mid-scale.

@@ -12,7 +12,7 @@ v_qb1b qb1b 0 0
 * converting integrator, its input common-mode loop brought out
 xcore vdd 0 vgp vgn v1p v1n rst vmid nbias ncas pbias pcas
 + v1p v1n v1p v1n icmfb_p icmfb_n cmfb1_top cmfb1_top target target
-+ knee_error knee_error strix_int1_core
++ knee_error knee_error knee_ref strix_int1_core
 
 * Leak resistors across C1 give the integrator a DC point with v1 near zero and carry no common mode.
 r_hold_p vgp v1n 100meg

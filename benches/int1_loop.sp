@@ -12,7 +12,7 @@ v_qb1b qb1b 0 {vdd}
 * converting integrator, opened between OTA1's outputs and C1's driven plates
 xcore vdd 0 vgp vgn v1p v1n rst vmid nbias ncas pbias pcas
 + c1_outp c1_outn v1p v1n vgp vgn cmfb1_top cmfb1_top target target
-+ knee_error knee_error strix_int1_core
++ knee_error knee_error knee_ref strix_int1_core
 
 * tian probe on each side, differential drive
 * Each side has a series voltage source from the OTA output to C1's plate and a current

@@ -13,7 +13,7 @@ v_qb1b qb1b 0 {vdd}
 * converting integrator, opened between the knee amplifier and the knee sink's gate
 xcore vdd 0 vgp vgn v1p v1n rst vmid nbias ncas pbias pcas
 + v1p v1n v1p v1n vgp vgn cmfb1_top cmfb1_top target target
-+ knee_error knee_gate strix_int1_core
++ knee_error knee_gate knee_ref strix_int1_core
 
 * tian probe
 .param vprobe=1 iprobe=0

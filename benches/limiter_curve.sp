@@ -4,7 +4,7 @@ Strix limiter current against the second state
 vsupply vdd 0 {vdd}
 iref vdd iref 1u
 rref vdd iref 1g
-x_bias vdd vss iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
+x_bias vdd vss iref vmid nbias ncas pbias pcas nbias_ref ndac2 knee_ref strix_bias
 vss vss 0 0
 
 * vmid buffered for the terminals, since the bias generator's vmid drives gates only

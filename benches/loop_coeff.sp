@@ -24,7 +24,7 @@ v_clk_idle clk_idle_source 0 0
 
 * first state unit: bias
 x_ref_unit iref_unit vdd reference_source
-x_bias_unit vdd 0 iref_unit vmid_unit nbias_unit ncas_unit pbias_unit pcas_unit nbias_ref_unit ndac2_unit strix_bias
+x_bias_unit vdd 0 iref_unit vmid_unit nbias_unit ncas_unit pbias_unit pcas_unit nbias_ref_unit ndac2_unit knee_ref_unit strix_bias
 
 * first state unit: zero input from the sense mirror
 i_p_unit 0 vgp_unit {icm}
@@ -43,7 +43,7 @@ r_q_unit q_unit_source q_unit 1k
 r_qb_unit qb_unit_source qb_unit 1k
 
 * first state unit: modulator with the bit from the bench
-x_int1_unit vdd 0 vgp_unit vgn_unit v1p_unit v1n_unit rst_unit vmid_unit nbias_unit ncas_unit pbias_unit pcas_unit strix_int1
+x_int1_unit vdd 0 vgp_unit vgn_unit v1p_unit v1n_unit rst_unit vmid_unit nbias_unit ncas_unit pbias_unit pcas_unit knee_ref_unit strix_int1
 x_int2_unit vdd 0 v1p_unit v1n_unit v2p_unit v2n_unit rst_unit vmid_unit nbias_unit ncas_unit pbias_unit pcas_unit strix_int2
 r_clk_unit clk_idle_source clk_unit 50
 x_comp_unit vdd 0 clk_unit v2p_unit v2n_unit q_comp_unit qb_comp_unit strix_comp
@@ -68,7 +68,7 @@ c_wire_v2n_unit v2n_unit 0 10f
 
 * second state: bias
 x_ref_state iref_state vdd reference_source
-x_bias_state vdd 0 iref_state vmid_state nbias_state ncas_state pbias_state pcas_state nbias_ref_state ndac2_state strix_bias
+x_bias_state vdd 0 iref_state vmid_state nbias_state ncas_state pbias_state pcas_state nbias_ref_state ndac2_state knee_ref_state strix_bias
 
 * second state: first state held at +-half a unit about vmid
 * The second pass sets both sources to a quarter of the measured unit per side.
@@ -136,7 +136,7 @@ c_wire_v2n_m0 v2n_m0 0 10f
 
 * loop delay: bias
 x_ref_delay iref_delay vdd reference_source
-x_bias_delay vdd 0 iref_delay vmid_delay nbias_delay ncas_delay pbias_delay pcas_delay nbias_ref_delay ndac2_delay strix_bias
+x_bias_delay vdd 0 iref_delay vmid_delay nbias_delay ncas_delay pbias_delay pcas_delay nbias_ref_delay ndac2_delay knee_ref_delay strix_bias
 
 * loop delay: clock and reset through 50 Ohm with 1 ns edges
 v_clk clk_source 0 pulse(0 {vdd} 10n 1n 1n {tclk/2-1n} {tclk})
@@ -160,7 +160,7 @@ c_decide_p decide_p 0 5p
 c_decide_n decide_n 0 5p
 
 * loop delay: modulator with DAC1 current sensed at the virtual grounds
-x_int1_delay vdd 0 vgp_delay vgn_delay v1p_delay v1n_delay rst_delay vmid_delay nbias_delay ncas_delay pbias_delay pcas_delay strix_int1
+x_int1_delay vdd 0 vgp_delay vgn_delay v1p_delay v1n_delay rst_delay vmid_delay nbias_delay ncas_delay pbias_delay pcas_delay knee_ref_delay strix_int1
 x_int2_delay vdd 0 v1p_delay v1n_delay v2p_delay v2n_delay rst_delay vmid_delay nbias_delay ncas_delay pbias_delay pcas_delay strix_int2
 x_comp_delay vdd 0 clk_delay decide_p decide_n q_delay qb_delay strix_comp
 v_sense_p vgp_delay dac1p_delay 0

@@ -8,7 +8,7 @@ Strix front-end noise
 vsupply vdd 0 {vdd}
 vss vss 0 0
 x_ref iref vdd reference_source
-x_bias vdd vss iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
+x_bias vdd vss iref vmid nbias ncas pbias pcas nbias_ref ndac2 knee_ref strix_bias
 
 * sense mirror at I_cm = 8 uA, +4 uA differential against DAC1 at q = 1
 * i_trim takes up the DAC's own error, so that v1 sits near zero.
@@ -23,7 +23,7 @@ i_test vgn vgp dc 0 ac 1
 
 * integrators out of reset
 v_rst rst 0 0
-x_int1 vdd vss vgp vgn v1p v1n rst vmid nbias ncas pbias pcas strix_int1
+x_int1 vdd vss vgp vgn v1p v1n rst vmid nbias ncas pbias pcas knee_ref strix_int1
 x_int2 vdd vss v1p v1n v2p v2n rst vmid nbias ncas pbias pcas strix_int2
 
 * DC point across C1

@@ -12,7 +12,7 @@ v_qb1b qb1b 0 {vdd}
 * converting integrator, every loop closed as in strix_int1
 xcore vdd 0 vgp vgn v1p v1n rst vmid nbias ncas pbias pcas
 + v1p v1n v1p v1n vgp vgn cmfb1_top cmfb1_top target target
-+ knee_error knee_error strix_int1_core
++ knee_error knee_error knee_ref strix_int1_core
 
 * DC feedback, AC drive
 * The 1 GH inductors close the DC loop around C1, and the 1 F couplings force the inputs,

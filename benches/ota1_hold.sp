@@ -18,7 +18,7 @@ vsup vdd 0 {vdd}
 v_int vdd_int 0 {vdd}
 v_ref ref_supply 0 {vdd}
 x_ref iref ref_supply reference_source
-x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
+x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 knee_ref strix_bias
 
 * Reset is released in the middle of a 1-bit cycle, so the state then swings about zero.
 v_rst rst_src 0 pwl(0 {vdd} {10n + 4.5*tclk} {vdd} {10n + 4.5*tclk + 1n} 0)
@@ -45,7 +45,7 @@ x_dac1_6 vdd 0 q qb vgp vgn nbias_ref ncas strix_dac1
 x_dac1_7 vdd 0 q qb vgp vgn nbias_ref ncas strix_dac1
 
 * integrator under test
-xdut vdd_int 0 vgp vgn v1p v1n rst vmid nbias ncas pbias pcas strix_int1
+xdut vdd_int 0 vgp vgn v1p v1n rst vmid nbias ncas pbias pcas knee_ref strix_int1
 
 * second integrator as load, held at mid-scale
 x_int2 vdd 0 v1p v1n v2p v2n rst vmid nbias ncas pbias pcas strix_int2

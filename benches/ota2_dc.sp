@@ -4,7 +4,7 @@ ota2 dc transfer
 vdd vdd 0 {vdd}
 iref vdd iref 1u
 rref vdd iref 1g
-x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
+x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 knee_ref strix_bias
 
 * differential input around vmid, through the first integrator's output resistance
 vsweep sweep 0 0

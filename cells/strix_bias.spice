@@ -1,6 +1,6 @@
 * Strix bias generator
 
-.subckt strix_bias vdd vss iref vmid nbias ncas pbias pcas nbias_ref ndac2
+.subckt strix_bias vdd vss iref vmid nbias ncas pbias pcas nbias_ref ndac2 knee_ref
 
 * constant-gm core
 XMN1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink, its own diode sets nbias
@@ -44,6 +44,13 @@ XRREF iref nbias_ref vss sky130_fd_pr__res_high_po w=1 l=10 $ small, so its ther
 XMV1 vmid vmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ each in its own well, so the tap sits at VDD/2
 XMV2 vss vss vmid vmid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L keeps the string near 0.1 uA at tt
 
+* knee reference divider
+* The clamp's knee chain hangs from this tap, so the fixed part of the knee's margin beyond the
+* swing limit is VDD/6 and follows the supply, smallest where recovery is slowest.
+XMK1 knee_upper knee_upper vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ three equal diodes, each in its own well, so the tap sits at VDD/3
+XMK2 knee_ref knee_ref knee_upper knee_upper sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to XMK1
+XMK3 vss vss knee_ref knee_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to XMK1
+
 * estimated wire loads
 Cw_start start vss 1f
 Cw_reference_drain reference_drain vss 2f
@@ -52,5 +59,6 @@ Cw_pull_mid pull_mid vss 1f
 Cw_core_source core_source vss 2f
 Cw_ncas_source ncas_source vss 2f
 Cw_pcas_source pcas_source vss 2f
+Cw_knee_upper knee_upper vss 1f
 
 .ends strix_bias

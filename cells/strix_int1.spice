@@ -10,7 +10,7 @@
 * common-mode nets and the clamp's knee loop. strix_int1 ties them.
 .subckt strix_int1_core vdd vss vgp vgn v1p v1n rst vmid nbias ncas pbias pcas
 + c1_outp c1_outn clamp_p clamp_n icmfb_p icmfb_n cmfb1_top cmfb1_gate target target_gate
-+ knee_error knee_gate
++ knee_error knee_gate knee_ref
 
 * ota
 xota vdd vss vgp vgn v1p v1n vmid nbias ncas pbias pcas cmfb1_top cmfb1_gate target target_gate strix_ota1
@@ -29,7 +29,7 @@ XCDN vgn vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9 mult=9 $ plates swapped, s
 xicmfb vdd vss icmfb_p icmfb_n vmid nbias ncas pbias pcas strix_icmfb
 
 * saturation clamp
-xclamp vdd vss clamp_p clamp_n vgp vgn vmid nbias ncas pbias pcas knee_error knee_gate strix_clamp
+xclamp vdd vss clamp_p clamp_n vgp vgn knee_ref nbias ncas pbias pcas knee_error knee_gate strix_clamp
 
 * reset switches
 XMRI rst_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
@@ -41,10 +41,10 @@ XSPN vgn rst_b v1p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 
 .ends strix_int1_core
 
-.subckt strix_int1 vdd vss vgp vgn v1p v1n rst vmid nbias ncas pbias pcas
+.subckt strix_int1 vdd vss vgp vgn v1p v1n rst vmid nbias ncas pbias pcas knee_ref
 xcore vdd vss vgp vgn v1p v1n rst vmid nbias ncas pbias pcas
 + v1p v1n v1p v1n vgp vgn cmfb1_top cmfb1_top target target
-+ knee_error knee_error strix_int1_core
++ knee_error knee_error knee_ref strix_int1_core
 
 * estimated wires to the input pins and the second integrator
 Cw_vgp vgp vss 20f

@@ -2,10 +2,10 @@
 .subckt strix_top vdd vss iin_p iin_n iref clk rst_n bs
 
 * bias
-x_bias vdd vss iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
+x_bias vdd vss iref vmid nbias ncas pbias pcas nbias_ref ndac2 knee_ref strix_bias
 
 * integrators
-x_int1 vdd vss iin_p iin_n v1p v1n rst vmid nbias ncas pbias pcas strix_int1
+x_int1 vdd vss iin_p iin_n v1p v1n rst vmid nbias ncas pbias pcas knee_ref strix_int1
 x_int2 vdd vss v1p v1n v2p v2n rst vmid nbias ncas pbias pcas strix_int2
 
 * quantiser

@@ -10,7 +10,7 @@
 vsup vdd 0 {vdd}
 v_ref ref_supply 0 {vdd}
 x_ref iref ref_supply reference_source
-x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 strix_bias
+x_bias vdd 0 iref vmid nbias ncas pbias pcas nbias_ref ndac2 knee_ref strix_bias
 
 * sense mirror on the virtual grounds
 x_mirror vgp vgn 0 sense_mirror
