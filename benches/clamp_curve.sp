@@ -2,7 +2,7 @@ Strix clamp injection against the first state
 
 * supply and bias
 vsupply vdd 0 {vdd}
-x_bias vdd vss vmid nbias ncas pbias pcas ndac2 strix_bias
+x_bias vdd vss vmid nbias ncas pbias pcas ndac2 knee_ref strix_bias
 vss vss 0 0
 
 * vmid buffered for the terminals, since the bias generator's vmid drives gates only
@@ -22,7 +22,7 @@ r_gn vgn gn_meter 1k
 v_gp gp_meter level 0
 v_gn gn_meter level 0
 
-xclamp vdd vss v1p v1n vgp vgn vmid nbias ncas pbias pcas knee knee strix_clamp
+xclamp vdd vss v1p v1n vgp vgn knee_ref nbias ncas pbias pcas knee knee strix_clamp
 
 .control
 set num_threads=1

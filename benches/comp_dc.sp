@@ -3,7 +3,7 @@ comparator offset, hysteresis, delay and supply current
 * supplies and bias
 vdd vdd 0 {vdd}
 vdd_comp vdd_comp 0 {vdd}
-x_bias vdd 0 vmid nbias ncas pbias pcas ndac2 strix_bias
+x_bias vdd 0 vmid nbias ncas pbias pcas ndac2 knee_ref strix_bias
 
 * differential input around VDD/2: a ramp to +-25 mV and back, then +-1 mV steps that
 * alternate every cycle from cycle 210 to time the latch

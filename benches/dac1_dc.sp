@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 v_ref ref_supply 0 {vdd}
 x_ref iref_source ref_supply reference_source
 v_iref iref_source iref 0
-x_bias vdd 0 vmid nbias ncas pbias pcas ndac2 strix_bias
+x_bias vdd 0 vmid nbias ncas pbias pcas ndac2 knee_ref strix_bias
 
 * outputs held at VDD/2, where the virtual grounds sit
 v_outp outp 0 {vdd/2}

@@ -2,7 +2,7 @@ Strix limiter current against the second state
 
 * supply and bias
 vsupply vdd 0 {vdd}
-x_bias vdd vss vmid nbias ncas pbias pcas ndac2 strix_bias
+x_bias vdd vss vmid nbias ncas pbias pcas ndac2 knee_ref strix_bias
 vss vss 0 0
 
 * vmid buffered for the terminals, since the bias generator's vmid drives gates only

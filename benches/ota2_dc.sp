@@ -2,7 +2,7 @@ ota2 dc transfer
 
 * supply and bias
 vdd vdd 0 {vdd}
-x_bias vdd 0 vmid nbias ncas pbias pcas ndac2 strix_bias
+x_bias vdd 0 vmid nbias ncas pbias pcas ndac2 knee_ref strix_bias
 
 * differential input around vmid, through the first integrator's output resistance
 vsweep sweep 0 0
