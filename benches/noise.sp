@@ -114,22 +114,9 @@ let trimmed = abs($v1_value) lt 10
 if floor_sq > 0 & trimmed
   let i_dac_na = 2e9*sqrt(dac_sq)
   let i_floor_na = 2e9*sqrt(floor_sq)
-  let signal_na = 4000*10^(-3/20)/sqrt(2)
-  let noise_sq = (signal_na/4000)^2*i_dac_na^2 + i_floor_na^2
-  let snr_noise_db = 10*log10(signal_na^2/noise_sq)
+  set floor_whole = $&i_floor_na
 end
-print i_dac_na i_floor_na snr_noise_db
-
-* in-band noise that iref may carry on top, as gain noise like DAC1's own
-let iref_76_na = -1
-let iref_83_na = -1
-if snr_noise_db > 76
-  let iref_76_na = 1000*sqrt(10^(-7.6) - noise_sq/signal_na^2)
-end
-if snr_noise_db > 83
-  let iref_83_na = 1000*sqrt(10^(-8.3) - noise_sq/signal_na^2)
-end
-print iref_76_na iref_83_na
+print i_dac_na i_floor_na
 
 * the same split in two bands, from which the model takes the 1/f and white parts
 set band_read = 0
@@ -179,6 +166,45 @@ if $band_read = 1
   let i_floor_high_na = $floor_high
   print i_dac_low_na i_dac_high_na i_floor_low_na i_floor_high_na
 end
+
+* DAC1's white part stays white on the bitstream and adds in full; its 1/f part is gain noise
+if $band_read = 1
+  let low_width = 400 - 10
+  let high_width = 4000 - 400
+  let low_log = ln(400/10)
+  let high_log = ln(4000/400)
+  let low_sq = i_dac_low_na^2
+  let high_sq = i_dac_high_na^2
+  let det = low_width*high_log - high_width*low_log
+  let white = (low_sq*high_log - high_sq*low_log)/det
+  let flicker = (low_width*high_sq - high_width*low_sq)/det
+  if white < 0
+    let white = 0
+    let flicker = (low_sq + high_sq)/(low_log + high_log)
+  end
+  if flicker < 0
+    let white = (low_sq + high_sq)/(low_width + high_width)
+    let flicker = 0
+  end
+  let i_dac_white_na = sqrt(white*(low_width + high_width))
+  let i_dac_flicker_na = sqrt(flicker*(low_log + high_log))
+  let i_floor_na = $floor_whole
+  let signal_na = 4000*10^(-3/20)/sqrt(2)
+  let noise_sq = (signal_na/4000)^2*i_dac_flicker_na^2 + i_dac_white_na^2 + i_floor_na^2
+  let snr_noise_db = 10*log10(signal_na^2/noise_sq)
+end
+print i_dac_white_na i_dac_flicker_na snr_noise_db
+
+* in-band noise that iref may carry on top, as gain noise like DAC1's own
+let iref_76_na = -1
+let iref_83_na = -1
+if snr_noise_db > 76
+  let iref_76_na = 1000*sqrt(10^(-7.6) - noise_sq/signal_na^2)
+end
+if snr_noise_db > 83
+  let iref_83_na = 1000*sqrt(10^(-8.3) - noise_sq/signal_na^2)
+end
+print iref_76_na iref_83_na
 
 * poly resistor against 4kT/R
 alter r_plain = $r_poly_value

@@ -1,11 +1,12 @@
 Strix load step to three times full scale
 .include benches/lib/drive.sp
 .param step_cycle=26
+.param polarity=1
 .param tstep={10n + step_cycle*tclk + 20n}
 
-* sense mirror: zero, +12 uA for 20 us, then +2 uA
-i_p 0 iin_p pwl(0 {icm} {tstep} {icm} {tstep+1n} {icm+6u} {tstep+20u} {icm+6u} {tstep+20u+1n} {icm+1u})
-i_n 0 iin_n pwl(0 {icm} {tstep} {icm} {tstep+1n} {icm-6u} {tstep+20u} {icm-6u} {tstep+20u+1n} {icm-1u})
+* sense mirror: zero, 12 uA for 20 us, then 2 uA, upward or downward
+i_p 0 iin_p pwl(0 {icm} {tstep} {icm} {tstep+1n} {icm+polarity*6u} {tstep+20u} {icm+polarity*6u} {tstep+20u+1n} {icm+polarity*1u})
+i_n 0 iin_n pwl(0 {icm} {tstep} {icm} {tstep+1n} {icm-polarity*6u} {tstep+20u} {icm-polarity*6u} {tstep+20u+1n} {icm-polarity*1u})
 
 * the StrongARM regenerates in a few ns; a tight truncation error keeps its decisions right
 .option reltol=1e-4 trtol=1
@@ -19,13 +20,15 @@ save v(bs) v(iin_p) v(iin_n) v(xdut.v2p) v(xdut.v2n) v(xdut.vmid) v(xdut.v1p) v(
 echo "first_sample_s 7.09008e-06" > cycles.txt
 echo "first_cycle 6" >> cycles.txt
 echo "cycles 143" >> cycles.txt
-echo "final_density 0.75" >> cycles.txt
+echo "runs 4" >> cycles.txt
 run
 wrdata step0.dat v(bs) v(iin_p) v(iin_n) v(xdut.v2p) v(xdut.v2n) v(xdut.vmid) v(xdut.v1p) v(xdut.v1n)
-echo "step_cycle0 26" >> cycles.txt
 let step_s0 = 10n + 26*976.5625n + 20n
+echo "step_cycle0 26" >> cycles.txt
 echo "step_s0 $&step_s0" >> cycles.txt
 echo "down_cycle0 47" >> cycles.txt
+echo "polarity0 1" >> cycles.txt
+echo "final_density0 0.75" >> cycles.txt
 
 * the second step lands in the latest earlier cycle whose bit differs from cycle 26's
 let sample_26 = 10n + 27.25*976.5625n
@@ -49,13 +52,36 @@ if (bit_25 gt 0.9) ne high_26
 end
 let down1 = cycle1 + 21
 let step_s1 = 10n + cycle1*976.5625n + 20n
-echo "step_cycle1 $&cycle1" >> cycles.txt
-echo "step_s1 $&step_s1" >> cycles.txt
-echo "down_cycle1 $&down1" >> cycles.txt
 
 alterparam step_cycle = $&cycle1
 reset
 run
 wrdata step1.dat v(bs) v(iin_p) v(iin_n) v(xdut.v2p) v(xdut.v2n) v(xdut.vmid) v(xdut.v1p) v(xdut.v1n)
+echo "step_cycle1 $&cycle1" >> cycles.txt
+echo "step_s1 $&step_s1" >> cycles.txt
+echo "down_cycle1 $&down1" >> cycles.txt
+echo "polarity1 1" >> cycles.txt
+echo "final_density1 0.75" >> cycles.txt
+
+* the same two landings downward: the record before the step is the same
+alterparam polarity = -1
+reset
+run
+wrdata step2.dat v(bs) v(iin_p) v(iin_n) v(xdut.v2p) v(xdut.v2n) v(xdut.vmid) v(xdut.v1p) v(xdut.v1n)
+echo "step_cycle2 $&cycle1" >> cycles.txt
+echo "step_s2 $&step_s1" >> cycles.txt
+echo "down_cycle2 $&down1" >> cycles.txt
+echo "polarity2 -1" >> cycles.txt
+echo "final_density2 0.25" >> cycles.txt
+
+alterparam step_cycle = 26
+reset
+run
+wrdata step3.dat v(bs) v(iin_p) v(iin_n) v(xdut.v2p) v(xdut.v2n) v(xdut.vmid) v(xdut.v1p) v(xdut.v1n)
+echo "step_cycle3 26" >> cycles.txt
+echo "step_s3 $&step_s0" >> cycles.txt
+echo "down_cycle3 47" >> cycles.txt
+echo "polarity3 -1" >> cycles.txt
+echo "final_density3 0.25" >> cycles.txt
 .endc
 .end

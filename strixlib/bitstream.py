@@ -266,13 +266,17 @@ def post_density(folder, vdd, idc_ua=1.0):
 
 def post_step(folder, vdd):
     timing = _timing(folder)
-    allowance, steady_run = steady_pattern(density=timing["final_density"])
+    first = timing["first_sample_s"]
+    count = int(timing["cycles"])
+    patterns = {}
     results = []
-    for run in (0, 1):
+    for run in range(int(timing["runs"])):
         wave = read_wrdata(folder / f"step{run}.dat", ["bs", "vgp", "vgn", "v2p", "v2n", "vmid", "v1p", "v1n"])
-        first = timing["first_sample_s"]
-        count = int(timing["cycles"])
         bits = sample_bits(wave["time"], wave["bs"], first, count, vdd / 2)
+        density = timing[f"final_density{run}"]
+        if density not in patterns:
+            patterns[density] = steady_pattern(density=density)
+        allowance, steady_run = patterns[density]
 
         # the bit latched in the cycle where the step lands
         step_cycle = int(timing[f"step_cycle{run}"])
@@ -283,27 +287,41 @@ def post_step(folder, vdd):
         # the second state's common mode and size while the limiter holds it
         v2_cm = (wave["v2p"][after] + wave["v2n"][after]) / 2 - wave["vmid"][after]
         v2_peak = float(np.max(np.abs(wave["v2p"][after] - wave["v2n"][after])))
+        v1_peak = float(np.max(np.abs(wave["v1p"][after] - wave["v1n"][after])))
         down = int(timing[f"down_cycle{run}"]) - int(timing["first_cycle"])
         tail = bits[down:]
         results.append({
+            "polarity": "up" if timing[f"polarity{run}"] > 0 else "down",
             "landing": landing,
             "hold_mv": 1e3 * hold,
+            "v1_peak_mv": 1e3 * v1_peak,
             "v2_cm_mv": 1e3 * float(np.max(np.abs(v2_cm))),
             "v2_peak_mv": 1e3 * v2_peak,
             "stuck": stuck_cycles(tail),
-            "recovery": recovery_cycles(tail, timing["final_density"], allowance, steady_run),
+            "recovery": recovery_cycles(tail, density, allowance, steady_run),
         })
-    landings = sorted(result["landing"] for result in results)
-    if landings != [0, 1]:
-        raise MeasureError(f"both steps landed in {landings[0]}-bit cycles; the bench must cover both")
-    return {
+
+    # both polarities, each landing in a 0-bit and a 1-bit cycle
+    figures = {}
+    for polarity in ("up", "down"):
+        runs = [result for result in results if result["polarity"] == polarity]
+        landings = sorted(result["landing"] for result in runs)
+        if landings != [0, 1]:
+            raise MeasureError(f"the {polarity} steps landed in {landings} cycles; the bench must cover a 0-bit and a 1-bit cycle")
+        figures[f"hold_{polarity}_mv"] = max(result["hold_mv"] for result in runs)
+        figures[f"recovery_{polarity}_cycles"] = max(result["recovery"] for result in runs)
+    if len(results) != 4:
+        raise MeasureError(f"{len(results)} step runs; the bench makes two of each polarity")
+    figures.update({
         "hold_mv": max(result["hold_mv"] for result in results),
+        "v1_peak_mv": max(result["v1_peak_mv"] for result in results),
         "v2_cm_mv": max(result["v2_cm_mv"] for result in results),
         "v2_peak_mv": max(result["v2_peak_mv"] for result in results),
         "stuck_cycles": max(result["stuck"] for result in results),
         "recovery_cycles": max(result["recovery"] for result in results),
-        "allowance": allowance,
-    }
+        "allowance": max(allowance for allowance, _ in patterns.values()),
+    })
+    return figures
 
 
 def post_startup(folder, vdd):

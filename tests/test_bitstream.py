@@ -140,45 +140,60 @@ def step_record(landing, stuck, first_cycle=6):
     return idle, first_cycle + 20
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_post_step_takes_the_worse_run_in_either_order(tmp_path, order):
+def write_step_record(folder, cases, total=140):
+    """Step runs, one for each (polarity, landing, hold, stuck, v2_cm, v2_peak) in cases."""
     first = 7.25 * PERIOD
-    timing = {"first_sample_s": first, "first_cycle": 6, "final_density": 0.75}
-    holds = {0: 0.012, 1: 0.019}
-    stucks = {0: 4, 1: 9}
-    common = {0: 0.12, 1: -0.05}
-    peaks = {0: 1.1, 1: 0.7}
-    total = 140
-    for run, landing in enumerate(order):
+    timing = {"first_sample_s": first, "first_cycle": 6, "cycles": total, "runs": len(cases)}
+    for run, (polarity, landing, hold, stuck, v2_cm, v2_peak) in enumerate(cases):
+        final = 0.75 if polarity > 0 else 0.25
+        high = 1 if polarity > 0 else 0
         bits = np.zeros(total, dtype=np.int8)
         bits[:20] = steady(0.5, 20, state=(0.05, 0.2))
         step_index = 20 + run
         bits[step_index] = landing
-        bits[step_index + 1:step_index + 21] = 1
+        bits[step_index + 1:step_index + 21] = high
         down = step_index + 21
-        bits[down:down + stucks[landing]] = 1
-        bits[down + stucks[landing]:] = steady(0.75, total, state=(-0.5, -1.0))[:total - down - stucks[landing]]
-        bits[down + stucks[landing]] = 0
+        bits[down:down + stuck] = high
+        state = (-0.5, -1.0) if polarity > 0 else (0.5, 1.0)
+        bits[down + stuck:] = steady(final, total, state=state)[:total - down - stuck]
+        bits[down + stuck] = 1 - high
         step_s = first + step_index * PERIOD - 0.25 * PERIOD
-        write_step_run(tmp_path, run, bits, first, step_s, holds[landing], common[landing], peaks[landing])
+        write_step_run(folder, run, bits, first, step_s, hold, v2_cm, v2_peak)
         timing[f"step_cycle{run}"] = 6 + step_index
         timing[f"step_s{run}"] = step_s
         timing[f"down_cycle{run}"] = 6 + down
-    timing["cycles"] = total
-    (tmp_path / "cycles.txt").write_text("".join(f"{k} {v}\n" for k, v in timing.items()))
+        timing[f"polarity{run}"] = polarity
+        timing[f"final_density{run}"] = final
+    (folder / "cycles.txt").write_text("".join(f"{k} {v}\n" for k, v in timing.items()))
 
+
+STEP_CASES = [
+    (1, 0, 0.012, 4, 0.12, 1.1),
+    (1, 1, 0.019, 9, -0.05, 0.7),
+    (-1, 1, 0.015, 11, 0.03, 0.9),
+    (-1, 0, 0.008, 3, 0.02, 0.6),
+]
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_post_step_takes_the_worse_run_in_either_order(tmp_path, order):
+    write_step_record(tmp_path, [STEP_CASES[index] for index in order])
     figures = bs.post_step(tmp_path, 1.8)
     assert figures["hold_mv"] == pytest.approx(19.0, abs=0.01)
+    assert figures["hold_up_mv"] == pytest.approx(19.0, abs=0.01)
+    assert figures["hold_down_mv"] == pytest.approx(15.0, abs=0.01)
     assert figures["v2_cm_mv"] == pytest.approx(120.0, abs=0.01)
     assert figures["v2_peak_mv"] == pytest.approx(1100.0, abs=0.01)
-    assert figures["stuck_cycles"] == 9
-    assert figures["recovery_cycles"] >= 9
+    assert figures["stuck_cycles"] == 11
+    assert figures["recovery_down_cycles"] >= 11
+    assert figures["recovery_cycles"] == max(figures["recovery_up_cycles"], figures["recovery_down_cycles"])
+    assert figures["recovery_up_cycles"] >= 9
 
 
 def test_post_step_refuses_the_record_without_the_first_state(tmp_path):
     first = 7.25 * PERIOD
-    timing = {"first_sample_s": first, "first_cycle": 6, "final_density": 0.75, "cycles": 100}
-    for run in (0, 1):
+    timing = {"first_sample_s": first, "first_cycle": 6, "cycles": 100, "runs": 4}
+    for run in range(4):
         bits = steady(0.75, 100)
         time, level = bit_wave(bits, first)
         flat = np.full_like(time, 0.9)
@@ -186,21 +201,23 @@ def test_post_step_refuses_the_record_without_the_first_state(tmp_path):
         timing[f"step_cycle{run}"] = 26
         timing[f"step_s{run}"] = first
         timing[f"down_cycle{run}"] = 40
+        timing[f"polarity{run}"] = 1 if run < 2 else -1
+        timing[f"final_density{run}"] = 0.75 if run < 2 else 0.25
     (tmp_path / "cycles.txt").write_text("".join(f"{k} {v}\n" for k, v in timing.items()))
     with pytest.raises(MeasureError):
         bs.post_step(tmp_path, 1.8)
 
 
-def test_post_step_needs_both_landings(tmp_path):
-    first = 7.25 * PERIOD
-    timing = {"first_sample_s": first, "first_cycle": 6, "final_density": 0.75, "cycles": 100}
-    for run in (0, 1):
-        bits = np.ones(100, dtype=np.int8)
-        write_step_run(tmp_path, run, bits, first, first, 0.01)
-        timing[f"step_cycle{run}"] = 26
-        timing[f"step_s{run}"] = first
-        timing[f"down_cycle{run}"] = 40
-    (tmp_path / "cycles.txt").write_text("".join(f"{k} {v}\n" for k, v in timing.items()))
+def test_post_step_needs_both_landings_of_each_polarity(tmp_path):
+    cases = list(STEP_CASES)
+    cases[3] = (-1, 1, 0.008, 3, 0.02, 0.6)
+    write_step_record(tmp_path, cases)
+    with pytest.raises(MeasureError):
+        bs.post_step(tmp_path, 1.8)
+
+
+def test_post_step_needs_both_polarities(tmp_path):
+    write_step_record(tmp_path, STEP_CASES[:2])
     with pytest.raises(MeasureError):
         bs.post_step(tmp_path, 1.8)
 
