@@ -24,8 +24,9 @@ echo "runs 4" >> cycles.txt
 run
 wrdata step0.dat v(bs) v(iin_p) v(iin_n) v(xdut.v2p) v(xdut.v2n) v(xdut.vmid) v(xdut.v1p) v(xdut.v1n)
 let step_s0 = 10n + 26*976.5625n + 20n
+set step0_time = "$&step_s0"
 echo "step_cycle0 26" >> cycles.txt
-echo "step_s0 $&step_s0" >> cycles.txt
+echo "step_s0 $step0_time" >> cycles.txt
 echo "down_cycle0 47" >> cycles.txt
 echo "polarity0 1" >> cycles.txt
 echo "final_density0 0.75" >> cycles.txt
@@ -53,13 +54,18 @@ end
 let down1 = cycle1 + 21
 let step_s1 = 10n + cycle1*976.5625n + 20n
 
-alterparam step_cycle = $&cycle1
+* each run makes a plot of its own, so the later runs read these as variables
+set step1_cycle = "$&cycle1"
+set step1_time = "$&step_s1"
+set step1_down = "$&down1"
+
+alterparam step_cycle = $step1_cycle
 reset
 run
 wrdata step1.dat v(bs) v(iin_p) v(iin_n) v(xdut.v2p) v(xdut.v2n) v(xdut.vmid) v(xdut.v1p) v(xdut.v1n)
-echo "step_cycle1 $&cycle1" >> cycles.txt
-echo "step_s1 $&step_s1" >> cycles.txt
-echo "down_cycle1 $&down1" >> cycles.txt
+echo "step_cycle1 $step1_cycle" >> cycles.txt
+echo "step_s1 $step1_time" >> cycles.txt
+echo "down_cycle1 $step1_down" >> cycles.txt
 echo "polarity1 1" >> cycles.txt
 echo "final_density1 0.75" >> cycles.txt
 
@@ -68,9 +74,9 @@ alterparam polarity = -1
 reset
 run
 wrdata step2.dat v(bs) v(iin_p) v(iin_n) v(xdut.v2p) v(xdut.v2n) v(xdut.vmid) v(xdut.v1p) v(xdut.v1n)
-echo "step_cycle2 $&cycle1" >> cycles.txt
-echo "step_s2 $&step_s1" >> cycles.txt
-echo "down_cycle2 $&down1" >> cycles.txt
+echo "step_cycle2 $step1_cycle" >> cycles.txt
+echo "step_s2 $step1_time" >> cycles.txt
+echo "down_cycle2 $step1_down" >> cycles.txt
 echo "polarity2 -1" >> cycles.txt
 echo "final_density2 0.25" >> cycles.txt
 
@@ -79,7 +85,7 @@ reset
 run
 wrdata step3.dat v(bs) v(iin_p) v(iin_n) v(xdut.v2p) v(xdut.v2n) v(xdut.vmid) v(xdut.v1p) v(xdut.v1n)
 echo "step_cycle3 26" >> cycles.txt
-echo "step_s3 $&step_s0" >> cycles.txt
+echo "step_s3 $step0_time" >> cycles.txt
 echo "down_cycle3 47" >> cycles.txt
 echo "polarity3 -1" >> cycles.txt
 echo "final_density3 0.25" >> cycles.txt
