@@ -182,9 +182,13 @@ def parameters(figures, folders):
     v_clamp, i_clamp = read_curve(folders["clamp_curve"] / "clamp_curve.dat")
     clamp = Curve(v_clamp / unit1, -i_clamp / dac_mean)
 
-    # limiter in second-state units per period, restoring
+    # limiter in second-state units per period, restoring, on OTA2's scale
+    # OTA2 drives k2 ota2 = k2 i / slope per period, slope in A per first-state unit,
+    # so a per-side current i_limit (A) into C2 moves the second state by k2 i_limit / slope.
     v_limit, i_limit = read_curve(folders["limiter_curve"] / "limiter_curve.dat")
-    limiter = Curve(v_limit / unit2, -loop["k2"] * i_limit / (slope * unit1))
+    limiter = Curve(v_limit / unit2, -loop["k2"] * i_limit / slope)
+    if np.any((i_limit * v_limit > 0) & (np.abs(i_limit) > 1e-12)):
+        raise BenchError("the limiter's curve does not restore the second state")
 
     comparator = figures["comp_dc"]
     noise = figures["noise"]

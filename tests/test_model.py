@@ -215,3 +215,62 @@ def test_missing_or_garbled_burst_stream_fails(quiet_stream, bad):
 def test_garbled_curve_fails(x, y):
     with pytest.raises(ValueError):
         Curve(x, y)
+
+
+# parameters from block results
+
+from model.bench import BenchError, parameters  # noqa: E402
+
+GM_SIDE = 1.6e-6      # per-side current per volt of differential state, A/V
+UNIT1 = 0.072         # V
+UNIT2 = 0.09          # V
+
+
+def block_figures(k2=1.0):
+    return {
+        "loop_coeff": {"u1_mv": 1e3 * UNIT1, "k2_term_mv": 1e3 * UNIT2, "k1": 1.0, "k2": k2, "k3": 1.5,
+                       "delay_up_ns": 10.0, "delay_down_ns": 12.0, "dac_one_ua": 4.0, "dac_zero_ua": 4.0},
+        "ota1_ac": {"gain_db": 70.0},
+        "comp_dc": {"offset_mv": 0.5, "hysteresis_mv": 1.0},
+        "noise": {"i_dac_low_na": 0.3, "i_dac_high_na": 0.2, "i_floor_low_na": 0.1, "i_floor_high_na": 0.1},
+    }
+
+
+def write_blocks(folder, limiter_gm=GM_SIDE):
+    """Block folders with linear curves: OTA2 and the limiter carry limiter_gm per volt of their state."""
+    folders = {}
+    for deck in ("ota2_dc", "clamp_curve", "limiter_curve"):
+        folders[deck] = folder / deck
+        folders[deck].mkdir()
+    v_side = np.linspace(-0.3, 0.3, 61)
+    np.savetxt(folders["ota2_dc"] / "ota2_curve.dat", np.column_stack([v_side, GM_SIDE * 2 * v_side / 2]))
+    v_clamp = np.linspace(-1.4, 1.4, 15)
+    np.savetxt(folders["clamp_curve"] / "clamp_curve.dat", np.column_stack([v_clamp, -1e-6 * v_clamp ** 3]))
+    v_limit = np.linspace(-0.9, 0.9, 19)
+    np.savetxt(folders["limiter_curve"] / "limiter_curve.dat", np.column_stack([v_limit, -limiter_gm * v_limit / 2]))
+    return folders
+
+
+@pytest.mark.parametrize("k2", [0.8, 1.3])
+def test_limiter_equal_to_ota2_cancels_its_term(tmp_path, k2):
+    print("limiter with OTA2's current per volt against OTA2's term")
+    params = parameters(block_figures(k2), write_blocks(tmp_path))
+    volts = np.linspace(-0.25, 0.25, 11)
+    ota2_term = params.k2 * params.ota2(volts / UNIT1)
+    limiter_term = params.limiter(volts / UNIT2)
+    assert np.allclose(limiter_term, ota2_term, rtol=1e-6, atol=1e-9)
+
+
+def test_doubled_limiter_doubles_its_term(tmp_path):
+    (tmp_path / "single").mkdir()
+    (tmp_path / "double").mkdir()
+    single = parameters(block_figures(), write_blocks(tmp_path / "single"))
+    double = parameters(block_figures(), write_blocks(tmp_path / "double", 2 * GM_SIDE))
+    x2 = np.array([-6.0, -2.0, 3.0, 7.0])
+    assert np.allclose(double.limiter(x2), 2 * single.limiter(x2), rtol=1e-6)
+    assert np.all(single.limiter(x2) * x2 > 0)
+
+
+def test_limiter_that_pushes_is_refused(tmp_path):
+    with pytest.raises(BenchError):
+        parameters(block_figures(), write_blocks(tmp_path, -GM_SIDE))
