@@ -6,6 +6,7 @@ write, and prints the model's figures. Run from the project's root:
 python3 -m model.bench
 """
 
+import json
 import os
 import re
 import subprocess
@@ -16,8 +17,8 @@ from pathlib import Path
 import numpy as np
 
 from model import measure
-from model.strix_model import (CLOCK_HZ, FULL_SCALE, Curve, NoiseSpectrum, Parameters, simulate,
-                               tone_with_bursts)
+from model.strix_model import (CLOCK_HZ, FULL_SCALE, Curve, NoiseSpectrum, Parameters, parameters_from_record,
+                               parameters_to_record, simulate, tone_with_bursts)
 from strixlib import bitstream
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -208,6 +209,46 @@ def parameters(figures, folders):
     )
 
 
+def folder_figures(folder):
+    """Figures of a finished model run from its block logs, checked as run_deck checks them."""
+    figures = {}
+    for deck, names in DECKS.items():
+        log = Path(folder) / deck / "run.log"
+        if not log.exists():
+            raise BenchError(f"{log} is missing")
+        figures[deck] = read_figures(log.read_text())
+        missing = [name for name in names if name not in figures[deck]]
+        if missing:
+            raise BenchError(f"{log} holds no {', '.join(missing)}")
+    return figures
+
+
+def folder_parameters(folder):
+    """Parameters of a finished model run, rebuilt from its block results."""
+    folder = Path(folder)
+    return parameters(folder_figures(folder), {deck: folder / deck for deck in DECKS})
+
+
+def read_parameters(path):
+    """Parameters and the whole record from a JSON file, after any leading '#' lines."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    while lines and lines[0].startswith("#"):
+        lines.pop(0)
+    try:
+        record = json.loads("\n".join(lines))
+        return parameters_from_record(record["parameters"]), record
+    except (ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{path} cannot be read: {error!r}") from None
+
+
+def write_parameters(path, params, source):
+    record = {"written_by": "model/bench.py", "source": str(source), "parameters": parameters_to_record(params)}
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
 def sndr_sweep(params):
     """SNDR at each amplitude of the sweep, and the peak run's bits."""
     amplitudes = 10 ** (np.array(SWEEP_DBFS) / 20)
@@ -279,8 +320,9 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    # parameters used
+    # parameters used, kept beside the block runs
     print("model: parameters from the block runs", flush=True)
+    write_parameters(folder / "parameters.json", params, folder)
     used = {
         "k1": params.k1, "k2": params.k2, "k3": params.k3,
         "delay_up": params.delay_up, "delay_down": params.delay_down,

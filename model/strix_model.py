@@ -132,10 +132,55 @@ class Parameters:
     floor_noise: NoiseSpectrum = field(default_factory=NoiseSpectrum)
     dac_noise: NoiseSpectrum = field(default_factory=NoiseSpectrum)
     substeps: int = 4
+    delay_levels: list = field(default_factory=list)   # comparator overdrive, x2 units, rising
+    delay_extra: list = field(default_factory=list)    # delay beyond delay_up and delay_down there, periods
+    limit2: float = np.inf          # a hard second-state limit, x2 units
+    hold2: str = "none"             # what the second integrator does while the first is clamped
+    hold_flag: float = 0.25         # clamp injection, input units, above which the first counts as clamped
+    hold_level: float = 1.0         # the level "reset" holds the second state at, x2 units, on the clamp's side
+    hold_release: str = "clamp"     # "clamp": when the flag falls; "opposite": at the first opposite bit after it
 
 
 def ideal_parameters():
     return Parameters()
+
+
+CURVES = ("ota2", "clamp", "limiter")
+SPECTRA = ("floor_noise", "dac_noise")
+
+
+def parameters_to_record(params):
+    """Parameters as plain numbers and lists, for a JSON file."""
+    record = {}
+    for name, value in vars(params).items():
+        if name in CURVES:
+            record[name] = {"x": value.x.tolist(), "y": value.y.tolist()}
+        elif name in SPECTRA:
+            record[name] = {"white": value.white, "flicker": value.flicker}
+        elif isinstance(value, np.ndarray):
+            record[name] = value.tolist()
+        else:
+            record[name] = None if isinstance(value, float) and np.isinf(value) else value
+    return record
+
+
+def parameters_from_record(record):
+    """Parameters from parameters_to_record's output; a missing or unknown name fails."""
+    known = set(vars(Parameters()))
+    unknown = set(record) - known
+    if unknown:
+        raise ValueError(f"unknown parameters: {', '.join(sorted(unknown))}")
+    values = {}
+    for name, value in record.items():
+        if name in CURVES:
+            values[name] = Curve(value["x"], value["y"])
+        elif name in SPECTRA:
+            values[name] = NoiseSpectrum(float(value["white"]), float(value["flicker"]))
+        elif value is None:
+            values[name] = np.inf
+        else:
+            values[name] = value
+    return Parameters(**values)
 
 
 def _implicit_table(curve, step, alpha, leak):
@@ -147,12 +192,35 @@ def _implicit_table(curve, step, alpha, leak):
     return rhs, x
 
 
-def simulate(params, inputs, cycles_settle=0, state=(0.0, 0.0), noise_seed=None, last_bit=False):
+HOLD_MODES = ("none", "hold", "reset", "cut")
+RELEASES = ("clamp", "opposite")
+
+
+def decision_delay(params, overdrive, rising):
+    """Edge delay in periods for a decision this far past the threshold (x2 units).
+
+    The extra delay is interpolated in the log of the overdrive and held at
+    the ends of the measured span; the total stays under half a period.
+    """
+    base = np.where(rising, params.delay_up, params.delay_down)
+    if len(params.delay_levels) == 0:
+        return base
+    levels = np.log(np.asarray(params.delay_levels, dtype=float))
+    extra = np.interp(np.log(np.maximum(np.abs(overdrive), 1e-12)), levels, np.asarray(params.delay_extra, dtype=float))
+    return np.minimum(base + extra, 0.5)
+
+
+def simulate(params, inputs, cycles_settle=0, state=(0.0, 0.0), noise_seed=None, last_bit=False, trace=False):
     """Bits (0/1) of the loop for each row of inputs (full-scale units, one value per cycle).
 
     inputs has shape (runs, cycles); every run shares the noise sequences. The
     first cycles_settle cycles run on the first input value and are dropped.
+    With trace, also both states at each decision.
     """
+    if params.hold2 not in HOLD_MODES or params.hold_release not in RELEASES:
+        raise ValueError(f"unknown hold mode {params.hold2!r} or release {params.hold_release!r}")
+    if len(params.delay_levels) != len(params.delay_extra) or np.any(np.diff(params.delay_levels) <= 0):
+        raise ValueError("delay levels must rise, one extra delay each")
     inputs = np.atleast_2d(np.asarray(inputs, dtype=float))
     runs, cycles = inputs.shape
     total = cycles + cycles_settle
@@ -184,13 +252,34 @@ def simulate(params, inputs, cycles_settle=0, state=(0.0, 0.0), noise_seed=None,
     x1 = np.full(runs, float(state[0]))
     x2 = np.full(runs, float(state[1]))
     bit = np.full(runs, bool(last_bit))
+    held = np.zeros(runs, dtype=bool)
+    side = np.ones(runs)
     bits = np.empty((runs, total), dtype=np.int8)
+    states = np.empty((2, runs, total))
 
     for n in range(total):
+        # flag the clamp at the decision, and hold the second integrator from it
+        if params.hold2 != "none":
+            clamped = np.abs(params.clamp(x1)) >= params.hold_flag
+            starting = clamped & ~held
+            side = np.where(starting, np.sign(x1), side)
+            if params.hold_release == "clamp":
+                held = clamped
+            else:
+                held = held | clamped
+            if params.hold2 == "reset":
+                x2 = np.where(held, params.hold_level * side, x2)
+
         # decide on the second state, the threshold moved towards the last bit
+        states[:, :, n] = x1, x2
         threshold = params.offset - np.where(bit, 0.5, -0.5) * params.hysteresis
         new_bit = x2 > threshold
         bits[:, n] = new_bit
+
+        # release at the first bit against the clamp's side, once the clamp has let go
+        if params.hold2 != "none" and params.hold_release == "opposite":
+            opposite = new_bit != (side > 0)
+            held = held & ~(opposite & ~clamped)
 
         # DAC levels, DAC1's with its gain noise
         scale = 1 + gain_noise[n]
@@ -200,19 +289,27 @@ def simulate(params, inputs, cycles_settle=0, state=(0.0, 0.0), noise_seed=None,
         new_dac2 = np.where(new_bit, 1.0, -1.0)
 
         # the old bit drives both DACs until the latch settles: its charge lands at the edge
-        delay = np.where(new_bit & ~bit, params.delay_up, np.where(bit & ~new_bit, params.delay_down, 0.0))
+        # The delay grows as the decision's overdrive falls.
+        delay = np.where(new_bit != bit, decision_delay(params, x2 - threshold, new_bit), 0.0)
         x1 = x1 - gain1 * delay * (old_dac1 - new_dac1)
-        x2 = x2 - params.k3 * delay * (old_dac2 - new_dac2)
+        free2 = ~held if params.hold2 in ("hold", "reset") else np.ones(runs, dtype=bool)
+        x2 = x2 - np.where(free2, params.k3 * delay * (old_dac2 - new_dac2), 0.0)
 
         # integrate the period on the new bit
+        # A held second integrator sees neither OTA2 nor DAC2; a cut one loses only OTA2.
+        ota2_on = ~held if params.hold2 != "none" else np.ones(runs, dtype=bool)
         drive_now = drive[:, n] + floor[n] - new_dac1
         for _ in range(params.substeps):
             x1_next = np.interp(x1 + h * gain1 * drive_now, clamp_rhs, clamp_x)
-            ota2 = (params.ota2(x1) + params.ota2(x1_next)) / 2
-            x2 = np.interp(x2 + h * (params.k2 * ota2 - params.k3 * new_dac2), limit_rhs, limit_x)
+            ota2 = np.where(ota2_on, (params.ota2(x1) + params.ota2(x1_next)) / 2, 0.0)
+            dac2 = np.where(free2, params.k3 * new_dac2, 0.0)
+            x2 = np.interp(x2 + h * (params.k2 * ota2 - dac2), limit_rhs, limit_x)
+            x2 = np.clip(x2, -params.limit2, params.limit2)
             x1 = x1_next
         bit = new_bit
 
+    if trace:
+        return bits[:, cycles_settle:], states[:, :, cycles_settle:]
     return bits[:, cycles_settle:]
 
 
@@ -241,3 +338,55 @@ def tone_with_bursts(cycles, tone_bin, amplitude, burst_level=0.0, first=0, ever
             covered += overlap(start, start + 1, burst_start, burst_start + length)
         signal = signal * (1 - covered) + level * covered
     return signal
+
+
+# the step bench's record, cycles counted from the clock's first rising edge
+STEP_RELEASE = 4            # the integrators leave reset at this rising edge
+STEP_CYCLE = 26             # the first run's step lands 20 ns after this rising edge
+STEP_OFFSET = 20e-9 * CLOCK_HZ
+STEP_LENGTH = 20e-6 * CLOCK_HZ
+STEP_HIGH = 3.0
+STEP_LOW = 0.5
+STEP_LAST = 148             # last cycle the bench records
+STEP_AFTER = 21             # the first whole cycle at the low level follows the step by this many
+
+
+def step_inputs(step_cycle):
+    """Cycle means of the step bench's input from the release on, in full-scale units."""
+    start = np.arange(STEP_RELEASE, STEP_LAST + 1, dtype=float)
+    rise = step_cycle + STEP_OFFSET
+    fall = rise + STEP_LENGTH
+    high = overlap(start, start + 1, rise, fall)
+    low = overlap(start, start + 1, fall, np.inf)
+    return STEP_HIGH * high + STEP_LOW * low
+
+
+def step_record(params, **options):
+    """Bits of both step runs from cycle 0 (zeros before the release) and their step cycles.
+
+    The second run's step lands in the latest of cycles 23 to 25 whose bit
+    differs from cycle 26's, or in cycle 22, as the bench chooses it.
+    """
+    def run(step_cycle):
+        bits = simulate(params, step_inputs(step_cycle)[None, :], **options)[0]
+        return np.concatenate([np.zeros(STEP_RELEASE, dtype=np.int8), bits])
+
+    first = run(STEP_CYCLE)
+    second_cycle = 22
+    for cycle in (23, 24, 25):
+        if first[cycle] != first[STEP_CYCLE]:
+            second_cycle = cycle
+    return [(STEP_CYCLE, first), (second_cycle, run(second_cycle))]
+
+
+def step_recovery(params, allowance, steady_run, **options):
+    """Recovery cycles of the step record, the larger of both runs, and each run's (landing, recovery)."""
+    from strixlib.bitstream import MeasureError, recovery_cycles
+
+    runs = []
+    for step_cycle, bits in step_record(params, **options):
+        tail = bits[step_cycle + STEP_AFTER:]
+        runs.append((int(bits[step_cycle]), recovery_cycles(tail, (1 + STEP_LOW) / 2, allowance, steady_run)))
+    if sorted(landing for landing, _ in runs) != [0, 1]:
+        raise MeasureError("both steps landed in cycles of the same bit")
+    return max(recovery for _, recovery in runs), runs

@@ -274,3 +274,54 @@ def test_doubled_limiter_doubles_its_term(tmp_path):
 def test_limiter_that_pushes_is_refused(tmp_path):
     with pytest.raises(BenchError):
         parameters(block_figures(), write_blocks(tmp_path, -GM_SIDE))
+
+
+# the step record against the transistors
+
+from pathlib import Path  # noqa: E402
+
+from model.bench import read_parameters  # noqa: E402
+from model.strix_model import step_inputs, step_recovery  # noqa: E402
+from strixlib.bitstream import steady_pattern  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def steady():
+    return steady_pattern(density=0.75)
+
+
+def test_step_inputs_follow_the_bench():
+    inputs = step_inputs(26)
+    # cycle 26 is the fifth after the release; the step leaves 20 ns of it and half of cycle 46
+    assert inputs[21] == 0.0
+    assert inputs[22] == pytest.approx(3.0 * (1 - 20e-9 * 1.024e6))
+    assert inputs[23:42] == pytest.approx(np.full(19, 3.0))
+    assert inputs[42] == pytest.approx(3.0 * 0.50048 + 0.5 * 0.49952)
+    assert inputs[43:] == pytest.approx(np.full(len(inputs) - 43, 0.5))
+
+
+def test_model_recovers_as_the_transistors_at_ss_100c(steady):
+    params, case = read_parameters(CASES / "model_step_ss_100c.txt")
+    recovery, runs = step_recovery(params, *steady)
+    print(f"model {recovery} cycles ({runs}), transistors {case['transistor_recovery_cycles']}")
+    assert abs(recovery - case["transistor_recovery_cycles"]) <= 2
+
+
+def test_ideal_loop_without_limits_never_recovers(steady):
+    recovery, _ = step_recovery(Parameters(), *steady)
+    assert recovery >= 100
+
+
+@pytest.mark.parametrize("text", ["", "# only a header\n", "{\"parameters\": {\"k9\": 1}}", "{\"k1\": 1}"])
+def test_garbled_parameter_file_fails(tmp_path, text):
+    path = tmp_path / "parameters.json"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        read_parameters(path)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(BenchError):
+        read_parameters(tmp_path / "parameters.json")
