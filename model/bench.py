@@ -11,6 +11,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -130,9 +131,11 @@ def run_deck(deck, folder, header, netlist):
     (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     print(f"model: running {deck}", flush=True)
+    start = time.monotonic()
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                                 stdout=log, stderr=subprocess.STDOUT)
+    print(f"model: {deck} took {time.monotonic() - start:.0f} s", flush=True)
     text = (folder / "run.log").read_text()
     errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
     if result.returncode != 0 or errors:
@@ -342,9 +345,13 @@ def main():
 
     # peak SNDR over the amplitude sweep
     print("model: amplitude sweep", flush=True)
+    start = time.monotonic()
     try:
         sndr, peak_bits = sndr_sweep(params)
+        print(f"model: the sweep took {time.monotonic() - start:.0f} s", flush=True)
+        start = time.monotonic()
         loss, quiet_db, burst_db = burst_loss(params)
+        print(f"model: the bursts took {time.monotonic() - start:.0f} s", flush=True)
     except measure.MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
