@@ -33,7 +33,7 @@ DECKS = {
     "ota2_dc": ["gm_us"],
     "clamp_curve": [],
     "limiter_curve": [],
-    "comp_dc": ["offset_mv", "hysteresis_mv"],
+    "comp_dc": ["offset_mv", "hysteresis_mv", "delay_10mv_ns", "delay_1mv_ns", "delay_0p1mv_ns"],
     "noise": ["i_dac_low_na", "i_dac_high_na", "i_floor_low_na", "i_floor_high_na", "snr_noise_db"],
 }
 
@@ -194,7 +194,14 @@ def parameters(figures, folders):
     if np.any((i_limit * v_limit > 0) & (np.abs(i_limit) > 1e-12)):
         raise BenchError("the limiter's curve does not restore the second state")
 
+    # comparator delay beyond loop_coeff's, which drives the comparator with 10 mV
     comparator = figures["comp_dc"]
+    overdrive_mv = np.array([0.1, 1.0, 10.0])
+    comparator_ns = np.array([comparator[name] for name in ("delay_0p1mv_ns", "delay_1mv_ns", "delay_10mv_ns")])
+    if np.any(comparator_ns <= 0):
+        raise BenchError("the comparator's delays must be positive")
+    delay_extra = (comparator_ns - comparator_ns[-1]) * 1e-9 / period
+
     noise = figures["noise"]
     return Parameters(
         k1=loop["k1"], k2=loop["k2"], k3=loop["k3"],
@@ -203,6 +210,7 @@ def parameters(figures, folders):
         ota1_gain=10 ** (figures["ota1_ac"]["gain_db"] / 20),
         dac_one=dac_one / dac_mean, dac_zero=dac_zero / dac_mean, dac_gain=dac_mean / FULL_SCALE,
         ota2=ota2, clamp=clamp, limiter=limiter,
+        delay_levels=(overdrive_mv * 1e-3 / unit2).tolist(), delay_extra=delay_extra.tolist(),
         offset=comparator["offset_mv"] * 1e-3 / unit2,
         hysteresis=comparator["hysteresis_mv"] * 1e-3 / unit2,
         floor_noise=NoiseSpectrum.from_bands(BANDS[0], BANDS[1], noise["i_floor_low_na"] * 1e-9,
@@ -332,6 +340,7 @@ def main():
         "ota1_gain_db": figures["ota1_ac"]["gain_db"],
         "dac_gain": params.dac_gain, "dac_one": params.dac_one, "dac_zero": params.dac_zero,
         "offset_units": params.offset, "hysteresis_units": params.hysteresis,
+        "delay_extra_1mv": params.delay_extra[1], "delay_extra_0p1mv": params.delay_extra[0],
         "unit1_mv": figures["loop_coeff"]["u1_mv"], "unit2_mv": figures["loop_coeff"]["k2_term_mv"],
         "ota2_at_3_units": float(params.ota2(3.0)) / 3.0,
         "clamp_at_4_units": float(params.clamp(4.0)), "limiter_at_8_units": float(params.limiter(8.0)),

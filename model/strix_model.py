@@ -136,7 +136,7 @@ class Parameters:
     delay_extra: list = field(default_factory=list)    # delay beyond delay_up and delay_down there, periods
     limit2: float = np.inf          # a hard second-state limit, x2 units
     hold2: str = "none"             # what the second integrator does while the first is clamped
-    hold_flag: float = 0.25         # clamp injection, input units, above which the first counts as clamped
+    hold_above: float = 5.0         # first state, x1 units, beyond which the second integrator is held
     hold_level: float = 1.0         # the level "reset" holds the second state at, x2 units, on the clamp's side
     hold_release: str = "clamp"     # "clamp": when the flag falls; "opposite": at the first opposite bit after it
 
@@ -147,12 +147,15 @@ def ideal_parameters():
 
 CURVES = ("ota2", "clamp", "limiter")
 SPECTRA = ("floor_noise", "dac_noise")
+OPTIONS = ("substeps", "limit2", "hold2", "hold_above", "hold_level", "hold_release")
 
 
 def parameters_to_record(params):
     """Parameters as plain numbers and lists, for a JSON file."""
     record = {}
     for name, value in vars(params).items():
+        if name in OPTIONS:
+            continue
         if name in CURVES:
             record[name] = {"x": value.x.tolist(), "y": value.y.tolist()}
         elif name in SPECTRA:
@@ -165,8 +168,8 @@ def parameters_to_record(params):
 
 
 def parameters_from_record(record):
-    """Parameters from parameters_to_record's output; a missing or unknown name fails."""
-    known = set(vars(Parameters()))
+    """Parameters from parameters_to_record's output, the model's options at their defaults; an unknown name fails."""
+    known = set(vars(Parameters())) - set(OPTIONS)
     unknown = set(record) - known
     if unknown:
         raise ValueError(f"unknown parameters: {', '.join(sorted(unknown))}")
@@ -258,9 +261,9 @@ def simulate(params, inputs, cycles_settle=0, state=(0.0, 0.0), noise_seed=None,
     states = np.empty((2, runs, total))
 
     for n in range(total):
-        # flag the clamp at the decision, and hold the second integrator from it
+        # flag the first state at the decision, and hold the second integrator from it
         if params.hold2 != "none":
-            clamped = np.abs(params.clamp(x1)) >= params.hold_flag
+            clamped = np.abs(x1) >= params.hold_above
             starting = clamped & ~held
             side = np.where(starting, np.sign(x1), side)
             if params.hold_release == "clamp":

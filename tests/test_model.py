@@ -231,7 +231,8 @@ def block_figures(k2=1.0):
         "loop_coeff": {"u1_mv": 1e3 * UNIT1, "k2_term_mv": 1e3 * UNIT2, "k1": 1.0, "k2": k2, "k3": 1.5,
                        "delay_up_ns": 10.0, "delay_down_ns": 12.0, "dac_one_ua": 4.0, "dac_zero_ua": 4.0},
         "ota1_ac": {"gain_db": 70.0},
-        "comp_dc": {"offset_mv": 0.5, "hysteresis_mv": 1.0},
+        "comp_dc": {"offset_mv": 0.5, "hysteresis_mv": 1.0, "delay_10mv_ns": 4.0, "delay_1mv_ns": 5.0,
+                    "delay_0p1mv_ns": 7.0},
         "noise": {"i_dac_low_na": 0.3, "i_dac_high_na": 0.2, "i_floor_low_na": 0.1, "i_floor_high_na": 0.1},
     }
 
@@ -325,3 +326,37 @@ def test_garbled_parameter_file_fails(tmp_path, text):
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(BenchError):
         read_parameters(tmp_path / "parameters.json")
+
+
+# comparator delay against overdrive
+
+DELAYED = dict(delay_up=0.01, delay_down=0.01, delay_levels=[0.01, 0.1, 1.0], delay_extra=[0.02, 0.01, 0.0])
+
+
+@pytest.mark.parametrize("overdrive, delay", [(1.0, 0.01), (5.0, 0.01), (0.1, 0.02), (0.01, 0.03), (0.001, 0.03),
+                                              (np.sqrt(0.001), 0.025)])
+def test_edge_charge_follows_the_overdrive(overdrive, delay):
+    # from zero, a rising edge lands 2 delay of each DAC's step, then a period at bit 1 follows
+    print(f"edge at {overdrive} units past the threshold")
+    _, states = simulate(Parameters(**DELAYED), np.zeros((1, 2)), state=(0.0, overdrive), trace=True)
+    x1 = 2 * delay - 1
+    assert states[0, 0, 1] == pytest.approx(x1, abs=1e-9)
+    assert states[1, 0, 1] == pytest.approx(overdrive + 1.5 * 2 * delay + (2 * delay + x1) / 2 - 1.5, abs=1e-9)
+
+
+def test_falling_edge_charge_has_the_other_sign():
+    _, states = simulate(Parameters(**DELAYED), np.zeros((1, 2)), state=(0.0, -0.01), last_bit=True, trace=True)
+    assert states[0, 0, 1] == pytest.approx(-2 * 0.03 + 1, abs=1e-9)
+
+
+def test_comparator_delays_enter_the_parameters(tmp_path):
+    params = parameters(block_figures(), write_blocks(tmp_path))
+    period_ns = 1e9 / 1.024e6
+    assert params.delay_levels == pytest.approx([0.1e-3 / UNIT2, 1e-3 / UNIT2, 10e-3 / UNIT2])
+    assert params.delay_extra == pytest.approx([3.0 / period_ns, 1.0 / period_ns, 0.0])
+
+
+@pytest.mark.parametrize("levels, extra", [([0.1, 0.01], [0.0, 0.01]), ([0.1], [0.0, 0.01])])
+def test_garbled_delay_curve_fails(levels, extra):
+    with pytest.raises(ValueError):
+        simulate(Parameters(delay_levels=levels, delay_extra=extra), np.zeros((1, 4)))
