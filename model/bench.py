@@ -255,8 +255,10 @@ def read_parameters(path):
         raise BenchError(f"{path} cannot be read: {error!r}") from None
 
 
-def write_parameters(path, params, source):
-    record = {"written_by": "model/bench.py", "source": str(source), "parameters": parameters_to_record(params)}
+def write_parameters(path, params, source, figures):
+    loop = figures["loop_coeff"]
+    record = {"written_by": "model/bench.py", "source": str(source), "unit1_mv": loop["u1_mv"],
+              "unit2_mv": loop["k2_term_mv"], "parameters": parameters_to_record(params)}
     Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
 
@@ -333,7 +335,7 @@ def main():
 
     # parameters used, kept beside the block runs
     print("model: parameters from the block runs", flush=True)
-    write_parameters(folder / "parameters.json", params, folder)
+    write_parameters(folder / "parameters.json", params, folder, figures)
     used = {
         "k1": params.k1, "k2": params.k2, "k3": params.k3,
         "delay_up": params.delay_up, "delay_down": params.delay_down,

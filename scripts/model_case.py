@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.bench import BenchError, folder_parameters, read_figures  # noqa: E402
+from model.bench import BenchError, folder_figures, folder_parameters, read_figures  # noqa: E402
 from model.strix_model import CURVES, Curve, parameters_to_record  # noqa: E402
 
 POINTS = 241
@@ -29,6 +29,7 @@ def main(argv=None):
     print(f"model_case: parameters from {args.model_run}", flush=True)
     try:
         params = folder_parameters(args.model_run)
+        loop = folder_figures(args.model_run)["loop_coeff"]
     except BenchError as error:
         print(f"model_case: {error}", file=sys.stderr)
         return 1
@@ -55,6 +56,8 @@ def main(argv=None):
         "corner": args.corner,
         "transistor_recovery_cycles": int(figures["recovery_cycles"]),
         "transistor_stuck_cycles": int(figures["stuck_cycles"]),
+        "unit1_mv": loop["u1_mv"],
+        "unit2_mv": loop["k2_term_mv"],
         "parameters": parameters_to_record(params),
     }
     header = f"# written by scripts/model_case.py from the model and step runs at {args.corner}"
