@@ -218,7 +218,8 @@ def simulate(params, inputs, cycles_settle=0, state=(0.0, 0.0), noise_seed=None,
 
     inputs has shape (runs, cycles); every run shares the noise sequences. The
     first cycles_settle cycles run on the first input value and are dropped.
-    With trace, also both states at each decision.
+    state holds both starting states, each one value or one a run. With
+    trace, also both states at each decision.
     """
     if params.hold2 not in HOLD_MODES or params.hold_release not in RELEASES:
         raise ValueError(f"unknown hold mode {params.hold2!r} or release {params.hold_release!r}")
@@ -252,8 +253,8 @@ def simulate(params, inputs, cycles_settle=0, state=(0.0, 0.0), noise_seed=None,
     clamp_rhs, clamp_x = _implicit_table(params.clamp, h, gain1, leak)
     limit_rhs, limit_x = _implicit_table(params.limiter, h, 1.0, 0.0)
 
-    x1 = np.full(runs, float(state[0]))
-    x2 = np.full(runs, float(state[1]))
+    x1 = np.broadcast_to(np.asarray(state[0], dtype=float), (runs,)).copy()
+    x2 = np.broadcast_to(np.asarray(state[1], dtype=float), (runs,)).copy()
     bit = np.full(runs, bool(last_bit))
     held = np.zeros(runs, dtype=bool)
     side = np.ones(runs)
@@ -393,3 +394,44 @@ def step_recovery(params, allowance, steady_run, **options):
     if sorted(landing for landing, _ in runs) != [0, 1]:
         raise MeasureError("both steps landed in cycles of the same bit")
     return max(recovery for _, recovery in runs), runs
+
+
+# the tone bench's record, cycles counted from the clock's first rising edge
+TONE_RELEASE = 4
+TONE_FIRST = 70             # first recorded cycle, after 64 cycles of settling from cycle 6
+TONE_RECORD = 4096
+TONE_BIN = 7
+TONE_DBFS = -3.0
+TONE_STARTS = 8
+
+
+def tone_inputs(phase=0.0):
+    """Cycle means of the tone bench's input from the release on, the tone advanced by phase (in periods)."""
+    cycle = np.arange(TONE_RELEASE, TONE_FIRST + TONE_RECORD, dtype=float)
+    amplitude = 10 ** (TONE_DBFS / 20)
+    return amplitude * np.sin(2 * np.pi * (TONE_BIN * (cycle + 0.5) / TONE_RECORD + phase))
+
+
+def tone_starts(count=TONE_STARTS):
+    """Tone phases and starting states; the first is the bench's own, zero phase from zero states."""
+    index = np.arange(count)
+    phase = index / count
+    x1 = np.where(index == 0, 0.0, -1 + 2 * ((index * 0.618034) % 1))
+    x2 = np.where(index == 0, 0.0, -2 + 4 * ((index * 0.381966) % 1))
+    return phase, x1, x2
+
+
+def tone_record_sndr(params, count=TONE_STARTS):
+    """SNDR of the tone bench's record, without noise, from each start of tone_starts."""
+    from model.measure import record_sndr_db, to_levels
+
+    phase, x1, x2 = tone_starts(count)
+    inputs = np.vstack([tone_inputs(value) for value in phase])
+    bits = simulate(params, inputs, state=(x1, x2))[:, TONE_FIRST - TONE_RELEASE:]
+    return np.array([record_sndr_db(to_levels(row), TONE_BIN) for row in bits])
+
+
+def tone_spread(params, count=TONE_STARTS):
+    """Minimum, median and maximum of tone_record_sndr."""
+    sndr = tone_record_sndr(params, count)
+    return float(np.min(sndr)), float(np.median(sndr)), float(np.max(sndr))

@@ -35,7 +35,8 @@ SEED = 7
 OFFSET_MV = 2.0          # comparator input offset, sigma
 DAC_SIGMA = 0.005        # DAC1's levels at bit 1 and bit 0, relative
 K3_SIGMA = 0.03
-CURVE_SIGMA = 0.03       # clamp, limiter and OTA2 curves stretched along their state
+CURVE_SIGMA = 0.05       # clamp and OTA2 curves stretched along their state
+LIMITER_SIGMA = 0.10     # the limiter's knee, set by one device's threshold
 DETECTOR_SIGMA = 0.05    # threshold of the first-state detector, relative
 
 
@@ -54,7 +55,7 @@ def draws(params, unit2_mv, count=SAMPLES, seed=SEED):
             dac_one=params.dac_one * one, dac_zero=params.dac_zero * zero,
             k3=params.k3 * (1 + K3_SIGMA * rng.standard_normal()),
             clamp=stretched(params.clamp, 1 + CURVE_SIGMA * rng.standard_normal()),
-            limiter=stretched(params.limiter, 1 + CURVE_SIGMA * rng.standard_normal()),
+            limiter=stretched(params.limiter, 1 + LIMITER_SIGMA * rng.standard_normal()),
             ota2=stretched(params.ota2, 1 + CURVE_SIGMA * rng.standard_normal()),
             detector=1 + DETECTOR_SIGMA * rng.standard_normal(),
         ))
