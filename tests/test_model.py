@@ -360,3 +360,46 @@ def test_comparator_delays_enter_the_parameters(tmp_path):
 def test_garbled_delay_curve_fails(levels, extra):
     with pytest.raises(ValueError):
         simulate(Parameters(delay_levels=levels, delay_extra=extra), np.zeros((1, 4)))
+
+
+# recovery remedies on an ideal loop with a clamp
+
+CLAMPED = dict(clamp=Curve([-20, -7, -6, 6, 7, 20], [-140, -7, 0, 0, 7, 140]))
+
+
+@pytest.mark.parametrize("options, most", [
+    ({"limit2": 6.0}, 20),
+    ({"hold2": "hold", "hold_above": 4.0}, 20),
+    ({"hold2": "reset", "hold_above": 4.0, "hold_level": 1.0}, 20),
+])
+def test_remedy_recovers_an_ideal_clamped_loop(steady, options, most):
+    print(f"remedy {options}")
+    assert step_recovery(Parameters(**CLAMPED), *steady)[0] >= 100
+    assert step_recovery(Parameters(**CLAMPED, **options), *steady)[0] <= most
+
+
+@pytest.mark.parametrize("options", [{"hold2": "cut", "hold_above": 4.0},
+                                     {"hold2": "hold", "hold_above": 4.0, "hold_release": "opposite"}])
+def test_remedy_that_starves_the_first_integrator_never_recovers(steady, options):
+    assert step_recovery(Parameters(**CLAMPED, **options), *steady)[0] >= 100
+
+
+@pytest.mark.parametrize("options", [{"limit2": 6.0}, {"hold2": "hold", "hold_above": 4.0},
+                                     {"hold2": "reset", "hold_above": 4.0}])
+def test_remedy_leaves_a_tone_alone(options):
+    u = tone_with_bursts(8192, 7, 10 ** (-3 / 20))[None, :]
+    assert np.array_equal(simulate(Parameters(**options), u), simulate(Parameters(), u))
+
+
+def test_reset_holds_the_second_state_on_the_clamps_side():
+    params = Parameters(**CLAMPED, hold2="reset", hold_above=4.0, hold_level=1.0)
+    _, states = simulate(params, np.full((2, 12), [[3.0], [-3.0]]), trace=True)
+    held = np.abs(states[0]) >= 4.0
+    assert np.any(held[0]) and np.any(held[1])
+    assert np.all(states[1, 0][held[0]] == 1.0) and np.all(states[1, 1][held[1]] == -1.0)
+
+
+@pytest.mark.parametrize("options", [{"hold2": "freeze"}, {"hold2": "hold", "hold_release": "later"}])
+def test_unknown_remedy_fails(options):
+    with pytest.raises(ValueError):
+        simulate(Parameters(**options), np.zeros((1, 4)))
