@@ -25,6 +25,9 @@ REMEDIES = {
     "reset to 1 beyond 3.5": {"hold2": "reset", "hold_above": 3.5, "hold_level": 1.0},
     "reset to 1 beyond 4": {"hold2": "reset", "hold_above": 4.0, "hold_level": 1.0},
     "reset to 1 beyond 4.5": {"hold2": "reset", "hold_above": 4.5, "hold_level": 1.0},
+    "reset to 0.1 beyond 4": {"hold2": "reset", "hold_above": 4.0, "hold_level": 0.1},
+    "reset to 0.1 beyond 450 mV": {"hold2": "reset", "hold_above_mv": 450.0, "hold_level": 0.1},
+    "reset to 0.1 beyond 500 mV": {"hold2": "reset", "hold_above_mv": 500.0, "hold_level": 0.1},
     "cut OTA2 beyond 4": {"hold2": "cut", "hold_above": 4.0},
     "hold beyond 4, opposite bit": {"hold2": "hold", "hold_above": 4.0, "hold_release": "opposite"},
 }
@@ -95,11 +98,11 @@ def main(argv=None):
         except BenchError as error:
             print(f"recovery_study: {error}", file=sys.stderr)
             return 1
-        unit2_mv = record.get("unit2_mv")
-        if unit2_mv is None:
-            print(f"recovery_study: {path} gives no unit2_mv", file=sys.stderr)
+        unit1_mv, unit2_mv = record.get("unit1_mv"), record.get("unit2_mv")
+        if unit1_mv is None or unit2_mv is None:
+            print(f"recovery_study: {path} gives no unit1_mv or unit2_mv", file=sys.stderr)
             return 1
-        corners[name] = (params, draws(params, unit2_mv, args.samples))
+        corners[name] = (params, unit1_mv, draws(params, unit2_mv, args.samples))
     steady = steady_pattern(density=0.75)
 
     # one row a remedy: nominal and worst draw at each corner
@@ -107,7 +110,11 @@ def main(argv=None):
     print(f"{'remedy':30s}" + "".join(f"{name:>14s}" for name in corners))
     for remedy, options in REMEDIES.items():
         cells = []
-        for name, (params, samples) in corners.items():
+        for name, (params, unit1_mv, samples) in corners.items():
+            # a detector threshold in volts counts as many units as this corner's unit gives
+            options = dict(options)
+            if "hold_above_mv" in options:
+                options["hold_above"] = options.pop("hold_above_mv") / unit1_mv
             nominal, worst = recovery_spread(params, options, samples, steady)
             cells.append(f"{nominal:>8d} / {worst:<3d}")
         print(f"{remedy:30s}" + "".join(f"{cell:>14s}" for cell in cells), flush=True)
