@@ -6,18 +6,20 @@ write, and prints the model's figures. Run from the project's root:
 python3 -m model.bench
 """
 
+import json
 import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from model import measure
-from model.strix_model import (CLOCK_HZ, FULL_SCALE, Curve, NoiseSpectrum, Parameters, simulate,
-                               tone_with_bursts)
+from model.strix_model import (CLOCK_HZ, FULL_SCALE, Curve, NoiseSpectrum, Parameters, parameters_from_record,
+                               parameters_to_record, simulate, tone_with_bursts)
 from strixlib import bitstream
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,7 +33,7 @@ DECKS = {
     "ota2_dc": ["gm_us"],
     "clamp_curve": [],
     "limiter_curve": [],
-    "comp_dc": ["offset_mv", "hysteresis_mv"],
+    "comp_dc": ["offset_mv", "hysteresis_mv", "delay_10mv_ns", "delay_1mv_ns", "delay_0p1mv_ns"],
     "noise": ["i_dac_low_na", "i_dac_high_na", "i_floor_low_na", "i_floor_high_na", "snr_noise_db"],
 }
 
@@ -129,9 +131,11 @@ def run_deck(deck, folder, header, netlist):
     (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     print(f"model: running {deck}", flush=True)
+    start = time.monotonic()
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                                 stdout=log, stderr=subprocess.STDOUT)
+    print(f"model: {deck} took {time.monotonic() - start:.0f} s", flush=True)
     text = (folder / "run.log").read_text()
     errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
     if result.returncode != 0 or errors:
@@ -182,11 +186,22 @@ def parameters(figures, folders):
     v_clamp, i_clamp = read_curve(folders["clamp_curve"] / "clamp_curve.dat")
     clamp = Curve(v_clamp / unit1, -i_clamp / dac_mean)
 
-    # limiter in second-state units per period, restoring
+    # limiter in second-state units per period, restoring, on OTA2's scale
+    # OTA2 drives k2 ota2 = k2 i / slope per period, slope in A per first-state unit,
+    # so a per-side current i_limit (A) into C2 moves the second state by k2 i_limit / slope.
     v_limit, i_limit = read_curve(folders["limiter_curve"] / "limiter_curve.dat")
-    limiter = Curve(v_limit / unit2, -loop["k2"] * i_limit / (slope * unit1))
+    limiter = Curve(v_limit / unit2, -loop["k2"] * i_limit / slope)
+    if np.any((i_limit * v_limit > 0) & (np.abs(i_limit) > 1e-12)):
+        raise BenchError("the limiter's curve does not restore the second state")
 
+    # comparator delay beyond loop_coeff's, which drives the comparator with 10 mV
     comparator = figures["comp_dc"]
+    overdrive_mv = np.array([0.1, 1.0, 10.0])
+    comparator_ns = np.array([comparator[name] for name in ("delay_0p1mv_ns", "delay_1mv_ns", "delay_10mv_ns")])
+    if np.any(comparator_ns <= 0):
+        raise BenchError("the comparator's delays must be positive")
+    delay_extra = (comparator_ns - comparator_ns[-1]) * 1e-9 / period
+
     noise = figures["noise"]
     return Parameters(
         k1=loop["k1"], k2=loop["k2"], k3=loop["k3"],
@@ -195,6 +210,7 @@ def parameters(figures, folders):
         ota1_gain=10 ** (figures["ota1_ac"]["gain_db"] / 20),
         dac_one=dac_one / dac_mean, dac_zero=dac_zero / dac_mean, dac_gain=dac_mean / FULL_SCALE,
         ota2=ota2, clamp=clamp, limiter=limiter,
+        delay_levels=(overdrive_mv * 1e-3 / unit2).tolist(), delay_extra=delay_extra.tolist(),
         offset=comparator["offset_mv"] * 1e-3 / unit2,
         hysteresis=comparator["hysteresis_mv"] * 1e-3 / unit2,
         floor_noise=NoiseSpectrum.from_bands(BANDS[0], BANDS[1], noise["i_floor_low_na"] * 1e-9,
@@ -202,6 +218,48 @@ def parameters(figures, folders):
         dac_noise=NoiseSpectrum.from_bands(BANDS[0], BANDS[1], noise["i_dac_low_na"] * 1e-9,
                                            noise["i_dac_high_na"] * 1e-9),
     )
+
+
+def folder_figures(folder):
+    """Figures of a finished model run from its block logs, checked as run_deck checks them."""
+    figures = {}
+    for deck, names in DECKS.items():
+        log = Path(folder) / deck / "run.log"
+        if not log.exists():
+            raise BenchError(f"{log} is missing")
+        figures[deck] = read_figures(log.read_text())
+        missing = [name for name in names if name not in figures[deck]]
+        if missing:
+            raise BenchError(f"{log} holds no {', '.join(missing)}")
+    return figures
+
+
+def folder_parameters(folder):
+    """Parameters of a finished model run, rebuilt from its block results."""
+    folder = Path(folder)
+    return parameters(folder_figures(folder), {deck: folder / deck for deck in DECKS})
+
+
+def read_parameters(path):
+    """Parameters and the whole record from a JSON file, after any leading '#' lines."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    while lines and lines[0].startswith("#"):
+        lines.pop(0)
+    try:
+        record = json.loads("\n".join(lines))
+        return parameters_from_record(record["parameters"]), record
+    except (ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{path} cannot be read: {error!r}") from None
+
+
+def write_parameters(path, params, source, figures):
+    loop = figures["loop_coeff"]
+    record = {"written_by": "model/bench.py", "source": str(source), "unit1_mv": loop["u1_mv"],
+              "unit2_mv": loop["k2_term_mv"], "parameters": parameters_to_record(params)}
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
 
 def sndr_sweep(params):
@@ -275,14 +333,16 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    # parameters used
+    # parameters used, kept beside the block runs
     print("model: parameters from the block runs", flush=True)
+    write_parameters(folder / "parameters.json", params, folder, figures)
     used = {
         "k1": params.k1, "k2": params.k2, "k3": params.k3,
         "delay_up": params.delay_up, "delay_down": params.delay_down,
         "ota1_gain_db": figures["ota1_ac"]["gain_db"],
         "dac_gain": params.dac_gain, "dac_one": params.dac_one, "dac_zero": params.dac_zero,
         "offset_units": params.offset, "hysteresis_units": params.hysteresis,
+        "delay_extra_1mv": params.delay_extra[1], "delay_extra_0p1mv": params.delay_extra[0],
         "unit1_mv": figures["loop_coeff"]["u1_mv"], "unit2_mv": figures["loop_coeff"]["k2_term_mv"],
         "ota2_at_3_units": float(params.ota2(3.0)) / 3.0,
         "clamp_at_4_units": float(params.clamp(4.0)), "limiter_at_8_units": float(params.limiter(8.0)),
@@ -296,9 +356,13 @@ def main():
 
     # peak SNDR over the amplitude sweep
     print("model: amplitude sweep", flush=True)
+    start = time.monotonic()
     try:
         sndr, peak_bits = sndr_sweep(params)
+        print(f"model: the sweep took {time.monotonic() - start:.0f} s", flush=True)
+        start = time.monotonic()
         loss, quiet_db, burst_db = burst_loss(params)
+        print(f"model: the bursts took {time.monotonic() - start:.0f} s", flush=True)
     except measure.MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -215,3 +215,191 @@ def test_missing_or_garbled_burst_stream_fails(quiet_stream, bad):
 def test_garbled_curve_fails(x, y):
     with pytest.raises(ValueError):
         Curve(x, y)
+
+
+# parameters from block results
+
+from model.bench import BenchError, parameters  # noqa: E402
+
+GM_SIDE = 1.6e-6      # per-side current per volt of differential state, A/V
+UNIT1 = 0.072         # V
+UNIT2 = 0.09          # V
+
+
+def block_figures(k2=1.0):
+    return {
+        "loop_coeff": {"u1_mv": 1e3 * UNIT1, "k2_term_mv": 1e3 * UNIT2, "k1": 1.0, "k2": k2, "k3": 1.5,
+                       "delay_up_ns": 10.0, "delay_down_ns": 12.0, "dac_one_ua": 4.0, "dac_zero_ua": 4.0},
+        "ota1_ac": {"gain_db": 70.0},
+        "comp_dc": {"offset_mv": 0.5, "hysteresis_mv": 1.0, "delay_10mv_ns": 4.0, "delay_1mv_ns": 5.0,
+                    "delay_0p1mv_ns": 7.0},
+        "noise": {"i_dac_low_na": 0.3, "i_dac_high_na": 0.2, "i_floor_low_na": 0.1, "i_floor_high_na": 0.1},
+    }
+
+
+def write_blocks(folder, limiter_gm=GM_SIDE):
+    """Block folders with linear curves: OTA2 and the limiter carry limiter_gm per volt of their state."""
+    folders = {}
+    for deck in ("ota2_dc", "clamp_curve", "limiter_curve"):
+        folders[deck] = folder / deck
+        folders[deck].mkdir()
+    v_side = np.linspace(-0.3, 0.3, 61)
+    np.savetxt(folders["ota2_dc"] / "ota2_curve.dat", np.column_stack([v_side, GM_SIDE * 2 * v_side / 2]))
+    v_clamp = np.linspace(-1.4, 1.4, 15)
+    np.savetxt(folders["clamp_curve"] / "clamp_curve.dat", np.column_stack([v_clamp, -1e-6 * v_clamp ** 3]))
+    v_limit = np.linspace(-0.9, 0.9, 19)
+    np.savetxt(folders["limiter_curve"] / "limiter_curve.dat", np.column_stack([v_limit, -limiter_gm * v_limit / 2]))
+    return folders
+
+
+@pytest.mark.parametrize("k2", [0.8, 1.3])
+def test_limiter_equal_to_ota2_cancels_its_term(tmp_path, k2):
+    print("limiter with OTA2's current per volt against OTA2's term")
+    params = parameters(block_figures(k2), write_blocks(tmp_path))
+    volts = np.linspace(-0.25, 0.25, 11)
+    ota2_term = params.k2 * params.ota2(volts / UNIT1)
+    limiter_term = params.limiter(volts / UNIT2)
+    assert np.allclose(limiter_term, ota2_term, rtol=1e-6, atol=1e-9)
+
+
+def test_doubled_limiter_doubles_its_term(tmp_path):
+    (tmp_path / "single").mkdir()
+    (tmp_path / "double").mkdir()
+    single = parameters(block_figures(), write_blocks(tmp_path / "single"))
+    double = parameters(block_figures(), write_blocks(tmp_path / "double", 2 * GM_SIDE))
+    x2 = np.array([-6.0, -2.0, 3.0, 7.0])
+    assert np.allclose(double.limiter(x2), 2 * single.limiter(x2), rtol=1e-6)
+    assert np.all(single.limiter(x2) * x2 > 0)
+
+
+def test_limiter_that_pushes_is_refused(tmp_path):
+    with pytest.raises(BenchError):
+        parameters(block_figures(), write_blocks(tmp_path, -GM_SIDE))
+
+
+# the step record against the transistors
+
+from pathlib import Path  # noqa: E402
+
+from model.bench import read_parameters  # noqa: E402
+from model.strix_model import step_inputs, step_recovery  # noqa: E402
+from strixlib.bitstream import steady_pattern  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def steady():
+    return steady_pattern(density=0.75)
+
+
+def test_step_inputs_follow_the_bench():
+    inputs = step_inputs(26)
+    # cycle 26 is the fifth after the release; the step leaves 20 ns of it and half of cycle 46
+    assert inputs[21] == 0.0
+    assert inputs[22] == pytest.approx(3.0 * (1 - 20e-9 * 1.024e6))
+    assert inputs[23:42] == pytest.approx(np.full(19, 3.0))
+    assert inputs[42] == pytest.approx(3.0 * 0.50048 + 0.5 * 0.49952)
+    assert inputs[43:] == pytest.approx(np.full(len(inputs) - 43, 0.5))
+
+
+def test_model_recovers_as_the_transistors_at_ss_100c(steady):
+    params, case = read_parameters(CASES / "model_step_ss_100c.txt")
+    recovery, runs = step_recovery(params, *steady)
+    print(f"model {recovery} cycles ({runs}), transistors {case['transistor_recovery_cycles']}")
+    assert abs(recovery - case["transistor_recovery_cycles"]) <= 2
+
+
+def test_ideal_loop_without_limits_never_recovers(steady):
+    recovery, _ = step_recovery(Parameters(), *steady)
+    assert recovery >= 100
+
+
+@pytest.mark.parametrize("text", ["", "# only a header\n", "{\"parameters\": {\"k9\": 1}}", "{\"k1\": 1}"])
+def test_garbled_parameter_file_fails(tmp_path, text):
+    path = tmp_path / "parameters.json"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        read_parameters(path)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(BenchError):
+        read_parameters(tmp_path / "parameters.json")
+
+
+# comparator delay against overdrive
+
+DELAYED = dict(delay_up=0.01, delay_down=0.01, delay_levels=[0.01, 0.1, 1.0], delay_extra=[0.02, 0.01, 0.0])
+
+
+@pytest.mark.parametrize("overdrive, delay", [(1.0, 0.01), (5.0, 0.01), (0.1, 0.02), (0.01, 0.03), (0.001, 0.03),
+                                              (np.sqrt(0.001), 0.025)])
+def test_edge_charge_follows_the_overdrive(overdrive, delay):
+    # from zero, a rising edge lands 2 delay of each DAC's step, then a period at bit 1 follows
+    print(f"edge at {overdrive} units past the threshold")
+    _, states = simulate(Parameters(**DELAYED), np.zeros((1, 2)), state=(0.0, overdrive), trace=True)
+    x1 = 2 * delay - 1
+    assert states[0, 0, 1] == pytest.approx(x1, abs=1e-9)
+    assert states[1, 0, 1] == pytest.approx(overdrive + 1.5 * 2 * delay + (2 * delay + x1) / 2 - 1.5, abs=1e-9)
+
+
+def test_falling_edge_charge_has_the_other_sign():
+    _, states = simulate(Parameters(**DELAYED), np.zeros((1, 2)), state=(0.0, -0.01), last_bit=True, trace=True)
+    assert states[0, 0, 1] == pytest.approx(-2 * 0.03 + 1, abs=1e-9)
+
+
+def test_comparator_delays_enter_the_parameters(tmp_path):
+    params = parameters(block_figures(), write_blocks(tmp_path))
+    period_ns = 1e9 / 1.024e6
+    assert params.delay_levels == pytest.approx([0.1e-3 / UNIT2, 1e-3 / UNIT2, 10e-3 / UNIT2])
+    assert params.delay_extra == pytest.approx([3.0 / period_ns, 1.0 / period_ns, 0.0])
+
+
+@pytest.mark.parametrize("levels, extra", [([0.1, 0.01], [0.0, 0.01]), ([0.1], [0.0, 0.01])])
+def test_garbled_delay_curve_fails(levels, extra):
+    with pytest.raises(ValueError):
+        simulate(Parameters(delay_levels=levels, delay_extra=extra), np.zeros((1, 4)))
+
+
+# recovery remedies on an ideal loop with a clamp
+
+CLAMPED = dict(clamp=Curve([-20, -7, -6, 6, 7, 20], [-140, -7, 0, 0, 7, 140]))
+
+
+@pytest.mark.parametrize("options, most", [
+    ({"limit2": 6.0}, 20),
+    ({"hold2": "hold", "hold_above": 4.0}, 20),
+    ({"hold2": "reset", "hold_above": 4.0, "hold_level": 1.0}, 20),
+])
+def test_remedy_recovers_an_ideal_clamped_loop(steady, options, most):
+    print(f"remedy {options}")
+    assert step_recovery(Parameters(**CLAMPED), *steady)[0] >= 100
+    assert step_recovery(Parameters(**CLAMPED, **options), *steady)[0] <= most
+
+
+@pytest.mark.parametrize("options", [{"hold2": "cut", "hold_above": 4.0},
+                                     {"hold2": "hold", "hold_above": 4.0, "hold_release": "opposite"}])
+def test_remedy_that_starves_the_first_integrator_never_recovers(steady, options):
+    assert step_recovery(Parameters(**CLAMPED, **options), *steady)[0] >= 100
+
+
+@pytest.mark.parametrize("options", [{"limit2": 6.0}, {"hold2": "hold", "hold_above": 4.0},
+                                     {"hold2": "reset", "hold_above": 4.0}])
+def test_remedy_leaves_a_tone_alone(options):
+    u = tone_with_bursts(8192, 7, 10 ** (-3 / 20))[None, :]
+    assert np.array_equal(simulate(Parameters(**options), u), simulate(Parameters(), u))
+
+
+def test_reset_holds_the_second_state_on_the_clamps_side():
+    params = Parameters(**CLAMPED, hold2="reset", hold_above=4.0, hold_level=1.0)
+    _, states = simulate(params, np.full((2, 12), [[3.0], [-3.0]]), trace=True)
+    held = np.abs(states[0]) >= 4.0
+    assert np.any(held[0]) and np.any(held[1])
+    assert np.all(states[1, 0][held[0]] == 1.0) and np.all(states[1, 1][held[1]] == -1.0)
+
+
+@pytest.mark.parametrize("options", [{"hold2": "freeze"}, {"hold2": "hold", "hold_release": "later"}])
+def test_unknown_remedy_fails(options):
+    with pytest.raises(ValueError):
+        simulate(Parameters(**options), np.zeros((1, 4)))
