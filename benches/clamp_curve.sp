@@ -26,7 +26,13 @@ xclamp vdd vss v1p v1n vgp vgn knee_ref nbias ncas pbias pcas knee knee strix_cl
 
 .control
 set num_threads=1
-save v(v1p) v(v1n) v_gp#branch v_gn#branch
+save v(v1p) v(v1n) v_gp#branch v_gn#branch v(vmid) v(knee_ref)
+
+* the overload detectors' threshold on the first state, twice knee_ref's drop below vmid
+op
+let release_mv = 2000*(v(vmid) - v(knee_ref))
+print release_mv
+
 dc vsweep -1.4 1.4 2m
 
 * state and injection as a change of I_d

@@ -31,7 +31,7 @@ DECKS = {
     "density": [],
     "ota1_ac": ["gain_db"],
     "ota2_dc": ["gm_us"],
-    "clamp_curve": [],
+    "clamp_curve": ["release_mv"],
     "limiter_curve": [],
     "comp_dc": ["offset_mv", "hysteresis_mv", "delay_10mv_ns", "delay_1mv_ns", "delay_0p1mv_ns"],
     "noise": ["i_dac_low_na", "i_dac_high_na", "i_floor_low_na", "i_floor_high_na", "snr_noise_db"],
@@ -203,8 +203,14 @@ def parameters(figures, folders):
     delay_extra = (comparator_ns - comparator_ns[-1]) * 1e-9 / period
 
     noise = figures["noise"]
+    # overload release: the second integrator reset and the bit forced past the detectors' threshold
+    release = figures["clamp_curve"]["release_mv"] * 1e-3 / unit1
+    if release <= 0:
+        raise BenchError("the overload detectors' threshold must lie above zero")
+
     return Parameters(
         k1=loop["k1"], k2=loop["k2"], k3=loop["k3"],
+        hold2="reset", hold_above=release, hold_level=0.0,
         delay_up=loop["delay_up_ns"] * 1e-9 / period,
         delay_down=loop["delay_down_ns"] * 1e-9 / period,
         ota1_gain=10 ** (figures["ota1_ac"]["gain_db"] / 20),

@@ -278,6 +278,8 @@ def simulate(params, inputs, cycles_settle=0, state=(0.0, 0.0), noise_seed=None,
         states[:, :, n] = x1, x2
         threshold = params.offset - np.where(bit, 0.5, -0.5) * params.hysteresis
         new_bit = x2 > threshold
+        if params.hold2 == "reset":
+            new_bit = np.where(held, side > 0, new_bit)
         bits[:, n] = new_bit
 
         # release at the first bit against the clamp's side, once the clamp has let go

@@ -231,6 +231,7 @@ def block_figures(k2=1.0):
         "loop_coeff": {"u1_mv": 1e3 * UNIT1, "k2_term_mv": 1e3 * UNIT2, "k1": 1.0, "k2": k2, "k3": 1.5,
                        "delay_up_ns": 10.0, "delay_down_ns": 12.0, "dac_one_ua": 4.0, "dac_zero_ua": 4.0},
         "ota1_ac": {"gain_db": 70.0},
+        "clamp_curve": {"release_mv": 600.0},
         "comp_dc": {"offset_mv": 0.5, "hysteresis_mv": 1.0, "delay_10mv_ns": 4.0, "delay_1mv_ns": 5.0,
                     "delay_0p1mv_ns": 7.0},
         "noise": {"i_dac_low_na": 0.3, "i_dac_high_na": 0.2, "i_floor_low_na": 0.1, "i_floor_high_na": 0.1},
@@ -403,3 +404,26 @@ def test_reset_holds_the_second_state_on_the_clamps_side():
 def test_unknown_remedy_fails(options):
     with pytest.raises(ValueError):
         simulate(Parameters(**options), np.zeros((1, 4)))
+
+
+def test_overload_release_from_the_detectors_threshold(tmp_path):
+    params = parameters(block_figures(), write_blocks(tmp_path))
+    assert params.hold2 == "reset"
+    assert params.hold_above == pytest.approx(0.6 / UNIT1)
+    assert params.hold_level == 0.0
+
+
+def test_overload_release_below_zero_is_refused(tmp_path):
+    figures = block_figures()
+    figures["clamp_curve"]["release_mv"] = -5.0
+    with pytest.raises(BenchError):
+        parameters(figures, write_blocks(tmp_path))
+
+
+def test_reset_forces_the_bit_to_the_clamps_side():
+    print("reset second integrator: bits on the clamp's side while the flag stands")
+    params = Parameters(hold2="reset", hold_above=3.0, hold_level=0.0, offset=0.4)
+    bits = simulate(params, np.full((1, 40), 0.5), state=(5.0, -2.0))[0]
+    assert np.all(bits[:3] == 1)
+    bits = simulate(params, np.full((1, 40), -0.5), state=(-5.0, 2.0))[0]
+    assert np.all(bits[:3] == 0)

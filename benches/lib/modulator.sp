@@ -2,6 +2,7 @@
 .include cells/strix_top.spice
 .include cells/strix_int1.spice
 .include cells/strix_int2.spice
+.include cells/strix_overload.spice
 .include benches/lib/sense_mirror.sp
 .include benches/lib/reference.sp
 
