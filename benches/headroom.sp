@@ -44,8 +44,8 @@ v_clk clk_source 0 0
 r_clk clk_source clk 50
 x_comp vdd 0 clk v2p v2n q_comp qb_comp strix_comp
 
-* replicas of the first integrator's devices, one for each size
-* The extracted core's devices carry no names, so each core device's saturation voltage is read
+* replicas of the first integrator's and DAC1's devices, one for each size
+* The extracted blocks' devices carry no names, so each core device's saturation voltage is read
 * from a replica of its size, biased in turn at that device's terminal voltages with its
 * source at ground.
 v_rep_gate rep_gate 0 0
@@ -60,6 +60,8 @@ x_rep_control_p rep_drain rep_gate 0 rep_body sky130_fd_pr__pfet_01v8_lvt w=2.1 
 x_rep_output_p rep_drain rep_gate 0 rep_body sky130_fd_pr__pfet_01v8_lvt w=0.72 l=0.5
 x_rep_output_n rep_drain rep_gate 0 rep_body sky130_fd_pr__nfet_01v8 w=0.72 l=0.5
 x_rep_common rep_drain rep_gate 0 rep_body sky130_fd_pr__nfet_01v8 w=10 l=8
+x_rep_dac_sink rep_drain rep_gate 0 rep_body sky130_fd_pr__nfet_01v8 w=12 l=4
+x_rep_dac_cascode rep_drain rep_gate 0 rep_body sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 v_ground ground 0 0
 
 .control
@@ -79,12 +81,6 @@ op
 
 * devices that must stay saturated
 set devices = ( )
-
-* dac1 sinks and cascodes
-set devices = ( $devices m.x_dac1_0.xms.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices m.x_dac1_0.xmc.msky130_fd_pr__nfet_01v8_lvt )
-set devices = ( $devices m.x_dac1_4.xms.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices m.x_dac1_4.xmc.msky130_fd_pr__nfet_01v8_lvt )
 
 * dac2 sinks and cascodes
 set devices = ( $devices m.x_dac2_0.xms.msky130_fd_pr__nfet_01v8 )
@@ -121,30 +117,36 @@ set devices = ( $devices m.x_int2.x_ota2.xm64.msky130_fd_pr__pfet_01v8 )
 set devices = ( $devices m.x_int2.x_ota2.xm67.msky130_fd_pr__nfet_01v8 )
 
 * first integrator: OTA1's pair, tail, folding sources, cascodes, branch sinks, class-AB and
-* output devices, its CMFB tails, and the input common-mode loop's sinks, by their extracted nets
-set core = ( xm1 xm2 xm3 xm4 xm5 xm12 xm13 xm14 xm15 xm8 xm9 xm10 xm11 xm18 xm19 xm20 xm21 )
-set core = ( $core xm28 xm31 xm36 xm39 xkp xkn )
+* output devices, its CMFB tails, and the input common-mode loop's sinks, then one sink and
+* cascode of each half of DAC1, by their extracted nets
+set core = ( x_int1.xm1 x_int1.xm2 x_int1.xm3 x_int1.xm4 x_int1.xm5 x_int1.xm12 x_int1.xm13 x_int1.xm14 )
+set core = ( $core x_int1.xm15 x_int1.xm8 x_int1.xm9 x_int1.xm10 x_int1.xm11 x_int1.xm18 x_int1.xm19 )
+set core = ( $core x_int1.xm20 x_int1.xm21 x_int1.xm28 x_int1.xm31 x_int1.xm36 x_int1.xm39 x_int1.xkp x_int1.xkn )
+set core = ( $core x_dac1.sink_0 x_dac1.cascode_0 x_dac1.sink_4 x_dac1.cascode_4 )
 set replica = ( pair pair sink source source cascode cascode sink sink control_n control_p )
 set replica = ( $replica control_n control_p output_p output_n output_p output_n source source )
-set replica = ( $replica source source common common )
+set replica = ( $replica source source common common dac_sink dac_cascode dac_sink dac_cascode )
 set drain = ( x_int1.xcore.xota_top_p x_int1.xcore.xota_top_n x_int1.xcore.xota_tail x_int1.xcore.xota_top_p )
 set drain = ( $drain x_int1.xcore.xota_top_n x_int1.xcore.xota_bottom_p x_int1.xcore.xota_bottom_n x_int1.xcore.xota_sink_p )
 set drain = ( $drain x_int1.xcore.xota_sink_n x_int1.xcore.xota_top_p x_int1.xcore.xota_bottom_p x_int1.xcore.xota_top_n )
 set drain = ( $drain x_int1.xcore.xota_bottom_n v1p v1p v1n v1n x_int1.xcore.xota_cmfb1_tail_p )
 set drain = ( $drain x_int1.xcore.xota_cmfb1_tail_n x_int1.xcore.xota_cmfb2_tail x_int1.xcore.xota_cmfb2_tail vgp vgn )
+set drain = ( $drain x_dac1.x_unit_0_tail x_dac1.x_unit_0_common x_dac1.x_unit_4_tail x_dac1.x_unit_4_common )
 set gate = ( vgp vgn nbias x_int1.cmfb1_top x_int1.cmfb1_top ncas ncas nbias nbias )
 set gate = ( $gate x_int1.xcore.xota_float_n x_int1.xcore.xota_float_p x_int1.xcore.xota_float_n x_int1.xcore.xota_float_p )
 set gate = ( $gate x_int1.xcore.xota_top_p x_int1.xcore.xota_bottom_p x_int1.xcore.xota_top_n x_int1.xcore.xota_bottom_n )
 set gate = ( $gate pbias pbias pbias pbias x_int1.xcore.xicmfb_control x_int1.xcore.xicmfb_control )
+set gate = ( $gate x_dac1.nbias_ref ncas x_dac1.nbias_ref ncas )
 set source = ( x_int1.xcore.xota_tail x_int1.xcore.xota_tail ground vdd vdd x_int1.xcore.xota_sink_p x_int1.xcore.xota_sink_n )
 set source = ( $source ground ground x_int1.xcore.xota_bottom_p x_int1.xcore.xota_top_p x_int1.xcore.xota_bottom_n )
 set source = ( $source x_int1.xcore.xota_top_n vdd ground vdd ground vdd vdd vdd vdd )
 set source = ( $source x_int1.xcore.xicmfb_sink_p x_int1.xcore.xicmfb_sink_n )
+set source = ( $source x_dac1.x_unit_0_source x_dac1.x_unit_0_tail x_dac1.x_unit_4_source x_dac1.x_unit_4_tail )
 set body = ( ground ground ground vdd vdd ground ground ground ground ground vdd ground vdd vdd ground )
-set body = ( $body vdd ground vdd vdd vdd vdd ground ground )
+set body = ( $body vdd ground vdd vdd vdd vdd ground ground ground ground ground ground )
 set model = ( nfet_01v8_lvt nfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8_lvt pfet_01v8_lvt pfet_01v8_lvt )
-set model = ( $model nfet_01v8 nfet_01v8 )
-set sizes = ( pair sink source cascode control_n control_p output_p output_n common )
+set model = ( $model nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8_lvt )
+set sizes = ( pair sink source cascode control_n control_p output_p output_n common dac_sink dac_cascode )
 
 set vds = "[vds]"
 set vdsat = "[vdsat]"
@@ -176,10 +178,10 @@ foreach device $core
   let margin = drop - saturation
   if length(margin) = 1
     let read = read + 1
-    echo "margin_mv $&margin vds_mv $&drop vdsat_mv $&saturation x_int1.$device"
+    echo "margin_mv $&margin vds_mv $&drop vdsat_mv $&saturation $device"
     if margin < least
       let least = margin
-      set least_device = x_int1.$device
+      set least_device = $device
     end
   end
 end
@@ -209,13 +211,21 @@ echo "least_margin_device $least_device"
 * The DAC switches are driven to the rails, so the one that is on runs in triode; its drop
 * comes off the cascode's room and is printed for reference.
 let switch_drop_mv = 0
-set switches = ( m.x_dac1_0.xmp.msky130_fd_pr__nfet_01v8 m.x_dac1_4.xmn.msky130_fd_pr__nfet_01v8 )
-set switches = ( $switches m.x_dac2_0.xmp.msky130_fd_pr__nfet_01v8 m.x_dac2_2.xmn.msky130_fd_pr__nfet_01v8 )
+set switches = ( m.x_dac2_0.xmp.msky130_fd_pr__nfet_01v8 m.x_dac2_2.xmn.msky130_fd_pr__nfet_01v8 )
 foreach device $switches
   let drop = 1e3*abs(@$device$vds)
   if drop > switch_drop_mv
     let switch_drop_mv = drop
   end
+end
+* DAC1's switches by their extracted nets: unit 0 steers to vgp, unit 4 to vgn
+let drop = 1e3*abs(v(vgp) - v(x_dac1.x_unit_0_common))
+if drop > switch_drop_mv
+  let switch_drop_mv = drop
+end
+let drop = 1e3*abs(v(vgn) - v(x_dac1.x_unit_4_common))
+if drop > switch_drop_mv
+  let switch_drop_mv = drop
 end
 print least_margin_mv switch_drop_mv
 .endc

@@ -37,6 +37,14 @@ vq q 0 {vdd}
 vqb qb 0 0
 x_dac1 vdd vss iref ncas q qb q qb vgp vgn strix_dac1
 
+* a copy of DAC1 alone, every unit into one held node, its current read as a voltage
+x_ref_alone iref_alone vdd reference_source
+v_hold_alone hold_alone 0 dc {vdd/2} ac 1
+v_sense_alone hold_alone outp_alone 0
+v_outn_alone outn_alone 0 {vdd/2}
+x_dac1_alone vdd vss iref_alone ncas q qb q qb outp_alone outn_alone strix_dac1
+h_sense_alone sense_alone 0 v_sense_alone 1
+
 * poly resistor beside an ideal one of the same value
 i_poly 0 poly dc 1n ac 1
 x_poly poly vss vss sky130_fd_pr__res_high_po w=1 l=200
@@ -69,35 +77,16 @@ set r_poly_value = $&r_poly
 set v1_value = $&v1_mv
 print v1_mv trim_na
 
+* DAC1 with its reference mirror and reference source, from the copy alone
+* The extracted DAC's devices carry no names, so its share is read from the copy's output
+* current instead of device by device. A current into vgp alone refers to i_test at half.
+noise v(sense_alone) v_hold_alone dec 20 10 4k 1
+let dac_half = onoise_total/2
+set dac_half_value = $&dac_half
+
 * noise of the front end, 10 Hz to 4 kHz
 noise v(v1p,v1n) i_test dec 20 10 4k 1
-
-* sum DAC1's units, the reference mirror and the reference source
-* Each device's share is taken as ngspice refers it to i_test, band by band. Scaling the
-* output shares by inoise_total/onoise_total instead would weigh white sources about three
-* times low, because the integrator's output holds mostly the 1/f part.
-set body = .xrs.rbody
-set head = .xrs.rhead
-let dac_sq = 0
-foreach k 0 1 2 3 4 5 6 7
-  foreach part .xms.msky130_fd_pr__nfet_01v8 .xmc.msky130_fd_pr__nfet_01v8_lvt .xmp.msky130_fd_pr__nfet_01v8 .xmn.msky130_fd_pr__nfet_01v8
-    let term = inoise_total.m.x_dac$k$part
-    let dac_sq = dac_sq + term*term
-  end
-  let term = inoise_total_r.x_dac$k$body
-  let dac_sq = dac_sq + term*term
-  let term = inoise_total_r.x_dac$k$head
-  let dac_sq = dac_sq + term*term
-end
-set reference = ( inoise_total.m.x_bias.xmr.msky130_fd_pr__nfet_01v8 inoise_total.m.x_bias.xmrc.msky130_fd_pr__nfet_01v8_lvt )
-set reference = ( $reference inoise_total_r.x_bias.xrr1.rbody inoise_total_r.x_bias.xrr1.rhead )
-set reference = ( $reference inoise_total_r.x_bias.xrr2.rbody inoise_total_r.x_bias.xrr2.rhead )
-set reference = ( $reference inoise_total_r.x_bias.xrref.rbody inoise_total_r.x_bias.xrref.rhead )
-set reference = ( $reference inoise_total_r.x_ref.r_ref inoise_total.m.x_ref.xmo.msky130_fd_pr__pfet_01v8 )
-foreach name $reference
-  let term = $name
-  let dac_sq = dac_sq + term*term
-end
+let dac_sq = $dac_half_value*$dac_half_value
 
 * The floor is the whole input noise less the DAC sum above, which is the same as the
 * front end with DAC1 and its reference taken out. The factor 2 refers i_test to I_d.
@@ -131,25 +120,18 @@ if floor_sq > 0 & trimmed
 end
 foreach band 1 2
   if $band = 1
+    noise v(sense_alone) v_hold_alone dec 20 10 400 1
+  else
+    noise v(sense_alone) v_hold_alone dec 20 400 4k 1
+  end
+  let dac_half = onoise_total/2
+  set dac_half_value = $&dac_half
+  if $band = 1
     noise v(v1p,v1n) i_test dec 20 10 400 1
   else
     noise v(v1p,v1n) i_test dec 20 400 4k 1
   end
-  let dac_sq = 0
-  foreach k 0 1 2 3 4 5 6 7
-    foreach part .xms.msky130_fd_pr__nfet_01v8 .xmc.msky130_fd_pr__nfet_01v8_lvt .xmp.msky130_fd_pr__nfet_01v8 .xmn.msky130_fd_pr__nfet_01v8
-      let term = inoise_total.m.x_dac$k$part
-      let dac_sq = dac_sq + term*term
-    end
-    let term = inoise_total_r.x_dac$k$body
-    let dac_sq = dac_sq + term*term
-    let term = inoise_total_r.x_dac$k$head
-    let dac_sq = dac_sq + term*term
-  end
-  foreach name $reference
-    let term = $name
-    let dac_sq = dac_sq + term*term
-  end
+  let dac_sq = $dac_half_value*$dac_half_value
   let floor_sq = inoise_total*inoise_total - dac_sq
   if floor_sq > 0
     let i_dac_band = 2e9*sqrt(dac_sq)

@@ -23,6 +23,8 @@ RESISTOR_ORDER = (["dummy"] + [name for name in RESISTOR_PAIRS for _ in range(2)
                   + [name for name in reversed(RESISTOR_PAIRS) for _ in range(2)] + ["dummy"])
 SPINE_NETS = ("vss vdd iref nbias_ref ncas q_a qb_a q_b qb_b outp outn").split()
 PORTS = ("vdd vss iref ncas q_a qb_a q_b qb_b outp outn").split()
+# Inner nets of one unit in each half are labelled, so that a bench can probe them on the extraction.
+PROBED = {f"{kind}{k}": f"x_unit_{k}_{kind}" for k in (0, 4) for kind in ("tail", "source", "common")}
 ROW_GAP = 1.0
 VERTICAL_PITCH = 1.1
 VSS_RISE = 1.6              # vss line past the resistors' free ends
@@ -200,6 +202,12 @@ def dac1(lib):
             path(cell, MET3, [(x, centre_y(low)), (x, centre_y(high))], SPINE)
             via(cell, VIA2, x, centre_y(low))
             via(cell, VIA2, x, centre_y(high))
+
+    # probed inner nets, labelled on their tracks
+    for row in drawn:
+        for (side, net), track in row["tracks"].items():
+            if net in PROBED:
+                label(cell, MET2, (track[0], track[1], min(track[2], track[0] + 0.5), track[3]), PROBED[net])
 
     # spines over the block's height
     block_bottom = 0.0
