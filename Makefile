@@ -37,6 +37,8 @@ build/gds/strix_dac1.gds: layout/strix_dac1.py layout/kit.py
 fingerprint: layout
 	$(PYTHON) layout/fingerprint.py build/gds/strix_int1_core.gds strix_int1_core --script layout/strix_int1.py \
 		> tests/cases/strix_int1_core.fingerprint
+	$(PYTHON) layout/fingerprint.py build/gds/strix_dac1.gds strix_dac1 --script layout/strix_dac1.py \
+		> tests/cases/strix_dac1.fingerprint
 
 # the whole modulator at the typical corner
 sim: logic

@@ -89,7 +89,8 @@ def test_empty_cell_fails(tmp_path):
 
 # drawn blocks against their committed fingerprints
 
-@pytest.mark.parametrize("script, cell", [("layout/strix_int1.py", "strix_int1_core")])
+@pytest.mark.parametrize("script, cell", [("layout/strix_int1.py", "strix_int1_core"),
+                                          ("layout/strix_dac1.py", "strix_dac1")])
 def test_block_matches_its_fingerprint(tmp_path, script, cell):
     committed = (CASES / f"{cell}.fingerprint").read_text().splitlines()
     assert committed[0].startswith("# written by layout/fingerprint.py")
