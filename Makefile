@@ -126,3 +126,4 @@ plot_spectrum: all
 # the picture's GDS goes to a folder of its own, so that build/gds and the runs that read it stay untouched
 plot_layout:
 	$(PYTHON) layout/strix_int1.py --out build/plots/gds --png doc/strix_int1_layout.png
+	$(PYTHON) layout/strix_dac1.py --out build/plots/gds --png doc/strix_dac1_layout.png

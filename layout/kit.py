@@ -518,7 +518,7 @@ def write(cell, folder):
     return path
 
 
-def picture(gds, png):
+def picture(gds, png, width=900):
     """Render the layout with the kit's KLayout colours; cuts are left out to keep it legible."""
     lyp = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
     shown = [NWELL, DIFF, TAP, POLY, LI, MET1, MET2, MET3, MET4, CAPM, BOUNDARY]
@@ -533,7 +533,7 @@ for layer in view.each_layer():
     layer.visible = (layer.source_layer, layer.source_datatype) in {shown!r}
 view.zoom_fit()
 box = view.active_cellview().cell.bbox()
-view.save_image({str(png)!r}, 900, round(900 * box.height() / box.width()))
+view.save_image({str(png)!r}, {width}, round({width} * box.height() / box.width()))
 """
     python = os.environ.get("PYTHON_EXE", sys.executable)
     subprocess.run([python, "-c", script], check=True)

@@ -241,7 +241,7 @@ def main():
     gds = write(dac1(lib), folder)
     if args.png:
         print(f"layout: picture {args.png}")
-        picture(gds, args.png)
+        picture(gds, args.png, width=400)
 
 
 if __name__ == "__main__":
