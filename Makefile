@@ -37,6 +37,8 @@ build/gds/strix_dac1.gds: layout/strix_dac1.py layout/kit.py
 fingerprint: layout
 	$(PYTHON) layout/fingerprint.py build/gds/strix_int1_core.gds strix_int1_core --script layout/strix_int1.py \
 		> tests/cases/strix_int1_core.fingerprint
+	$(PYTHON) layout/fingerprint.py build/gds/strix_dac1.gds strix_dac1 --script layout/strix_dac1.py \
+		> tests/cases/strix_dac1.fingerprint
 
 # the whole modulator at the typical corner
 sim: logic
@@ -124,3 +126,4 @@ plot_spectrum: all
 # the picture's GDS goes to a folder of its own, so that build/gds and the runs that read it stay untouched
 plot_layout:
 	$(PYTHON) layout/strix_int1.py --out build/plots/gds --png doc/strix_int1_layout.png
+	$(PYTHON) layout/strix_dac1.py --out build/plots/gds --png doc/strix_dac1_layout.png
