@@ -66,10 +66,25 @@ signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # the project's test command: unit tests, then the whole sign-off of every configuration
+# The drawn blocks' configurations run beside the whole modulator's, each with its own log,
+# because they are short and the whole modulator's tail leaves cores idle.
 check: all test
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/check
+	status=0; \
+	for config in $(filter-out signoff/strix.toml,$(CONFIGS)); do \
+		log=build/check/$$(basename $$config .toml).log; \
+		(signoff run $$config > $$log 2>&1; echo $$? > $$log.status) & \
+	done; \
+	signoff run signoff/strix.toml || status=1; \
+	wait; \
+	for config in $(filter-out signoff/strix.toml,$(CONFIGS)); do \
+		log=build/check/$$(basename $$config .toml).log; \
+		echo "== signoff run $$config"; cat $$log; \
+		[ "$$(cat $$log.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

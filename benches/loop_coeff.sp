@@ -175,7 +175,7 @@ c_wire_v2n_delay v2n_delay 0 10f
 * Gear integration, because the trapezoidal rule rings in the current of the sense sources.
 * The tighter tolerances put the delay within 0.05 ns of a run at 0.1 ns steps; at the
 * defaults it moved by up to 0.8 ns with the order of the netlist.
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 klu
 
 .control
 set num_threads=1
