@@ -142,3 +142,11 @@ plot_spectrum: all
 plot_layout:
 	$(PYTHON) layout/strix_int1.py --out build/plots/gds --png doc/strix_int1_layout.png
 	$(PYTHON) layout/strix_dac1.py --out build/plots/gds --png doc/strix_dac1_layout.png
+
+# the -3 dBFS tone through the whole transistor modulator at tt, ss and ff beside the model, outside CI
+# (two to four hours a corner on one core each)
+.PHONY: tone
+tone: all
+	signoff sim $(CONFIG) tone --corner tt,ss,ff --samples 0 -j 3
+	signoff sim $(CONFIG) model --corner tt,ss,ff --samples 0 -j 3
+	$(PYTHON) scripts/tone_report.py build/signoff/strix.sim.tone/spec/tone build/signoff/strix.sim.model/spec/model

@@ -252,6 +252,113 @@ extracted first integrator.
        prints cm_swing_mv at +-0.6 V a side; ``ota1_hold`` prints
        dac_edge_mv
 
+Review of the built design
+--------------------------
+
+Once every row of the specification stood, the built design was reviewed
+again, with runs of its own: each figure measured as the plan defines it at
+every corner and at 0 and 100 C, the model recomputed from block results, a
+downward step, and a -3 dBFS tone through the whole transistor modulator.
+G1 to G9 are its findings. Figures in the fixes name their runs; "schematic"
+means the first integrator's core simulated as its schematic, "extracted"
+its Magic extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - clamp_leak printed the larger terminal current, half the injection as
+       I_d. As I_d the clamp injected 0.74 nA at ff and 100 C, but up to
+       4.3 nA over twenty samples there, and 5.2 to 8.3 nA at 0 C, because
+       the knee's PTAT drop shrank against the fixed swing limit when cold.
+     - the binding leak row held only where its bench looked
+     - clamp_leak prints the injection as I_d. The knee's error amplifier
+       holds the chain's top at knee_ref, a VDD/3 tap in the bias generator,
+       and the chain is two segments, so the knee sits VDD/6 plus a PTAT
+       part below vmid. The core and the divider are four repeated units.
+       The leak is 0.08 to 0.87 nA at every corner at 0 and 100 C, and twenty
+       samples reach 0.31 nA at ff and 100 C and 1.74 nA at ss and 0 C
+       (clamp_leak, schematic clamp cells, signoff sim).
+     - row ``clamp_leak`` (ff, 100 C, 5 samples) and project row
+       ``clamp_leak_temp`` (tt, ss, ff at 0 and 100 C); the twenty-sample
+       runs are recorded here
+   * - G2
+     - The model divided the limiter's current by the first state's unit a
+       second time, six to eight times too strong.
+     - a model figure that did not follow from the circuit
+     - The limiter's term is k2 i_limit / slope.
+     - ``tests/test_model.py``: a limiter equal to OTA2's curve cancels its
+       term, a doubled limiter doubles it, a pushing limiter is refused
+   * - G3
+     - Recovery took 24 cycles at ss and 100 C (extracted), and the cold knee
+       of G1 lengthened it to 25 at ss. The second state winds up to 23.5
+       units there.
+     - the binding recovery row failed at a legal corner
+     - The model reproduces 25 cycles at ss and 100 C and tried remedies
+       first (doc/failures.rst, attempt 7). Two more comparators flag a first
+       state past VDD/3 (3.7 to 4.5 units, against 3 in normal operation);
+       while one is set, the second integrator is reset and both DACs take
+       the clamp's side. Recovery is 18 cycles at ss and 17 at ss and 100 C
+       (step, schematic core).
+     - rows ``step_recovery``, ``step_recovery_hot_high_cap`` and
+       ``step_recovery_mismatch`` (5 samples at tt); the model test of the
+       step record at ss and 100 C; ``clock_stop`` and ``iref_absent`` in
+       doc/abnormal.rst
+   * - G4
+     - The step bench stepped only upward and clamp_loop opened only the
+       v1n side.
+     - half of the clamp unverified
+     - The step bench runs both polarities, each landing in a 0-bit and a
+       1-bit cycle, and prints the worst. clamp_loop opens each side in turn
+       and prints the worse.
+     - ``step`` (hold_up_mv, hold_down_mv, recovery_up_cycles,
+       recovery_down_cycles), ``clamp_loop`` (pm_v1n_deg, pm_v1p_deg)
+   * - G5
+     - The model took one comparator delay, measured at 10 mV.
+     - a model figure could be optimistic
+     - comp_dc prints the delay at 10, 1 and 0.1 mV (3.3, 4.2 and 4.9 ns at
+       tt, 5.5, 6.7 and 11.5 ns at ss), and the model applies the delay against
+       the second state's overdrive. The model's peak SNDR at ss falls from
+       81.1 to 78.5 dB with it.
+     - ``comp_dc``; ``tests/test_model.py``; row ``sndr_peak``
+   * - G6
+     - noise.sp counted all of DAC1's noise as gain noise.
+     - noise_snr slightly optimistic
+     - DAC1's white part adds in full and its 1/f part is gain noise.
+     - ``noise``, rows ``noise_snr`` and ``noise_snr_stretch``
+   * - G7
+     - A -3 dBFS tone through the transistor modulator gave 77.3 dB at ss,
+       below anything the noiseless model gave on the same record.
+     - sndr_peak judged on a model that may be optimistic
+     - benches/tone.sp runs the record (4,096 cycles after 64), and the model
+       runs the same record from eight starts. doc/tone.rst gives both.
+     - ``make tone`` and ``scripts/tone_report.py``, outside CI
+   * - G8
+     - CI took 63 minutes.
+     - CI near its limit
+     - KLU solves the whole-modulator and loop-coefficient transients, and
+       the drawn blocks' configurations run beside the whole modulator's.
+       .ci/run prints its elapsed time.
+     - ``.ci/run``
+   * - G9
+     - layout/strix_int1.py was 1,682 lines.
+     - the layout stops being a short script a block
+     - layout/kit.py holds the kit's layers, rules and primitives;
+       strix_int1.py and strix_dac1.py are one script a block. The core's
+       geometry was compared polygon by polygon before and after the split
+       and found identical.
+     - ``tests/test_layout.py`` (fingerprints of both drawn blocks)
+
+The second integrator is not drawn yet (strix_int2_core). Every whole-circuit
+row runs the first integrator's core and DAC1 extracted, and the rest as
+schematics.
+
 Risks found while fixing
 ------------------------
 

@@ -171,6 +171,34 @@ Clamp leak spread across mismatch samples (clamp_leak, ff)
    +-20 mV. The clamp's own error amplifier and sources were enlarged; the
    larger part comes from the bias core's small devices and stays open.
 
+Clamp injection of 5.2 to 8.3 nA at 0 C (clamp_leak as I_d, tt, ss, ff)
+   clamp_leak printed the larger terminal current, half the injection as I_d.
+   As I_d the clamp injected 0.74 nA at ff and 100 C but 6.6 nA at tt and
+   8.3 nA at ss at 0 C, because the knee's drop below vmid was the core's
+   PTAT current across seven poly segments while the swing limit is fixed.
+   The error amplifier now holds the chain's top at knee_ref, a VDD/3 tap of
+   three stacked lvt diodes in the bias generator, and the chain has two
+   segments, so the knee sits a supply-ratiometric VDD/6 plus 85 to 110 mV of
+   PTAT drop below vmid. The leak is 0.08 to 0.87 nA at every corner at 0 and
+   100 C (clamp_leak, schematic).
+
+Knee spread of 12.5 mV over twenty samples (clamp_leak, ss, 0 C, 20 samples)
+   With the VDD/3 tap and two segments alone, twenty samples reached
+   1.99 nA. The constant-gm core's devices were W=1 L=2 each, and the
+   chain's current carried their mismatch. The core and the divider are now
+   four repeated units each (m=4 mult=4, the same W and L, so every mirror
+   keeps its ratio), which cut the spread to 9.5 mV and the worst sample to
+   1.74 nA, at a cost of 3.2 uA of bias current. The error amplifier's offset,
+   inside the drawn core, is the largest part left.
+
+Recovery of 25 cycles at ss once the knee moved out (step, ss, 0 C, schematic)
+   The deeper cold knee put the full clamp about 0.12 V further out at ss and
+   0 C, and recovery went from 18 to 25 cycles. A knee 24 mV shallower there
+   gave 19 cycles but 2.18 nA of leak (scratch copy). In weak inversion the
+   full clamp sits at L + U_T ln(8 uA / I_leak) whatever the replica's
+   current, so a lower leak always means a deeper clamp. Recovery was mended
+   on the second integrator's side instead (see Step recovery, attempt 7).
+
 Bias, second integrator and comparator
 --------------------------------------
 
@@ -334,6 +362,22 @@ Where the recovery is lost
    ff's normal swing needs (0.98 V differential at 3.5 uA) is therefore
    1.7 times as many units at ss, high R and C. The row stays open.
 
+Attempt 7: 17 cycles at ss and 100 C, 18 at ss (step, schematic core)
+   The model, once its limiter was scaled right, reproduced the 24 cycles at
+   ss and 100 C (25 in the model) and showed that the second state winds up
+   to 23.5 units there, not 11. Remedies tried in the model first
+   (scripts/recovery_study.py, nominal and worst of 20 seeded draws): a hard
+   second-state limit of 4 units recovers in 14 to 17 cycles but costs 7 dB
+   at -1 dBFS; the second integrator frozen beyond 3.5 units gives 15 to 19;
+   OTA2 cut with DAC2 kept, and a hold released at the first opposite bit,
+   never recover, because the bits then alternate or stay on the clamp's
+   side; a flag on the clamp's current fires too late (22 to 23 cycles).
+   The circuit now carries two more StrongARM comparators that compare v1n
+   and v1p with knee_ref. While either output is below VDD/3, the second
+   integrator is held reset and both DACs take the bit of the clamp's side
+   (strix_overload). Recovery is 18 cycles at ss and 17 at ss and 100 C
+   (step, schematic core), and the model gives 16 to 17.
+
 Step landings missed in mismatch samples (step)
    The two steps landed in fixed cycles 26 and 27, and in some samples both
    cycles carried a 0. The second step now lands in the latest cycle before
@@ -485,3 +529,48 @@ Band figures void in the noise and loop-coefficient benches (noise, loop_coeff, 
    bench now carries its flag and band results in ``set`` variables, and
    loop_coeff sets DAC1's two levels into vectors made before the first
    analysis, as its other figures are.
+
+Step bench lost its landing cycle after the first run (step, tt)
+   Each run of a deck opens a plot of its own, and the step bench's later
+   runs could no longer read the landing cycle that the first run measured,
+   so ngspice stopped on an unknown vector. The cycle and times are now kept
+   as control variables across the runs.
+
+Model
+-----
+
+Limiter six to eight times too strong in the model (model, ss)
+   parameters() divided the limiter's current by the first state's unit a
+   second time. It is now k2 i_limit / slope, tested with a limiter equal to
+   OTA2's curve, which cancels OTA2's term exactly.
+
+Model recovery 24 cycles against the transistors' 18 at ss and 0 C (model, step record)
+   The model reproduces the stuck run at ss and 0 C but not the ringing after
+   it, and a 1% change of DAC1's level moves its recovery between 18 and 24.
+   Its recovery figure is therefore held against the transistors at ss and
+   100 C only, where it gives 25 against 24.
+
+Recovery over mismatch not reproduced (model, tt)
+   Twenty seeded draws of comparator offset, DAC1 levels, k3 and the block
+   curves gave at most 18 cycles at tt, where scratch runs of the transistor
+   bench over samples had reached 29. The draws do not hold the cause.
+
+Drawn DAC1
+----------
+
+Met2 spacing at the resistor array's ends (drc, strix_dac1)
+   The via stacks on the resistor array's free ends sat 0.10 um from the
+   array's outermost jump track (Magic 63, KLayout 9 errors). The stacks now
+   sit 0.6 um past each end, and the vss line 1.6 um past the ends.
+
+dac1_dc printed no figures (dac1_dc, tt)
+   Each op opens a new plot, so the q-high results were gone by the q-low op.
+   They are carried over as variables.
+
+Extraction renamed DAC1's unit nets (headroom, noise)
+   The eight units are interchangeable, so the extraction named no internal
+   net of a unit and renumbered every device, and headroom and noise could no
+   longer read DAC1. The tail, source and common nets of units 0 and 4 are
+   labelled, headroom reads the sinks and cascodes through replicas at those
+   nets, and noise reads DAC1's noise from a copy of DAC1 alone.
+

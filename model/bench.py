@@ -161,7 +161,7 @@ def read_curve(path, columns=2):
     return x, table[index, 1]
 
 
-def parameters(figures, folders):
+def parameters(figures, folders, overload_release=True):
     """Model parameters from the block runs, every one measured here."""
     loop = figures["loop_coeff"]
     unit1 = loop["u1_mv"] * 1e-3
@@ -204,13 +204,17 @@ def parameters(figures, folders):
 
     noise = figures["noise"]
     # overload release: the second integrator reset and the bit forced past the detectors' threshold
-    release = figures["clamp_curve"]["release_mv"] * 1e-3 / unit1
-    if release <= 0:
-        raise BenchError("the overload detectors' threshold must lie above zero")
+    # Runs of the design before the detectors carry no threshold; overload_release=False reads them.
+    release = {"hold2": "none"}
+    if overload_release:
+        threshold = figures["clamp_curve"]["release_mv"] * 1e-3 / unit1
+        if threshold <= 0:
+            raise BenchError("the overload detectors' threshold must lie above zero")
+        release = {"hold2": "reset", "hold_above": threshold, "hold_level": 0.0}
 
     return Parameters(
         k1=loop["k1"], k2=loop["k2"], k3=loop["k3"],
-        hold2="reset", hold_above=release, hold_level=0.0,
+        **release,
         delay_up=loop["delay_up_ns"] * 1e-9 / period,
         delay_down=loop["delay_down_ns"] * 1e-9 / period,
         ota1_gain=10 ** (figures["ota1_ac"]["gain_db"] / 20),
@@ -226,10 +230,12 @@ def parameters(figures, folders):
     )
 
 
-def folder_figures(folder):
+def folder_figures(folder, overload_release=True):
     """Figures of a finished model run from its block logs, checked as run_deck checks them."""
     figures = {}
     for deck, names in DECKS.items():
+        if not overload_release:
+            names = [name for name in names if name != "release_mv"]
         log = Path(folder) / deck / "run.log"
         if not log.exists():
             raise BenchError(f"{log} is missing")
@@ -240,10 +246,11 @@ def folder_figures(folder):
     return figures
 
 
-def folder_parameters(folder):
+def folder_parameters(folder, overload_release=True):
     """Parameters of a finished model run, rebuilt from its block results."""
     folder = Path(folder)
-    return parameters(folder_figures(folder), {deck: folder / deck for deck in DECKS})
+    return parameters(folder_figures(folder, overload_release), {deck: folder / deck for deck in DECKS},
+                      overload_release)
 
 
 def read_parameters(path):

@@ -29,19 +29,20 @@ def transistor_sndr(folder):
     return figures["sndr_db"]
 
 
-def corner_parameters(folder):
+def corner_parameters(folder, overload_release=True):
     """The model run's parameters.json, written from its block results first where it is missing."""
     path = folder / "parameters.json"
     try:
         if not path.exists():
             print(f"tone_report: writing {path} from the block results", flush=True)
-            write_parameters(path, folder_parameters(folder), folder, folder_figures(folder))
+            write_parameters(path, folder_parameters(folder, overload_release), folder,
+                             folder_figures(folder, overload_release))
         return read_parameters(path)[0]
     except BenchError as error:
         raise ReportError(str(error)) from None
 
 
-def render(rows, tone_folder, model_folder):
+def render(rows, tone_folder, model_folder, source=None):
     lines = [
         HEADER,
         "",
@@ -53,7 +54,7 @@ def render(rows, tone_folder, model_folder):
         "the 4 kHz band. The model runs the same record with each corner's block parameters and no noise, from "
         f"{TONE_STARTS} starting phases and states; the first of them is the bench's own start.",
         "",
-        f"The transistor figures come from {tone_folder} and the model's parameters from {model_folder}.",
+        source or f"The transistor figures come from {tone_folder} and the model's parameters from {model_folder}.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -77,6 +78,9 @@ def main(argv=None):
     parser.add_argument("tone_folder", type=Path, help="folder holding the tone bench's tt, ss and ff run folders")
     parser.add_argument("model_folder", type=Path, help="folder holding the model bench's tt, ss and ff run folders")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "tone.rst")
+    parser.add_argument("--source", help="a sentence naming the runs, in place of the folders' paths")
+    parser.add_argument("--before-detectors", action="store_true",
+                        help="the model runs come from the design before the overload detectors")
     args = parser.parse_args(argv)
 
     # each corner's transistor figure and model spread
@@ -85,14 +89,14 @@ def main(argv=None):
         for corner in CORNERS:
             transistor = transistor_sndr(args.tone_folder / corner)
             print(f"tone_report: {corner} transistors {transistor:.2f} dB; running the model", flush=True)
-            spread = tone_spread(corner_parameters(args.model_folder / corner))
+            spread = tone_spread(corner_parameters(args.model_folder / corner, not args.before_detectors))
             print(f"tone_report: {corner} model {spread[0]:.2f} to {spread[2]:.2f} dB", flush=True)
             rows.append((corner, transistor, spread))
     except (ReportError, MeasureError, ValueError) as error:
         print(f"tone_report: {error}", file=sys.stderr)
         return 1
 
-    args.out.write_text(render(rows, args.tone_folder, args.model_folder))
+    args.out.write_text(render(rows, args.tone_folder, args.model_folder, args.source))
     print(f"tone_report: wrote {args.out}", flush=True)
     return 0
 

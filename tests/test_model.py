@@ -427,3 +427,13 @@ def test_reset_forces_the_bit_to_the_clamps_side():
     assert np.all(bits[:3] == 1)
     bits = simulate(params, np.full((1, 40), -0.5), state=(-5.0, 2.0))[0]
     assert np.all(bits[:3] == 0)
+
+
+def test_runs_before_the_detectors_read_without_release(tmp_path):
+    figures = block_figures()
+    del figures["clamp_curve"]["release_mv"]
+    with pytest.raises(KeyError):
+        parameters(figures, write_blocks(tmp_path))
+    (tmp_path / "before").mkdir()
+    params = parameters(figures, write_blocks(tmp_path / "before"), overload_release=False)
+    assert params.hold2 == "none"
