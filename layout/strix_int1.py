@@ -50,7 +50,7 @@ BREAK_PORTS = ("cmfb1_top", "cmfb1_gate", "target", "target_gate")
 # bias nets that rise from the bottom pins in the strip right of the passives, with their met2 levels
 STRIP_NETS = {"vmid": 10.5, "nbias": 3.0, "ncas": 8.6, "pbias": 11.3, "vss": None}
 PORTS = ("vdd vss vgp vgn v1p v1n rst vmid nbias ncas pbias pcas c1_outp c1_outn clamp_p clamp_n "
-         "icmfb_p icmfb_n cmfb1_top cmfb1_gate target target_gate knee_error knee_gate").split()
+         "icmfb_p icmfb_n cmfb1_top cmfb1_gate target target_gate knee_error knee_gate knee_ref").split()
 
 
 # capacitor array
@@ -177,14 +177,14 @@ def capacitor_array(lib):
 
 # clamp block
 
-KNEE_SEGMENTS = 14          # 183.5 um each, seven more heads than the schematic's, +0.3%
+KNEE_SEGMENTS = 4           # 183.5 um each, two more heads than the schematic's, +0.3%
 ZERO_SEGMENTS = 5
 LANDING = 0.6               # met1 past a resistor's end, holding the via to met2
 MIM_SPACE = 2.0
 STRAP = 0.6                 # met4 from a MIM plate to its spine
-SPINE_NETS = ("vdd vgp vgn knee_error knee_gate clamp_gate knee top vmid vss pbias v1n v1p").split()
+SPINE_NETS = ("vdd vgp vgn knee_error knee_gate clamp_gate knee top knee_ref vss pbias v1n v1p").split()
 CLAMP_UP = ("vdd", "vgp", "vgn", "knee_error", "knee_gate")
-CLAMP_DOWN = ("vmid", "vss", "pbias", "v1n", "v1p")
+CLAMP_DOWN = ("knee_ref", "vss", "pbias", "v1n", "v1p")
 
 
 def resistor_cell(lib, name, w, l, segments):
@@ -216,7 +216,7 @@ def clamp_block(lib):
     taps = {net: [] for net in SPINE_NETS}
 
     # knee and zero resistors, turned to run along the block
-    knee_cell, knee_ends = resistor_cell(lib, "strix_int1_knee_resistor", 0.35, 7 * 367, KNEE_SEGMENTS)
+    knee_cell, knee_ends = resistor_cell(lib, "strix_int1_knee_resistor", 0.35, 2 * 367, KNEE_SEGMENTS)
     zero_cell, zero_ends = resistor_cell(lib, "strix_int1_zero_resistor", 0.35, 860, ZERO_SEGMENTS)
     knee, knee_box = place_turned(cell, knee_cell, knee_ends, rows_x, 0, clockwise=True)
     zero, zero_box = place_turned(cell, zero_cell, zero_ends, rows_x, knee_box[3] + 1.0, clockwise=True)
@@ -243,10 +243,10 @@ def clamp_block(lib):
         ("pfet_01v8", "vdd", [(0.42, 16, "tail", "pbias", "vdd"), (0.42, 16, "clamp_gate", "pbias", "vdd"),
                               (2, 2, "top", "pbias", "stack1"), (2, 2, "stack1", "pbias", "stack2"),
                               (2, 2, "stack2", "pbias", "stack3"), (2, 2, "stack3", "pbias", "vdd")]),
-        ("pfet_01v8_lvt", "tail", [(4, 4, "sense", "top", "tail"), (4, 4, "knee_error", "vmid", "tail")]),
+        ("pfet_01v8_lvt", "tail", [(4, 4, "sense", "top", "tail"), (4, 4, "knee_error", "knee_ref", "tail")]),
         ("nfet_01v8", "vss", [(2, 4, "sense", "sense", "vss"), (2, 4, "knee_error", "sense", "vss"),
                               (1, 2, "knee", "knee_gate", "vss")])]
-    reference_above = ["pbias", "top", "stack1", "stack2", "stack3", "clamp_gate", "sense", "vmid",
+    reference_above = ["pbias", "top", "stack1", "stack2", "stack3", "clamp_gate", "sense", "knee_ref",
                        "knee_error", "knee_gate", "knee"]
     reference_below = ["vdd", "tail", "vss"]
 
@@ -861,8 +861,8 @@ def core(lib, array, array_pins, clamp, reset, icmfb, devices, passives):
     for i, (net, block) in enumerate(right):
         y1 = (region[block][1] + region[block][3]) / 2 + PIN_PITCH * (1 - 2 * (i % 2)) / 2
         pins[net] = rect(cell, MET2, width - PIN_LENGTH, y1, width, y1 + PIN_WIDTH)
-    for i, net in enumerate(("vmid", "nbias", "ncas", "pbias", "pcas", "rst")):
-        x0 = column_left + PIN_PITCH * (i + 2)
+    for i, net in enumerate(("knee_ref", "vmid", "nbias", "ncas", "pbias", "pcas", "rst")):
+        x0 = column_left + PIN_PITCH * (i + 1)
         pins[net] = rect(cell, MET2, x0, 0, x0 + PIN_WIDTH, PIN_LENGTH)
     for i, net in ((4, "knee_error"), (5, "knee_gate")):
         x0 = column_left + PIN_PITCH * (i + 2)
@@ -924,7 +924,7 @@ def core(lib, array, array_pins, clamp, reset, icmfb, devices, passives):
     x, y0, _ = spine["vss"]
     path(cell, MET3, [(x, y0 + 0.3), (x, rail_vss[0])], SPINE)
     to_rail(x, rail_vss)
-    for net, level in (("vmid", 12.0), ("pbias", 13.5)):
+    for net, level in (("knee_ref", 12.0), ("pbias", 13.5)):
         x, y0, _ = spine[net]
         px, py = centre(pins[net][1])
         jog(x, y0 + 0.3, level, px, py)
@@ -997,11 +997,13 @@ def core(lib, array, array_pins, clamp, reset, icmfb, devices, passives):
 
     # Bias lines rise from the bottom pins in the gap left of the column on met4, over the rst and
     # vdd spines there rather than the virtual grounds', and vss comes from the array's met4 frame.
-    # vmid leaves the clamp's met3 drop to its pin, below the clamp's own jog.
+    # vmid rises from its pin on met3 and leaves on met2 below the clamp's jogs.
     foot = spine["vss"][1]
     x, _, _ = spine["vmid"]
-    px, _ = centre(pins["vmid"][1])
+    px, py = centre(pins["vmid"][1])
     riser = column_left - 4.9
+    path(cell, MET3, [(px, py), (px, 10.5)], SPINE)
+    via(cell, VIA2, px, py)
     via(cell, VIA2, px, 10.5)
     path(cell, MET2, [(px, 10.5), (riser, 10.5)], SPINE)
     via(cell, VIA2, riser, 10.5)
