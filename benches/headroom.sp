@@ -81,10 +81,10 @@ op
 set devices = ( )
 
 * dac1 sinks and cascodes
-set devices = ( $devices m.x_dac1_0.xms.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices m.x_dac1_0.xmc.msky130_fd_pr__nfet_01v8_lvt )
-set devices = ( $devices m.x_dac1_4.xms.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices m.x_dac1_4.xmc.msky130_fd_pr__nfet_01v8_lvt )
+set devices = ( $devices m.x_dac1.x_unit_0.xms.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices m.x_dac1.x_unit_0.xmc.msky130_fd_pr__nfet_01v8_lvt )
+set devices = ( $devices m.x_dac1.x_unit_4.xms.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices m.x_dac1.x_unit_4.xmc.msky130_fd_pr__nfet_01v8_lvt )
 
 * dac2 sinks and cascodes
 set devices = ( $devices m.x_dac2_0.xms.msky130_fd_pr__nfet_01v8 )
@@ -209,7 +209,7 @@ echo "least_margin_device $least_device"
 * The DAC switches are driven to the rails, so the one that is on runs in triode; its drop
 * comes off the cascode's room and is printed for reference.
 let switch_drop_mv = 0
-set switches = ( m.x_dac1_0.xmp.msky130_fd_pr__nfet_01v8 m.x_dac1_4.xmn.msky130_fd_pr__nfet_01v8 )
+set switches = ( m.x_dac1.x_unit_0.xmp.msky130_fd_pr__nfet_01v8 m.x_dac1.x_unit_4.xmn.msky130_fd_pr__nfet_01v8 )
 set switches = ( $switches m.x_dac2_0.xmp.msky130_fd_pr__nfet_01v8 m.x_dac2_2.xmn.msky130_fd_pr__nfet_01v8 )
 foreach device $switches
   let drop = 1e3*abs(@$device$vds)
