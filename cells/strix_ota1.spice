@@ -62,11 +62,11 @@ XM27 float_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.
 * first-stage cmfb
 * Holds the output gates' common mode at target, which the output cmfb moves.
 XM28 cmfb1_tail_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
-XM29 cmfb1_sense bottom_p cmfb1_tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 0.25 uA, lvt leaves the tail room at 1.62 V; W/L=0.25 lowers gm/ID for the loop margin
-XM30 cmfb1_dump target_gate cmfb1_tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ matched to XM29
+XM29 cmfb1_sense bottom_p cmfb1_tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA, lvt and W/L=0.5 leave XM28 room at 1.62 V with low R; W=2 cost the first-stage loop its margin at ss
+XM30 cmfb1_dump target_gate cmfb1_tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XM29
 XM31 cmfb1_tail_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
-XM32 cmfb1_sense bottom_n cmfb1_tail_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ matched to XM29
-XM33 cmfb1_dump target_gate cmfb1_tail_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ matched to XM29
+XM32 cmfb1_sense bottom_n cmfb1_tail_n vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XM29
+XM33 cmfb1_dump target_gate cmfb1_tail_n vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XM29
 XM34 cmfb1_sense cmfb1_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit diode, 0.5 uA at balance
 XM35 cmfb1_dump cmfb1_dump vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the drain voltage of XM34
 XM16 cmfb1_top cmfb1_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit mirror
