@@ -1,5 +1,7 @@
 """Tests of the behavioural model and its SNDR measurements"""
 
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -309,6 +311,17 @@ def test_model_recovers_as_the_transistors_at_ss_100c(steady):
     recovery, runs = step_recovery(params, *steady)
     print(f"model {recovery} cycles ({runs}), transistors {case['transistor_recovery_cycles']}")
     assert abs(recovery - case["transistor_recovery_cycles"]) <= 2
+
+
+def test_model_recovers_with_the_overload_release_as_the_transistors_at_ss_100c(steady):
+    # the block results of the as-built case with the detectors' VDD/3 threshold at 1.62 V; the
+    # transistors' 17 cycles come from the step bench at ss and 100 C with the detectors (schematic core)
+    params, case = read_parameters(CASES / "model_step_ss_100c.txt")
+    threshold = 2 * (1.62 / 2 - 1.62 / 3) * 1e3 / case["unit1_mv"]
+    released = dataclasses.replace(params, hold2="reset", hold_above=threshold, hold_level=0.0)
+    recovery, runs = step_recovery(released, *steady)
+    print(f"model {recovery} cycles ({runs}) with the overload release, transistors 17")
+    assert abs(recovery - 17) <= 2
 
 
 def test_ideal_loop_without_limits_never_recovers(steady):

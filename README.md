@@ -4,14 +4,18 @@ Strix is a microwatt current-input telemetry front end for a processor die, in S
 
 ```
                  vgp/vgn              v1p/v1n              v2p/v2n
- iin_p/iin_n ──► [ INT1 ]─────────────►[ INT2 ]─────────────►[ COMP + SR ]──► q ──► [ LOGIC ]──► bs
-  (virtual        OTA1, C1 27 pF,       OTA2 Gm-C,             StrongARM,     │       retiming,
-   ground)        XCD 32 pF, ICMFB,     C2 5 pF, limiter       NAND latch     │       reset sync
-     ▲            clamp                   ▲                                   │
-     └────── DAC1, 8 × 0.5 µA ◄───────────┼───────────────────────────────────┤
-                                          └──── DAC2, 4 × 0.17 µA  ◄──────────┘
- BIAS: constant-gm core with start-up, iref mirror, cascode biases, vmid = VDD/2
+ iin_p/iin_n ──► [ INT1 ]──────┬──────►[ INT2 ]─────────────►[ COMP + SR ]──► q ─┐
+  (virtual        OTA1, C1 27 pF,│       OTA2 Gm-C,             StrongARM,        │
+   ground)        XCD 32 pF,     │       C2 5 pF, limiter       NAND latch        ▼
+     ▲            ICMFB, clamp   │         ▲   ▲ rst2                      [ OVERLOAD ]──► q_dac ──► [ LOGIC ]──► bs
+     │                           └─────────┼───┼──────────────────────────► 2 StrongARMs,    │       retiming,
+     │                                     │   └───────────────────────────  v1 past VDD/3   │       reset sync
+     └────── DAC1, 8 × 0.5 µA + reference ◄┼─────────────────────────────────────────────────┤
+                                           └──── DAC2, 4 × 0.17 µA  ◄────────────────────────┘
+ BIAS: constant-gm core with start-up, cascode biases, vmid = VDD/2, knee_ref = VDD/3
 ```
+
+Strix converts while the first state stays within about three units. Past a full-scale step, the clamp holds the first integrator and its virtual grounds; once either output of the first integrator falls below VDD/3, two more comparators reset the second integrator and hold both DACs on the clamp's side until the first state returns, so the loop recovers without the second state's wind-up.
 
 ## Results
 
@@ -74,21 +78,27 @@ Run the tests (unit tests, then `signoff run` on every configuration in `signoff
 make check
 ```
 
-`.ci/run` installs the Python packages, checks that the tools are present, compares the locked limits with `signoff lock` and then runs `make check`. More targets run outside CI. `make plots` writes the datasheet's curves, `make abnormal` runs the clock-stop, reset-pulse and missing-iref benches (doc/abnormal.rst), and `make logic_tb` and `make flow` run the logic's Icarus bench and its OpenROAD flow. `make blocks` runs the block benches that carry no row (bias_op, ota1_hold, ota2_dc, comp_dc, loop_coeff) at tt, ss and ff. `make crossings` runs each block's shortest bench at the corners that the supply and temperature ranges allow beyond the locked three, and writes doc/crossings.rst.
+`.ci/run` installs the Python packages, checks that the tools are present, compares the locked limits with `signoff lock` and then runs `make check`. More targets run outside CI. `make plots` writes the datasheet's curves, `make abnormal` runs the clock-stop, reset-pulse and missing-iref benches (doc/abnormal.rst), and `make logic_tb` and `make flow` run the logic's Icarus bench and its OpenROAD flow. `make blocks` runs the block benches that carry no row (bias_op, ota1_hold, ota2_dc, comp_dc, loop_coeff) at tt, ss and ff. `make crossings` runs each block's shortest bench at the corners that the supply and temperature ranges allow beyond the locked three, and writes doc/crossings.rst. `make tone` runs a −3 dBFS tone through the whole transistor modulator at tt, ss and ff (two to four hours a corner) and writes doc/tone.rst beside the model's figures on the same record. `python3 scripts/recovery_study.py` compares recovery remedies in the model from model runs' parameters.
 
 ## Reference current
 
 iref must come from a source of high output resistance, such as a cascoded mirror. The benches model it as 1 µA with 1 GΩ. The pin sits at 0.80 V at tt (0.86 V at ss, 0.71 V at ff; v_iref of the bias_op bench, schematic, `signoff sim` at each corner), so 20 MΩ would move the full scale by about 4%.
 
-DAC1 copies iref four times into its eight units, and a one-bit DAC turns any noise on its current into gain noise. For a −3 dBFS tone to keep the noise bench's 76 dB, iref may carry at most 0.148 nA rms from 10 Hz to 4 kHz (19 pA/√Hz at 10 Hz for a 1/f spectrum, 2.3 pA/√Hz if white). The 83 dB that an 80 dB peak SNDR needs allows 43 pA rms (5.5 pA/√Hz at 10 Hz, 0.67 pA/√Hz white). These budgets are .noise estimates of the schematic at ff, the worst corner (noise bench).
+DAC1's reference, inside the drawn DAC1, copies iref four times into its eight units, and a one-bit DAC turns any noise on its current into gain noise. For a −3 dBFS tone to keep the noise bench's 76 dB, iref may carry at most 0.148 nA rms from 10 Hz to 4 kHz (19 pA/√Hz at 10 Hz for a 1/f spectrum, 2.3 pA/√Hz if white). The 83 dB that an 80 dB peak SNDR needs allows 43 pA rms (5.5 pA/√Hz at 10 Hz, 0.67 pA/√Hz white). These budgets are .noise estimates of the schematic at ff, the worst corner (noise bench).
 
 ## Layout
 
-The first integrator's core (strix_int1_core) is drawn by `layout/strix_int1.py`, and `make layout` writes it to build/gds/. C1 and XCD share one grid of 48 MIM units inside a ring of dummies. C1's two arrays interleave with a common centroid, and XCD's halves have their plates swapped so that both virtual grounds see the same plate parasitics. OTA1's input pair is common-centroid between the halves of its tail, and its folding sources, output devices and common-mode pairs are interleaved with dummies at the ends of each row. The clamp's units are interleaved about their replica, and the input common-mode loop's sinks and resistors are matched the same way.
+Two blocks are drawn, each by one gdstk script over `layout/kit.py`, the kit's layers, rules and drawing primitives. `make layout` writes both to build/gds/, and `make fingerprint` rewrites the polygon fingerprints that tests/test_layout.py holds the drawings to.
 
-The core is 511 by 336 um, DRC clean in Magic and KLayout and matched by netgen, and signoff extracts it with capacitance only. Both sign-off configurations simulate that extraction, so every row in the results table that involves the first integrator is judged on the extracted core. OTA1's loop-break ports (cmfb1_top with cmfb1_gate, target with target_gate) are labelled where the nets leave OTA1's devices, inside the core, and the level above must join each pair there with a short strap. The picture is written by `python3 layout/strix_int1.py --out build/gds --png doc/strix_int1_layout.png`.
+The first integrator's core (strix_int1_core, `layout/strix_int1.py`) is 511 by 336 µm. C1 and XCD share one grid of 48 MIM units inside a ring of dummies. C1's two arrays interleave with a common centroid, and XCD's halves have their plates swapped so that both virtual grounds see the same plate parasitics. OTA1's input pair is common-centroid between the halves of its tail, and its folding sources, output devices and common-mode pairs are interleaved with dummies at the ends of each row. The clamp's units are interleaved about their replica, and the input common-mode loop's sinks and resistors are matched the same way. OTA1's loop-break ports (cmfb1_top with cmfb1_gate, target with target_gate) are labelled where the nets leave OTA1's devices, inside the core, and the level above must join each pair there with a short strap.
+
+DAC1 (strix_dac1, `layout/strix_dac1.py`) is 77 by 212 µm and holds the eight unit sinks and the reference that mirrors iref into them. The ten sinks (eight units and the reference's two) and their cascodes stand in one row ordered d 0 4 1 5 r r 6 2 7 3 d, so both halves and the reference share a centroid, with dummies at the ends. Each 440 kΩ resistor is cut into four segments, mirrored in pairs about the array's middle. The switches and drivers sit above their units in the same order. The nets of units 0 and 4 are labelled, so that benches can probe them in the extraction.
+
+Both blocks are DRC clean in Magic and KLayout and matched by netgen, and signoff extracts them with capacitance only. Every whole-circuit bench of strix.toml simulates both extractions, with the other blocks as schematics. The second integrator is not drawn yet.
 
 ![strix_int1_core](doc/strix_int1_layout.png)
+
+![strix_dac1](doc/strix_dac1_layout.png)
 
 ## Layout of the project
 
@@ -96,17 +106,19 @@ The core is 511 by 336 um, DRC clean in Magic and KLayout and matched by netgen,
 |---|---|
 | cells/ | one SPICE subcircuit per block, with the reason for each size beside the device |
 | benches/ | ngspice decks, one per figure; benches/lib holds the sense-mirror model, the conversion run, the first integrator's bench set-up and the loop-margin script |
-| layout/ | the gdstk script that draws the first integrator's core |
+| layout/ | the kit module, one gdstk script a drawn block, and the polygon fingerprint writer |
 | rtl/ | strix_logic.sv, synthesised by `make logic` onto sky130_fd_sc_hd and written as SPICE of kit cells |
 | strixlib/ | gm/ID tables, the gate-netlist writer and the bitstream measurements |
 | sizing/ | sizing scripts that read the gm/ID tables (`make tables`) |
 | model/ | the behavioural model of the loop, its SNDR and burst measurements, and the model bench that feeds it from block runs |
 | flow/ | the stock OpenROAD flow's configuration for the logic |
-| scripts/ | logic synthesis, the logic's flow script, the crossing runs and the datasheet's plots |
+| scripts/ | logic synthesis, the logic's flow script, the crossing runs, the model's recovery study, the tone report and the datasheet's plots |
 | signoff/ | the sign-off configurations, the project's copies of the locked limits, and the pending list |
-| doc/ | datasheet, design review, failure log, crossing runs, abnormal conditions |
+| doc/ | datasheet, design review, failure log, crossing runs, abnormal conditions, tone record |
 | tests/ | unit tests of the project's own measurements, and the planted faults |
 
 ## Signoff
 
-`signoff/strix.toml` includes `signoff/strix.limits.toml`, the locked limits, and lists the leaf blocks, the drawn first-integrator core with its layout, the benches and the kit's standard-cell SPICE for the logic. It adds its own rows: the step at 100 C with high capacitance, the noise-limited SNR, the headroom of the converting core, the clamp's knee loop and the second integrator's limiter. `signoff/strix_int1.toml` (kind analog) includes `signoff/strix_int1.limits.toml` and judges the drawn core with DRC, LVS, extraction, the clamp loop and OTA1's gain. Four faults are planted: the knee reference's inputs exchanged in the drawing (strix.toml, caught by knee_pm), OTA2's degeneration resistor drawn too wide (strix.toml, caught by sndr_peak through the model), the bitstream retimed on the rising edge (strix.toml, caught by logic_bench) and the vias of OTA1's inputs left out (strix_int1.toml, caught by lvs). Every row that is not met, and every part of the design that is not built yet, stands on `signoff/pending` with its best figure and its reason. `make check` prints that list before the verdicts.
+`signoff/strix.toml` includes `signoff/strix.limits.toml`, the locked limits, and lists the leaf blocks, the two drawn blocks with their layouts, the benches and the kit's standard-cell SPICE for the logic. It adds its own rows: the clamp's leak at 0 and 100 C, the step at 100 C with high capacitance, recovery over five mismatch samples, the noise-limited SNR, the headroom of the converting core, the clamp's knee loop and the second integrator's limiter. `signoff/strix_int1.toml` (kind analog) includes `signoff/strix_int1.limits.toml` and judges the drawn first-integrator core with DRC, LVS, extraction, the clamp loop and OTA1's gain. `signoff/strix_dac1.toml` (kind analog) judges the drawn DAC1 with DRC, LVS, extraction and its full scale and two levels from a DC bench.
+
+Five faults are planted, each a patch applied to a copy: the knee reference's inputs exchanged in the drawing (strix.toml, caught by knee_pm), OTA2's degeneration resistor drawn too wide (strix.toml, caught by sndr_peak through the model), the bitstream retimed on the rising edge (strix.toml, caught by logic_bench), the vias of OTA1's inputs left out (strix_int1.toml, caught by lvs) and a DAC1 dummy drawn onto a unit's tail (strix_dac1.toml, caught by lvs). Every row that is not met, and every part of the design that is not built yet, stands on `signoff/pending` with its best figure and its reason. `make check` prints that list before the verdicts, and runs the drawn blocks' configurations beside the whole modulator's.
