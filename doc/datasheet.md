@@ -121,9 +121,9 @@ model/strix_model.py is the loop in the leaky-integrator form of the anti-windup
 | loop_coeff | k1, k2, k3, the units of both states, the DAC edges' delays in each direction, DAC1's two levels |
 | ota1_ac | OTA1's DC gain |
 | ota2_dc | OTA2's whole current against the first state |
-| clamp_curve | the clamp's injection against the first state |
+| clamp_curve | the clamp's injection against the first state, and the overload detectors' threshold, twice knee_ref's drop below vmid |
 | limiter_curve | the second integrator's limiter against the second state |
-| comp_dc | the comparator's offset and hysteresis |
+| comp_dc | the comparator's offset, hysteresis and decision delay at 10, 1 and 0.1 mV of overdrive |
 | noise | the additive floor and DAC1's noise in 10 to 400 Hz and 400 Hz to 4 kHz, from which their white and 1/f parts are solved |
 | density | the transistors' ones density at a quarter of full scale, for the agreement figure |
 
@@ -145,10 +145,11 @@ doc/abnormal.rst describes each case and its run (clock_stop, reset_pulse and ir
 
 The saturation-control paper (1.2 V, 90 nm) puts its clamp on a single-stage folded-cascode integrator with continuous-time common-mode feedback. Strix keeps the clamp's structure, two source-driven devices on each integrator output that hold both inputs at common mode, and changes the rest as follows.
 
-- **Supply.** The kit's 1.8 V devices run from 1.62 to 1.98 V, and every level follows vmid = VDD/2 from a diode divider. The clamp's knee comes from a replica held to vmid by its own error amplifier, so it follows the supply and the threshold voltage.
+- **Supply.** The kit's 1.8 V devices run from 1.62 to 1.98 V, and every level follows vmid = VDD/2 from a diode divider. The clamp's knee comes from a replica whose source sits below knee_ref = VDD/3 (a second diode divider) by a short PTAT drop, held there by its own error amplifier, so it follows the supply and the threshold voltage. The supply-ratiometric part keeps the knee beyond the swing limit when cold, and the PTAT part adds the decades that the clamp's U_T·ln 10 slope needs when hot, so the injection at the limit stays below 1 nA from 0 to 100 C.
 - **Clamp threshold against the rail.** The linear swing limit is ±0.25 V a side about vmid, and C1 is 27 pF so that three units of the first state fit inside it at the low-capacitance corner. The clamp's current moves a decade per U_T·ln 10 (74 mV at 100 C), and four decades between the limit and full clamp must still leave the output 0.15 V from the rail at 1.62 V. A class-AB output stage gives that room.
 - **OTA topology.** A load step to three times full scale puts 8 µA on each side of the integrator before the clamp moves. A single-stage OTA would need about 60 µA to hold it within 18 mV, so OTA1 has two stages, a folded-cascode first stage and a class-AB output stage, Miller compensated, and the clamp sits on the output stage. The clamp mirror is 1:8 rather than 1:1, so that its injection costs the OTA about half of itself. The clamp loop keeps 74.6° at its worst corner without a compensation network of its own, against the paper's about 70°.
 - **Cascode headroom.** OTA1's lvt output PMOS loses about 170 mV of VSG from tt to ff at 100 C, which left no room for PMOS cascodes above the folding sources, so they are left out and OTA1's gain rests on its two stages (68.7 dB at worst, extracted).
+- **Overload release.** The paper's integrator stands alone. Here a second integrator follows it and winds up while the first is clamped, which held recovery after a step above 20 cycles at ss and 100 C. Two extra StrongARM comparators, clocked with the main one, compare each output of the first integrator with knee_ref. While either is set, the second integrator is held in reset and both DACs take the bit of the clamp's side, so the loop resumes from a second state near zero when the first state returns.
 - **Device choices.** The input pairs of both OTAs are nfet_01v8_lvt, to keep the second OTA's sources clear of its tail sinks at ss. DAC1's unit sinks and its reference each sink through 440 kΩ of res_high_po under a 48 µm² device, because a one-bit DAC turns its current's 1/f noise into gain noise. The capacitors are cap_mim_m3_1, and every multi-finger kit device carries mult so that its mismatch is the array's.
 
 ## Planted faults
@@ -158,4 +159,5 @@ The saturation-control paper (1.2 V, 90 nm) puts its clamp on a single-stage fol
 | knee_inputs_swapped | the knee amplifier's inputs exchanged in the drawn core | knee_pm |
 | ota2_resistor_wide | OTA2's degeneration resistor drawn 1 µm wide, Gm2 about 2.6 times too large (k3 0.57) | sndr_peak, through the model (58.35 dB at tt, `signoff sim` on a patched copy) |
 | input_vias_missing | the vias of OTA1's inputs left out of the layout | lvs (strix_int1.toml) |
+| dac1_dummy_on_tail | a DAC1 dummy sink's drain drawn onto unit 0's tail | lvs (strix_dac1.toml) |
 | retime_on_rising_edge | bs clocked on the rising edge | logic_bench |
