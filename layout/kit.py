@@ -508,6 +508,19 @@ def substrate_tie(cell, x, y):
 # output
 
 
+def start():
+    """Command line, output folder and library of a block script."""
+    import argparse
+
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--png")
+    args = parser.parse_args()
+    folder = pathlib.Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    return args, folder, gdstk.Library(unit=1e-6, precision=1e-9)
+
+
 def write(cell, folder):
     path = folder / f"{cell.name}.gds"
     out = gdstk.Library(unit=1e-6, precision=1e-9)

@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
 # Strix first DAC layout
 
-import argparse
-import pathlib
-
 import gdstk
 
-from kit import (MET1, MET2, MET3, VIA1, VIA2, BOUNDARY, RES_PAD, SPINE, SPINE_PITCH, TRACK,
+from kit import (start, MET1, MET2, MET3, VIA1, VIA2, BOUNDARY, RES_PAD, SPINE, SPINE_PITCH, TRACK,
                  band, label, path, rect, resistor, resistor_array, snap, via, via_stack, write, picture)
 
 # Units 0 to 3 form the first half and 4 to 7 the second. Across the sink and cascode rows
@@ -229,13 +226,7 @@ def dac1(lib):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/gds")
-    parser.add_argument("--png")
-    args = parser.parse_args()
-    folder = pathlib.Path(args.out)
-    folder.mkdir(parents=True, exist_ok=True)
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    args, folder, lib = start()
 
     print("layout: DAC1")
     gds = write(dac1(lib), folder)

@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
 # Strix first integrator layout
 
-import argparse
-import pathlib
-
 import gdstk
 
-from kit import (MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, BOUNDARY, VIA2_SIZE, VIA2_PITCH, VIA3_SIZE,
+from kit import (start, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, BOUNDARY, VIA2_SIZE, VIA2_PITCH, VIA3_SIZE,
                  VIA3_PITCH, RES_PAD, PLATE_OVER_CAPM, TOP_INSET, FINGER, VIA2_OVER, VIA3_OVER, snap, rect,
                  grow, bounds, ring, cuts, label, resistor, resistor_chain, mim, TRACK, TRACK_PITCH, SPINE,
                  SPINE_PITCH, via_stack, path, via, band, resistor_array, place_turned, substrate_tie, write,
@@ -1130,13 +1127,7 @@ def core(lib, array, array_pins, clamp, reset, icmfb, devices, passives):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/gds")
-    parser.add_argument("--png")
-    args = parser.parse_args()
-    folder = pathlib.Path(args.out)
-    folder.mkdir(parents=True, exist_ok=True)
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    args, folder, lib = start()
 
     print("layout: capacitor array")
     array, array_pins = capacitor_array(lib)
