@@ -362,19 +362,23 @@ schematics.
 Risks found while fixing
 ------------------------
 
-These are not findings of the review, and no row holds them yet. Each stands
-on ``signoff/pending``.
+These are not findings of a review, and none of them fails a row. They are
+the places where a margin is smallest.
 
-- clamp_leak's five locked samples give 1.06 nA at ff, but twenty samples
-  reach 2.46 nA (sample 6, schematic), so the row passes with little yield
-  margin. Most of the spread is the bias core's mismatch, which the knee drop
-  multiplies by about seven.
-- Step recovery over mismatch samples at tt reaches 29 cycles (schematic,
-  scratch runs of the step bench), although the nominal run gives 17. The
-  locked mismatch row holds the step's hold only.
+- The error amplifier of the clamp's knee, inside the drawn core, now sets
+  most of the knee's spread over samples (9.5 mV at ss and 0 C, twenty
+  samples, schematic). Twenty samples at ss and 0 C reach 1.74 nA against
+  the 2 nA of the leak rows.
+- The overload detectors' threshold is knee_ref, VDD/3, so it moves with the
+  supply: 3.7 units of the first state at 1.62 V and 4.5 at 1.98 V, against
+  2.97 units at 0.95 of full scale in the model. An input held near full
+  scale at the low supply and the high-capacitance corner would come closest.
 - OTA2's sense followers have their bodies on their sources, so the nmos
   followers need a deep n-well when the second integrator is drawn.
 - OTA1's loop-break ports (cmfb1_top, cmfb1_gate, target, target_gate) are
   labelled inside the core, where the nets leave OTA1's devices, because a
   route to the core's edge loaded both common-mode loops with some 50 fF a
   net. The level above must join each pair there with a short strap.
+- cmfb1_pm keeps 47.7 degrees at the crossing of slow transistors with low R
+  and C at 1.62 V and 0 C (extracted, after the CMFB pairs were widened for
+  headroom), 2.7 degrees above its limit.
