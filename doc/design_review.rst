@@ -337,7 +337,13 @@ its Magic extraction.
        below anything the noiseless model gave on the same record.
      - sndr_peak judged on a model that may be optimistic
      - benches/tone.sp runs the record (4,096 cycles after 64), and the model
-       runs the same record from eight starts. doc/tone.rst gives both.
+       runs the same record from eight starts. doc/tone.rst gives both: 78.5,
+       70.3 and 85.2 dB on transistors at tt, ss and ff, against 82.3 to 88.6,
+       76.9 to 86.7 and 82.1 to 90.1 dB in the model. The transistors' spectra
+       carry a second harmonic, -84 dBc at tt and -74 dBc at ss (Hann window,
+       bins 13 to 15), that the model cannot make: its only even-order terms
+       are DAC1's two levels and the two edge delays. The source of the
+       even-order error is not traced, and the row stays open.
      - ``make tone`` and ``scripts/tone_report.py``, outside CI
    * - G8
      - CI took 63 minutes.
