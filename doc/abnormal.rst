@@ -162,47 +162,53 @@ into the open pin.
      - iref open
      - after iref arrives
    * - iref pin voltage (mean)
-     - 0.015 mV
-     - 801 mV
+     - 24.2 mV
+     - 802.7 mV
    * - nbias of the constant-gm core (mean)
      - 646.4 mV
      - 646.4 mV
    * - supply current (mean)
-     - 42.5 uA
-     - 41.1 uA
+     - 45.4 uA
+     - 44.8 uA
    * - ones density of bs
      - 1.0 (35 of 35 cycles)
      - 
    * - largest abs(v1p - v1n)
-     - 933 mV
+     - 1065 mV
      - 
    * - hold_mv
-     - 1.35 mV
-     - 5.54 mV
+     - 1.46 mV
+     - 5.67 mV
    * - input common mode from VDD/2
-     - 28.5 mV
-     - 31.1 mV
+     - 31.2 mV
+     - 29.0 mV
    * - vmid from VDD/2
-     - 2.4 mV
-     - 1.9 mV
+     - 2.9 mV
+     - 2.1 mV
    * - stuck cycles after arrival
      - 
      - 17
    * - recovery cycles after arrival
      - 
-     - 24
+     - 17
+
+These figures come from ``signoff sim signoff/strix.toml iref_absent --corner
+tt --samples 0`` on the design with the overload detectors, with the first
+integrator's core and DAC1 extracted. While iref is open the first state runs
+past VDD/3, so the detectors hold the second integrator in reset and the bit
+at 1. When iref arrives the loop therefore resumes from a second state near
+zero, and recovery fell from 24 cycles (before the detectors) to 17.
 
 The open figures are over cycles 6 to 40. The after figures are the mean over
 the last 64 cycles, or the largest value from the arrival to the end of the
 run. At tt the open pin is a safe state. The inputs stay at their common mode
-within 28.5 mV (20 mV above their normal level), the differential input within
-1.4 mV, and the supply current rises by only 1.4 uA. The iref pin reaches 90%
-of its final 801 mV 1.2 us after the source turns on.
+within 31.2 mV, the differential input within 1.5 mV, and the supply current
+rises by only 0.6 uA.
 
 bs gives no sign that the reference is missing. At +2 uA it reads as a
 positive input beyond full scale. Only +2 uA was run. A negative input is
 expected to read as all zeros. Bring iref up before you release rst_n, or discard the
-first 24 bits after it arrives. Holding rst_n low until iref has settled was
+first 17 bits after it arrives. Holding rst_n low until iref has settled was
 not run together with a missing reference.
 
 Open items

@@ -19,37 +19,32 @@ Strix converts while the first state stays within about three units. Past a full
 
 ## Results
 
-Figures are the worst over the locked corners (tt; ss at 1.62 V and 0 C with high R and C; ff at 1.98 V and 100 C with low R and C) and the locked mismatch samples. They come from the `signoff run` of both configurations inside `.ci/run` on a clean clone of commit b342d83, which took 31 minutes on 8 cores. doc/datasheet.md gives every row with its corner and netlist. Every bench simulates the extracted first-integrator core (C only) with the other blocks as schematics, except clamp_leak, whose bench holds two clamp cells alone as schematics. signoff words each verdict of strix.toml as "on the schematic", although its decks carry the extraction (each run's cells.spice begins "strix_int1_core, extracted by Magic").
+Figures are the worst over the locked corners (tt; ss at 1.62 V and 0 C with high R and C; ff at 1.98 V and 100 C with low R and C) and the locked mismatch samples. Every whole-circuit bench simulates the extracted first-integrator core and the extracted DAC1 (capacitance only), with the other blocks as schematics; signoff words each verdict of strix.toml as "on the schematic", although its decks carry both extractions. clamp_leak holds two clamp cells alone as schematics. The runs behind each figure:
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| density_quarter, ones-density error at 1/4 FS | ≤ 0.02 | 0 | every corner | met |
-| density_quarter_mismatch | ≤ 0.02 | 0 | tt, 5 samples | met |
-| transfer, density error at −3 to +3 µA | ≤ 0.02 | 0 | tt | met |
-| step_hold, virtual-ground excursion in a 3 × FS step | ≤ 20 mV | 13.66 mV | tt | met |
-| step_hold_mismatch | ≤ 20 mV | 17.65 mV | tt sample 1 | met |
-| step_recovery | ≤ 20 cycles | 18 | ss, ff | met |
-| step_recovery_hot_high_cap (project row) | ≤ 20 cycles | 24 | ss, 100 C | missed, pending |
-| supply_current | ≤ 60 µA | 41.2 µA | tt | met |
-| clamp_leak | ≤ 2 nA | 1.06 nA | ff sample 1 (schematic clamp) | met |
-| clamp_pm (both configurations) | ≥ 55° | 74.6° | ss | met |
-| ota1_gain (both configurations) | ≥ 55 dB | 68.7 dB | ff | met |
-| int1_pm | ≥ 45° | 59.7° | ss | met |
-| cmfb1_pm | ≥ 45° | 53.0° | ss | met |
-| icmfb_pm | ≥ 45° | 51.7° | ff | met |
-| cmfb2_pm | ≥ 45° | 80.5° | ff | met |
-| startup | ≤ 100 µs | 6.3 µs | ss | met |
-| noise_snr, .noise estimate (project row) | ≥ 76 dB | 84.9 dB | ff | met, and the 83 dB stretch |
-| headroom (project row) | ≥ 50 mV | 74.7 mV | ss | met |
-| knee_pm (project row) | ≥ 45° | 68.6° | ff | met |
-| limiter_leak at 0.875 FS (project row) | ≤ 2 nA | 0.77 nA | ff | met |
-| sndr_peak (model) | ≥ 70 dB | 80.02 dB | tt | met, and the 80 dB stretch |
-| burst_loss (model) | ≤ 3 dB | 0.54 dB | ff | met |
-| model_agreement, model against transistors on density (stretch) | ≤ 0.01 | 0 | every corner | met |
-| logic_bench, logic_reset (Icarus) | 0 failures, 0 unknown | 0, 0 | RTL and gate level | met |
-| flow_slow_slack, flow_fast_slack, flow_violations (stock OpenROAD flow) | ≥ 0 ns, ≥ 0 ns, 0 | 1.515 ns, 0.441 ns, 0 | slow and fast Liberty | met |
+- **CI**: the `signoff run` of strix.toml inside `.ci/run` on a clean clone of commit fafd23f (the design as committed here; later commits change documents only).
+- **sim**: `signoff sim signoff/strix.toml BENCH` on the same design, one bench at the corners named.
+- **int1**, **dac1**: `signoff run` of signoff/strix_int1.toml and signoff/strix_dac1.toml in that CI run, both SIGNOFF PASS.
 
-strix_int1.toml passes DRC (Magic and KLayout), LVS (netgen) and extraction of the core, catches its planted layout fault and ends SIGNOFF PASS. strix.toml ends SIGNOFF OPEN, with every failure on `signoff/pending`.
+| row | limit | worst | where | run | status |
+|---|---|---|---|---|---|
+| clamp_leak, injection as I_d at the linear swing limit | ≤ 2 nA | 0.256 nA | ff, 100 C, sample 2 of 5 | CI | met |
+| clamp_leak_temp (project row) | ≤ 2 nA | 0.866 nA | ss, 0 C | sim, schematic clamp cells | met |
+| clamp_pm (both configurations) | ≥ 55° (stretch 65°) | 72.3° | ss | CI, int1 | met |
+| ota1_gain (both configurations) | ≥ 55 dB | 68.6 dB | ff | CI, int1 | met |
+| density_quarter, ones-density error at 1/4 FS | ≤ 0.02 | 0 | every corner | CI | met |
+| density_quarter_mismatch | ≤ 0.02 | 0 | tt, 5 samples | CI | met |
+| supply_current | ≤ 60 µA | 44.97 µA | tt | CI | met |
+| step_hold, both polarities and landings | ≤ 20 mV | 14.54 mV | tt sample 1 | CI | met |
+| step_recovery | ≤ 20 cycles | 18 | tt, ss | CI | met |
+| step_recovery_hot_high_cap (project row) | ≤ 20 cycles | 17 | ss, 100 C | sim, schematic core | met |
+| step_recovery_mismatch (project row) | ≤ 20 cycles | 21 | tt sample 2 of 5 | CI | missed, pending |
+| int1_pm, cmfb1_pm, icmfb_pm | ≥ 45° | 59.8°, 54.4°, 51.3° | ss, ss, ff | sim | met |
+| knee_pm (project row) | ≥ 45° | 77.0° | ss | sim | met |
+| headroom (project row) | ≥ 50 mV | 86.7 mV | ss | sim | met |
+| noise_snr, .noise estimate (project row) | ≥ 76 dB (stretch 83 dB) | 84.41 dB | ff | sim | met |
+| dac1_full_scale, dac1_levels (DAC1's own rows) | ±3 %, ±0.5 % | 0.0083 %, 8.5e-5 % | ff, ss | dac1 | met |
+
+strix_int1.toml and strix_dac1.toml pass DRC (Magic and KLayout), LVS (netgen) and extraction, catch their planted layout faults and end SIGNOFF PASS. strix.toml ends SIGNOFF OPEN, with every failure on `signoff/pending`. The model's rows (sndr_peak, burst_loss, model_agreement), the remaining loop and limiter rows and the logic's rows are printed by the same run and listed with their corners in doc/datasheet.md.
 
 ## Ports
 
