@@ -45,42 +45,42 @@ The input currents flow straight into the first integrator's virtual grounds, a 
 
 ## Results
 
-Each row gives the specification's limit, the worst figure over the locked corners and samples, where it occurs, and the netlist behind it. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 100 C, low R and C). "Extracted" means the Magic extraction of the first integrator's core (capacitance only) with every other block as a schematic. Every figure comes from the `signoff run` of both configurations inside `.ci/run` on a clean clone of commit b342d83, which took 31 minutes on 8 cores and ended SIGNOFF OPEN for strix.toml, with only step_recovery_hot_high_cap failing, and SIGNOFF PASS for strix_int1.toml. The circuit figures are the same, digit for digit, as those of the earlier clean-clone run of commit 6706acb. signoff words every verdict of strix.toml as "on the schematic", although its runs simulate the extracted core.
+Each row gives the specification's limit, the worst figure over the locked corners and samples, where it occurs, and the run behind it. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 100 C, low R and C). "Extracted" means the Magic extractions of the first integrator's core and of DAC1 (capacitance only) with every other block as a schematic. The runs:
 
-| row | limit | worst | where | from |
+- **CI**: the `signoff run` of strix.toml inside `.ci/run` on a clean clone of commit fafd23f. Later commits change documents only.
+- **sim**: `signoff sim signoff/strix.toml BENCH` on the same design, at the corners named.
+- **int1**, **dac1**: the `signoff run` of strix_int1.toml and strix_dac1.toml in that CI run, both SIGNOFF PASS.
+- **before**: a row whose bench was not rerun on this design keeps the figure of the clean-clone run of commit b342d83, before the clamp's new knee, the overload release and the drawn DAC1, and says so.
+
+signoff words every verdict of strix.toml as "on the schematic", although its runs simulate the extractions.
+
+| row | limit | worst | where | run |
 |---|---|---|---|---|
-| clamp_leak, clamp current at the linear swing limit | ≤ 2 nA | 1.06 nA | ff, 100 C, sample 1 of 5 | schematic clamp cell |
-| clamp_pm, clamp loop phase margin | ≥ 55° (stretch 65°) | 74.6° | ss | extracted |
-| ota1_gain, first OTA DC gain | ≥ 55 dB | 68.7 dB | ff | extracted |
-| density_quarter, ones-density error at 1/4 FS | ≤ 0.02 | 0 | every corner | extracted |
-| density_quarter_mismatch | ≤ 0.02 | 0 | tt, 5 samples | extracted |
-| step_hold, virtual-ground excursion in a 3 × FS step | ≤ 20 mV | 13.66 mV | tt | extracted |
-| step_hold_mismatch | ≤ 20 mV | 17.65 mV | tt, sample 1 of 3 | extracted |
-| step_recovery, cycles to correct density after the step | ≤ 20 | 18 | ss, ff | extracted |
-| sndr_peak, peak SNDR in 4 kHz | ≥ 70 dB (stretch 80 dB) | 80.02 dB at −3.5 dBFS | tt | model |
-| burst_loss, −6 dBFS tone with 20 µs bursts at 3 × FS | ≤ 3 dB | 0.54 dB | ff | model |
-| model_agreement, density against the transistors (stretch) | ≤ 0.01 | 0 | every corner | model and extracted |
-| supply_current | ≤ 60 µA | 41.2 µA | tt | extracted |
-| transfer, density error at −3, −1, 0, 2, 3 µA | ≤ 0.02 | 0 | tt | extracted |
-| int1_pm | ≥ 45° | 59.7° | ss | extracted |
-| cmfb1_pm | ≥ 45° | 53.0° | ss | extracted |
-| icmfb_pm | ≥ 45° | 51.7° | ff | extracted |
-| cmfb2_pm | ≥ 45° | 80.5° | ff | extracted |
-| startup, from a 10 µs supply ramp | ≤ 100 µs | 6.3 µs | ss | extracted |
-| logic_bench, failed checks | 0 | 0 | Icarus, RTL and gate level | logic |
-| logic_reset, unknown outputs after reset | 0 | 0 | Icarus, RTL and gate level | logic |
-| flow_slow_slack, worst setup and hold | ≥ 0 ns | 1.515 ns | ss, 1.60 V, −40 C Liberty | routed logic |
-| flow_fast_slack | ≥ 0 ns | 0.441 ns | ff, 1.95 V, −40 C Liberty | routed logic |
-| flow_violations, routing DRC and antenna | 0 | 0 | | routed logic |
-| noise_snr, −3 dBFS tone against the noise (project row, .noise estimate) | ≥ 76 dB (stretch 83 dB) | 84.9 dB | ff | extracted |
-| headroom, least vds − vdsat (project row) | ≥ 50 mV | 74.7 mV | ss | extracted |
-| knee_pm, the clamp's knee loop (project row) | ≥ 45° | 68.6° | ff | extracted |
-| limiter_leak at 0.875 FS (project row) | ≤ 2 nA | 0.77 nA | ff | extracted |
-| step_recovery_hot_high_cap, the step at ss and 100 C (project row) | ≤ 20 | 24 | ss, 100 C | extracted, **not met** |
+| clamp_leak, injection as I_d at the linear swing limit | ≤ 2 nA | 0.256 nA | ff, 100 C, sample 2 of 5 | CI, schematic clamp cells |
+| clamp_leak_temp, the same at 0 and 100 C (project row) | ≤ 2 nA | 0.866 nA | ss, 0 C | sim, schematic clamp cells |
+| clamp_pm, clamp loop phase margin, worse side | ≥ 55° (stretch 65°) | 72.3° | ss | CI and int1, extracted |
+| ota1_gain, first OTA DC gain | ≥ 55 dB | 68.6 dB | ff | CI and int1, extracted |
+| density_quarter, ones-density error at 1/4 FS | ≤ 0.02 | 0 | every corner | CI, extracted |
+| density_quarter_mismatch | ≤ 0.02 | 0 | tt, 5 samples | CI, extracted |
+| supply_current | ≤ 60 µA | 44.97 µA | tt | CI, extracted |
+| step_hold, both polarities, each in a 0-bit and a 1-bit cycle | ≤ 20 mV | 14.54 mV | tt sample 1 | CI, extracted |
+| step_recovery | ≤ 20 | 18 | tt, ss | CI, extracted |
+| step_recovery_hot_high_cap (project row) | ≤ 20 | 17 | ss, 100 C | sim, schematic core |
+| step_recovery_mismatch (project row) | ≤ 20 | 21 | tt sample 2 of 5 | CI, extracted, **not met** |
+| int1_pm | ≥ 45° | 59.8° | ss | sim, extracted |
+| cmfb1_pm | ≥ 45° | 54.6° | ss | CI, extracted |
+| icmfb_pm | ≥ 45° | 51.3° | ff | CI, extracted |
+| cmfb2_pm | ≥ 45° | 82.9° | tt and ss run | CI, extracted |
+| knee_pm (project row) | ≥ 45° | 77.0° | ss | sim, extracted |
+| headroom, least vds − vdsat (project row) | ≥ 50 mV | 86.7 mV | ss | sim, extracted |
+| noise_snr, −3 dBFS tone against the noise (project row, .noise estimate) | ≥ 76 dB (stretch 83 dB) | 84.41 dB | ff | sim, extracted |
+| dac1_full_scale, DAC1 against 4·iref (DAC1's own row) | ±3 % | +0.0083 % | ff | dac1, extracted |
+| dac1_levels, difference of DAC1's two levels | ±0.5 % | 8.5e-5 % | ss | dac1, extracted |
+| sndr_peak, peak SNDR in 4 kHz | ≥ 70 dB (stretch 80 dB) | 78.47 dB | ss | model bench at ss with the comparator's delay curve, before the overload release (sim) |
+| burst_loss, −6 dBFS tone with 20 µs bursts at 3 × FS | ≤ 3 dB | 0.46 dB | tt | model, recomputed from the tt model run's block results, before the overload release |
+| transfer, startup, limiter_leak, logic_bench, logic_reset, flow rows | as locked | 0, 6.3 µs, 0.77 nA, 0, 0, met | | before |
 
-The first integrator's own configuration, signoff/strix_int1.toml, passes DRC in Magic and KLayout, LVS in netgen and extraction, and holds clamp_pm and ota1_gain on the extracted core at the same three corners.
-
-The model's peak SNDR is 80.02, 81.21 and 80.15 dB at tt, ss and ff, and its burst loss −0.34, −0.26 and 0.54 dB. A negative loss means that the measured words of the run with bursts happened to carry less error than those of the quiet run. The two runs share one noise sequence, but their quantization error differs after the first burst, by a few tenths of a dB.
+The model's peak SNDR with the comparator's delay applied against the second state's overdrive is 80.04, 78.47 and 80.17 dB at tt, ss and ff, so the 80 dB stretch is missed at ss. A −3 dBFS tone through the transistor modulator over 4,096 cycles gives 78.5, 70.3 and 85.2 dB at tt, ss and ff (doc/tone.rst). At tt and ss this lies below everything the noiseless model gives on the same record, and the transistors carry a second harmonic that the model lacks.
 
 ### Not met
 
