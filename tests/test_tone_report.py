@@ -34,8 +34,22 @@ def test_ideal_loop_spread_and_a_doubled_k2():
     assert tone_spread(Parameters(k2=2.0))[2] < low - 8
 
 
-def run_report(tmp_path, tone=FAKE / "tone", model=FAKE / "model"):
+TONE_SNDR = {"tt": 81.3, "ss": 77.3, "ff": 79.9}
+
+
+def write_tone_runs(folder):
+    """Tone run folders whose post logs hold only what the bench's post script prints."""
+    for corner, sndr in TONE_SNDR.items():
+        (folder / corner).mkdir(parents=True)
+        (folder / corner / "post.log").write_text(
+            f"sndr_db = {sndr}\ndensity = 0.5\nv1_peak_mv = 250.0\nv2_peak_mv = 300.0\n")
+    return folder
+
+
+def run_report(tmp_path, tone=None, model=FAKE / "model"):
     out = tmp_path / "tone.rst"
+    if tone is None:
+        tone = write_tone_runs(tmp_path / "tone")
     return tone_report.main([str(tone), str(model), "--out", str(out)]), out
 
 
@@ -52,8 +66,7 @@ def test_report_of_the_fake_runs(tmp_path):
 
 @pytest.mark.parametrize("post", [None, "density = 0.5\n", "sndr_db = many\n"])
 def test_missing_or_garbled_tone_figure_fails(tmp_path, post):
-    tone = tmp_path / "tone"
-    shutil.copytree(FAKE / "tone", tone)
+    tone = write_tone_runs(tmp_path / "tone")
     if post is None:
         (tone / "ss" / "post.log").unlink()
     else:
