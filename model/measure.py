@@ -53,6 +53,19 @@ def power_spectrum(stream, least=64):
     return spectrum
 
 
+def band_sndr_db(spectrum, tone_bin, band_bin, dc_bins, tone_bins):
+    """Tone bins' power over the rest of the band's, DC set aside; set-aside bins count at the band's mean."""
+    tone = slice(tone_bin - tone_bins, tone_bin + tone_bins + 1)
+    signal = np.sum(spectrum[tone])
+    counted = np.ones(band_bin + 1, dtype=bool)
+    counted[:dc_bins] = False
+    counted[tone] = False
+    noise = np.sum(spectrum[:band_bin + 1][counted]) * (band_bin + 1 - dc_bins) / np.count_nonzero(counted)
+    if signal <= 0 or noise <= 0:
+        raise MeasureError("no tone or no noise in the band")
+    return 10 * np.log10(signal / noise)
+
+
 def sndr_db(stream, tone_bin, band_hz=BAND_HZ, clock_hz=CLOCK_HZ):
     """Tone power over the rest of the band's power, with the bins around the tone and DC set aside.
 
@@ -63,15 +76,7 @@ def sndr_db(stream, tone_bin, band_hz=BAND_HZ, clock_hz=CLOCK_HZ):
     band_bin = int(band_hz * len(stream) / clock_hz)
     if not DC_BINS + TONE_BINS < tone_bin < band_bin - TONE_BINS:
         raise MeasureError(f"tone bin {tone_bin} is not inside the band (bins {DC_BINS} to {band_bin})")
-    tone = slice(tone_bin - TONE_BINS, tone_bin + TONE_BINS + 1)
-    signal = np.sum(spectrum[tone])
-    counted = np.ones(band_bin + 1, dtype=bool)
-    counted[:DC_BINS] = False
-    counted[tone] = False
-    noise = np.sum(spectrum[:band_bin + 1][counted]) * (band_bin + 1 - DC_BINS) / np.count_nonzero(counted)
-    if signal <= 0 or noise <= 0:
-        raise MeasureError("no tone or no noise in the band")
-    return 10 * np.log10(signal / noise)
+    return band_sndr_db(spectrum, tone_bin, band_bin, DC_BINS, TONE_BINS)
 
 
 RECORD_TONE_BINS = 1   # Hann main lobe of a coherent tone, each side
@@ -94,15 +99,7 @@ def record_sndr_db(stream, tone_bin, band_hz=BAND_HZ, clock_hz=CLOCK_HZ):
     band_bin = int(band_hz * len(stream) / clock_hz)
     if not RECORD_DC_BINS + RECORD_TONE_BINS <= tone_bin <= band_bin - RECORD_TONE_BINS - 1:
         raise MeasureError(f"tone bin {tone_bin} is not inside the band (bins {RECORD_DC_BINS} to {band_bin})")
-    tone = slice(tone_bin - RECORD_TONE_BINS, tone_bin + RECORD_TONE_BINS + 1)
-    signal = np.sum(spectrum[tone])
-    counted = np.ones(band_bin + 1, dtype=bool)
-    counted[:RECORD_DC_BINS] = False
-    counted[tone] = False
-    noise = np.sum(spectrum[:band_bin + 1][counted]) * (band_bin + 1 - RECORD_DC_BINS) / np.count_nonzero(counted)
-    if signal <= 0 or noise <= 0:
-        raise MeasureError("no tone or no noise in the band")
-    return 10 * np.log10(signal / noise)
+    return band_sndr_db(spectrum, tone_bin, band_bin, RECORD_DC_BINS, RECORD_TONE_BINS)
 
 
 def tone(cycles, tone_bin, amplitude, delay=0.0):
