@@ -51,28 +51,35 @@ was stopped.
      - recovery cycles
    * - low
      - 1
-     - -916 mV
-     - 6.45 mV
-     - 11.0 mV
-     - 8
-     - 25
+     - -1060 mV
+     - 6.67 mV
+     - 20.1 mV
+     - 6
+     - 4
    * - low
      - 0
-     - 990 mV
-     - 5.88 mV
-     - 12.1 mV
+     - 1125 mV
+     - 5.82 mV
+     - 19.5 mV
      - 17
-     - 18
+     - 17
    * - high
      - 0
-     - 990 mV
-     - 5.88 mV
-     - 12.1 mV
+     - 1124 mV
+     - 5.83 mV
+     - 19.4 mV
      - 17
-     - 18
+     - 17
 
-vmid stayed within 4.6 mV of VDD/2 in every run. The first state's largest
-excursion while converting before the stop was 244 mV.
+These figures come from ``signoff sim signoff/strix.toml clock_stop --corner tt
+--samples 0`` on the design with the overload detectors, with the first
+integrator's core and DAC1 extracted. Before the detectors the same bench gave
+25 cycles with a 1 held and 18 with a 0 held. After the restart the first state
+lies past VDD/3, so the detectors hold the second integrator and force the
+bit until the first state returns.
+
+vmid stayed within 9.7 mV of VDD/2 in every run. The first state's largest
+excursion while converting before the stop was 312 mV.
 
 Stop the clock low. A clock gate holds its output low, and with clk low the
 StrongARM sits in precharge and draws no current. The first edge after the
@@ -81,7 +88,7 @@ leaves the comparator in evaluation for the whole stop. It gave the same
 figures as a low stop with the same bit held, but bs then shows the decision
 before last until the falling edge.
 
-After a restart, discard the first 25 bits at tt. The bits that bs holds while
+After a restart, discard the first 17 bits at tt. The bits that bs holds while
 the clock is stopped are not samples of the input. Stops longer than 20 us were
 not run.
 
@@ -214,11 +221,10 @@ not run together with a missing reference.
 Open items
 ----------
 
-- Recovery after a clock stop that holds a 1 takes 25 cycles, and recovery
-  after the reference arrives takes 24 cycles (tt). The specification allows
-  20 cycles after its load step. No row holds either case, and neither has
-  been run at ss or ff.
+- Recovery after a clock stop takes 17 cycles and after the reference arrives
+  17 cycles at tt, within the 20 cycles that the specification allows after its
+  load step. No row holds either case, and neither has been run at ss or ff.
 - The edges of the integrators' reset move vmid by 52 mV, and the input
-  common mode by up to 80 mV from VDD/2, for about 1.2 us (reset_pulse, tt).
-  Conversion is not affected, but the coupling path into vmid has not been
-  traced.
+  common mode by up to 80 mV from VDD/2, for about 1.2 us (reset_pulse, tt,
+  before the detectors; not rerun). Conversion is not affected, but the
+  coupling path into vmid has not been traced.
