@@ -139,7 +139,7 @@ rtl/strix_logic.sv holds a two-flop reset synchroniser and the falling-edge reti
 
 doc/abnormal.rst describes each case and its run (clock_stop, reset_pulse and iref_absent at tt, extracted core). In short:
 
-- A clock stopped for 20 µs leaves the DACs on the last bit, so the first integrator winds into the clamp, which holds the virtual grounds. Discard the first bits after a restart as doc/abnormal.rst gives, and stop the clock low.
+- A clock stopped for 20 µs leaves the DACs on the last bit, so the first integrator winds into the clamp, which holds the virtual grounds. The stream recovers in 17 cycles at tt after a restart, so discard the first 17 bits, and stop the clock low.
 - rst_n low for one period resets both integrators within 1 ns, and the loop converts correctly from the release on the second rising edge after rst_n rises. Each reset edge moves vmid by about 52 mV for about 1.2 µs.
 - With iref absent, DAC1 carries no current and bs reads all ones, like an input over range. The clamp holds the inputs, the overload detectors hold the second integrator, and the supply current is 45.4 µA. When iref arrives, the stream recovers in 17 cycles.
 
