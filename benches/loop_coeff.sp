@@ -313,7 +313,9 @@ end
 * Each edge must move the full DAC1 current one way and then the other, within half a period.
 let steps_full = (abs(step_first) gt 3u) & (abs(step_second) gt 3u) & (step_first * step_second lt 0)
 let delays_valid = (delay_first gt 0) & (delay_first lt tclk/2) & (delay_second gt 0) & (delay_second lt tclk/2)
-let charges_valid = (charge_first gt 0) & (charge_first lt 100n) & (charge_second gt 0) & (charge_second lt 100n)
+* The drawn DAC1's switch charge can outweigh the old level's tail, so a charge-equivalent
+* delay may fall below zero; the model takes it with its sign.
+let charges_valid = (abs(charge_first) lt 100n) & (abs(charge_second) lt 100n)
 if steps_full & delays_valid & charges_valid
   let delay_ns = (delay_first + delay_second) / 2 * 1e9
   let delay_fraction = delay_ns * 1n / tclk
