@@ -62,7 +62,8 @@ DENSITY_FIRST = 6
 DENSITY_CYCLES = 200
 DENSITY_INPUT = 0.25
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# ngspice prints a vector that lives in the constants plot as const.NAME
+FIGURE = re.compile(r"^\s*(?:const\.)?([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 class BenchError(Exception):

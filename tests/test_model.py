@@ -450,3 +450,9 @@ def test_runs_before_the_detectors_read_without_release(tmp_path):
     (tmp_path / "before").mkdir()
     params = parameters(figures, write_blocks(tmp_path / "before"), overload_release=False)
     assert params.hold2 == "none"
+
+
+def test_figures_from_the_constants_plot_are_read():
+    from model.bench import read_figures
+    log = "const.snr_noise_db = 8.3799722070e+01\npm_deg = 61.5\nother.pm_deg = 3\n"
+    assert read_figures(log) == {"snr_noise_db": pytest.approx(83.7997), "pm_deg": 61.5}
