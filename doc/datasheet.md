@@ -76,11 +76,11 @@ signoff words every verdict of strix.toml as "on the schematic", although its ru
 | noise_snr, −3 dBFS tone against the noise (project row, .noise estimate) | ≥ 76 dB (stretch 83 dB) | 84.41 dB | ff | sim, extracted |
 | dac1_full_scale, DAC1 against 4·iref (DAC1's own row) | ±3 % | +0.0083 % | ff | dac1, extracted |
 | dac1_levels, difference of DAC1's two levels | ±0.5 % | 8.5e-5 % | ss | dac1, extracted |
-| sndr_peak, peak SNDR in 4 kHz | ≥ 70 dB (stretch 80 dB) | 78.47 dB | ss | model bench at ss with the comparator's delay curve, before the overload release (sim) |
-| burst_loss, −6 dBFS tone with 20 µs bursts at 3 × FS | ≤ 3 dB | 0.46 dB | tt | model, recomputed from the tt model run's block results, before the overload release |
+| sndr_peak, peak SNDR in 4 kHz | ≥ 70 dB (stretch 80 dB) | 61.7 dB | tt | model, from the block results of the CI run at tt (the model bench itself stopped there on loop_coeff's negative edge charge, since accepted), **not met** |
+| burst_loss, −6 dBFS tone with 20 µs bursts at 3 × FS | ≤ 3 dB | 0.47 dB | tt | model, the same block results |
 | transfer, startup, limiter_leak, logic_bench, logic_reset, flow rows | as locked | 0, 6.3 µs, 0.77 nA, 0, 0, met | | before |
 
-The model's peak SNDR with the comparator's delay applied against the second state's overdrive is 80.04, 78.47 and 80.17 dB at tt, ss and ff, so the 80 dB stretch is missed at ss. A −3 dBFS tone through the transistor modulator over 4,096 cycles gives 78.5, 70.3 and 85.2 dB at tt, ss and ff (doc/tone.rst). At tt and ss this lies below everything the noiseless model gives on the same record, and the transistors carry a second harmonic that the model lacks.
+Before DAC1 was drawn, the model's peak SNDR with the comparator's delay applied against the second state's overdrive was 80.04, 78.47 and 80.17 dB at tt, ss and ff. On the extracted DAC1, loop_coeff measures charge-equivalent edge delays of −2.9 and −6.9 ns on the two transitions (3.4 ns on both with the schematic DAC1), and the model's peak SNDR at tt falls to 61.7 dB; with equal delays the same block results give 80.6 dB. The edge charge's source in the drawing is not traced. A −3 dBFS tone through the transistor modulator over 4,096 cycles gives 78.5, 70.3 and 85.2 dB at tt, ss and ff (doc/tone.rst). At tt and ss this lies below everything the noiseless model gives on the same record, and the transistors carry a second harmonic that the model lacks.
 
 ### Not met
 
