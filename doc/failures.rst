@@ -574,3 +574,18 @@ Extraction renamed DAC1's unit nets (headroom, noise)
    labelled, headroom reads the sinks and cascodes through replicas at those
    nets, and noise reads DAC1's noise from a copy of DAC1 alone.
 
+
+Model stopped on DAC1's edge charge (model, tt, clean-clone run of fafd23f)
+   On the extracted DAC1, loop_coeff's charge-equivalent edge delays came out
+   at -2.9 ns (bit 1 to 0) and -6.9 ns (0 to 1), and its check refused delays
+   below zero, so the model bench printed nothing. With the sign accepted, the
+   model gives 61.7 dB of peak SNDR at tt, and 80.6 dB with the two delays made
+   equal: the edges inject unequal charge on every transition, an even-order
+   error. The schematic DAC1 gave 3.4 ns on both edges. The charge's path in
+   the drawing (the long tails from the cascode row to the switch row are the
+   first suspect) has not been traced. The row is open.
+
+Model read no noise figure (model, every corner)
+   Once the noise bench computed its SNR after the band runs, ngspice printed
+   the figure as const.snr_noise_db, and the model bench's reader took no
+   such line. The reader now accepts the constants plot's prefix.
