@@ -21,7 +21,7 @@ Strix converts while the first state stays within about three units. Past a full
 
 Figures are the worst over the locked corners (tt; ss at 1.62 V and 0 C with high R and C; ff at 1.98 V and 100 C with low R and C) and the locked mismatch samples. Every whole-circuit bench simulates the extracted first-integrator core and the extracted DAC1 (capacitance only), with the other blocks as schematics; signoff words each verdict of strix.toml as "on the schematic", although its decks carry both extractions. clamp_leak holds two clamp cells alone as schematics. The runs behind each figure:
 
-- **CI**: the `signoff run` of strix.toml inside `.ci/run` on a clean clone of commit fafd23f (the design as committed here; later commits change documents only).
+- **CI**: the `signoff run` of strix.toml inside `.ci/run` on a clean clone of commit fafd23f (the circuits as committed here; later commits change documents, how the model bench reads two block results, and the step bench's time limit).
 - **sim**: `signoff sim signoff/strix.toml BENCH` on the same design, one bench at the corners named.
 - **int1**, **dac1**: `signoff run` of signoff/strix_int1.toml and signoff/strix_dac1.toml in that CI run, both SIGNOFF PASS.
 

@@ -47,7 +47,7 @@ The input currents flow straight into the first integrator's virtual grounds, a 
 
 Each row gives the specification's limit, the worst figure over the locked corners and samples, where it occurs, and the run behind it. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 100 C, low R and C). "Extracted" means the Magic extractions of the first integrator's core and of DAC1 (capacitance only) with every other block as a schematic. The runs:
 
-- **CI**: the `signoff run` of strix.toml inside `.ci/run` on a clean clone of commit fafd23f. Later commits change documents only.
+- **CI**: the `signoff run` of strix.toml inside `.ci/run` on a clean clone of commit fafd23f. Later commits change documents, how the model bench reads two block results, and the step bench's time limit, but no circuit.
 - **sim**: `signoff sim signoff/strix.toml BENCH` on the same design, at the corners named.
 - **int1**, **dac1**: the `signoff run` of strix_int1.toml and strix_dac1.toml in that CI run, both SIGNOFF PASS.
 - **before**: a row whose bench was not rerun on this design keeps the figure of the clean-clone run of commit b342d83, before the clamp's new knee, the overload release and the drawn DAC1, and says so.
