@@ -46,7 +46,7 @@ Figures are the worst over the locked corners (tt; ss at 1.62 V and 0 C with hig
 | sndr_peak (model) | ≥ 70 dB (stretch 80 dB) | 61.7 dB | tt | model, from the CI run's block results at tt | missed, pending |
 | burst_loss (model) | ≤ 3 dB | 0.47 dB | tt | model, from the same block results | met at tt |
 
-strix_int1.toml and strix_dac1.toml pass DRC (Magic and KLayout), LVS (netgen) and extraction, catch their planted layout faults and end SIGNOFF PASS. strix.toml ends SIGNOFF OPEN, with every failure on `signoff/pending`. The model's peak SNDR falls from 80 dB to 61.7 dB at tt because loop_coeff, run on the extracted DAC1, measures edge charges of -2.9 and -6.9 ns (charge-equivalent delays) on the two transitions where the schematic DAC1 gave 3.4 ns on both, and the difference acts as an even-order error on every transition. With equal delays the same block results give 80.6 dB. The source of the edge charge in the drawing has not been traced, and the row stands on `signoff/pending`. The remaining loop, limiter and logic rows are listed with their corners in doc/datasheet.md.
+strix_int1.toml and strix_dac1.toml pass DRC (Magic and KLayout), LVS (netgen) and extraction, catch their planted layout faults and end SIGNOFF PASS. The CI run's strix.toml part had not finished when these figures were read, so the rows above marked CI are those it had finished, and its verdict is not quoted here. Every row known to fail stands on `signoff/pending`. The model's peak SNDR falls from 80 dB to 61.7 dB at tt because loop_coeff, run on the extracted DAC1, measures edge charges of -2.9 and -6.9 ns (charge-equivalent delays) on the two transitions where the schematic DAC1 gave 3.4 ns on both, and the difference acts as an even-order error on every transition. With equal delays the same block results give 80.6 dB. The source of the edge charge in the drawing has not been traced, and the row stands on `signoff/pending`. The remaining loop, limiter and logic rows are listed with their corners in doc/datasheet.md.
 
 ## Ports
 
