@@ -88,7 +88,7 @@ Recovery after the step over mismatch samples at tt reaches 21 cycles in sample 
 
 ## Main curves
 
-Each plot is made by `make plots` from its bench's run at tt (`scripts/plots.py`). The model's spectrum was drawn from the spectrum.dat that the model bench wrote at tt in the clean-clone run of commit b342d83; the model is deterministic, so `make plot_spectrum` writes the same file.
+Each plot is made by `make plots` from its bench's run at tt (`scripts/plots.py`). The plots below, except the two layouts, were drawn before the clamp's new knee, the overload release and the drawn DAC1, and were not redrawn; `make plots` redraws them. The model's spectrum was drawn from the spectrum.dat that the model bench wrote at tt in the clean-clone run of commit b342d83; the model is deterministic, so `make plot_spectrum` writes the same file.
 
 ![DC transfer](dc_transfer.png)
 
@@ -113,6 +113,10 @@ The clamp's loop gain is that of the clamp_loop bench, with the integrator held 
 ![Layout of strix_int1_core](strix_int1_layout.png)
 
 The first integrator's core is 511 by 336 µm.
+
+![Layout of strix_dac1](strix_dac1_layout.png)
+
+DAC1 is 77 by 212 µm.
 
 ## The behavioural model
 
