@@ -39,9 +39,9 @@ Figures are the worst over the locked corners (tt; ss at 1.62 V and 0 C with hig
 | step_recovery_hot_high_cap (project row) | ≤ 20 cycles | 17 | ss, 100 C | sim, schematic core | met |
 | step_recovery_mismatch (project row) | ≤ 20 cycles | 21 | tt sample 2 of 5 | CI | missed, pending |
 | int1_pm, cmfb1_pm, icmfb_pm | ≥ 45° | 59.8°, 54.4°, 51.3° | ss, ss, ff | sim | met |
-| knee_pm (project row) | ≥ 45° | 77.0° | ss | sim | met |
-| headroom (project row) | ≥ 50 mV | 86.7 mV | ss | sim | met |
-| noise_snr, .noise estimate (project row) | ≥ 76 dB (stretch 83 dB) | 84.41 dB | ff | sim | met |
+| knee_pm (project row) | ≥ 45° | 77.0° | ss | CI | met |
+| headroom (project row) | ≥ 50 mV | 86.7 mV | ss | CI | met |
+| noise_snr, .noise estimate (project row) | ≥ 76 dB (stretch 83 dB) | 82.65 dB | ff | CI | met, stretch missed at ff |
 | dac1_full_scale, dac1_levels (DAC1's own rows) | ±3 %, ±0.5 % | 0.0083 %, 8.5e-5 % | ff, ss | dac1 | met |
 | sndr_peak (model) | ≥ 70 dB (stretch 80 dB) | 61.7 dB | tt | model, from the CI run's block results at tt | missed, pending |
 | burst_loss (model) | ≤ 3 dB | 0.47 dB | tt | model, from the same block results | met at tt |

@@ -71,14 +71,18 @@ signoff words every verdict of strix.toml as "on the schematic", although its ru
 | cmfb1_pm | ≥ 45° | 54.6° | ss | CI, extracted |
 | icmfb_pm | ≥ 45° | 51.3° | ff | CI, extracted |
 | cmfb2_pm | ≥ 45° | 82.9° | tt and ss run | CI, extracted |
-| knee_pm (project row) | ≥ 45° | 77.0° | ss | sim, extracted |
-| headroom, least vds − vdsat (project row) | ≥ 50 mV | 86.7 mV | ss | sim, extracted |
-| noise_snr, −3 dBFS tone against the noise (project row, .noise estimate) | ≥ 76 dB (stretch 83 dB) | 84.41 dB | ff | sim, extracted |
+| knee_pm (project row) | ≥ 45° | 77.0° | ss | CI, extracted |
+| headroom, least vds − vdsat (project row) | ≥ 50 mV | 86.7 mV | ss | CI, extracted |
+| noise_snr, −3 dBFS tone against the noise (project row, .noise estimate) | ≥ 76 dB (stretch 83 dB) | 82.65 dB | ff | CI, extracted; the 83 dB stretch is missed at ff |
 | dac1_full_scale, DAC1 against 4·iref (DAC1's own row) | ±3 % | +0.0083 % | ff | dac1, extracted |
 | dac1_levels, difference of DAC1's two levels | ±0.5 % | 8.5e-5 % | ss | dac1, extracted |
 | sndr_peak, peak SNDR in 4 kHz | ≥ 70 dB (stretch 80 dB) | 61.7 dB | tt | model, from the block results of the CI run at tt (the model bench itself stopped there on loop_coeff's negative edge charge, since accepted), **not met** |
 | burst_loss, −6 dBFS tone with 20 µs bursts at 3 × FS | ≤ 3 dB | 0.47 dB | tt | model, the same block results |
-| transfer, startup, limiter_leak, logic_bench, logic_reset, flow rows | as locked | 0, 6.3 µs, 0.77 nA, 0, 0, met | | before |
+| transfer, density error at −3, −1, 0, 2, 3 µA | ≤ 0.02 | 0 | tt | CI, extracted |
+| startup | ≤ 100 µs | 6.56 µs | ss | CI, extracted |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | RTL and gate level | CI |
+| flow_slow_slack, flow_fast_slack, flow_violations | ≥ 0, ≥ 0, 0 | 1.515 ns, 0.441 ns, 0 | slow and fast Liberty | CI |
+| limiter_leak at 0.875 FS (project row) | ≤ 2 nA | 0.037 nA at ff; tt and ss not read | ff | CI, extracted |
 
 Before DAC1 was drawn, the model's peak SNDR with the comparator's delay applied against the second state's overdrive was 80.04, 78.47 and 80.17 dB at tt, ss and ff. On the extracted DAC1, loop_coeff measures charge-equivalent edge delays of −2.9 and −6.9 ns on the two transitions (3.4 ns on both with the schematic DAC1), and the model's peak SNDR at tt falls to 61.7 dB; with equal delays the same block results give 80.6 dB. The edge charge's source in the drawing is not traced. A −3 dBFS tone through the transistor modulator over 4,096 cycles gives 78.5, 70.3 and 85.2 dB at tt, ss and ff (doc/tone.rst). At tt and ss this lies below everything the noiseless model gives on the same record, and the transistors carry a second harmonic that the model lacks.
 
