@@ -259,7 +259,7 @@ Once every row of the specification stood, the built design was reviewed
 again, with runs of its own: each figure measured as the plan defines it at
 every corner and at 0 and 100 C, the model recomputed from block results, a
 downward step, and a -3 dBFS tone through the whole transistor modulator.
-G1 to G9 are its findings. Figures in the fixes name their runs; "schematic"
+G1 to G9 are its findings, and H1 on were found after their repairs. Figures in the fixes name their runs; "schematic"
 means the first integrator's core simulated as its schematic, "extracted"
 its Magic extraction.
 
@@ -360,6 +360,12 @@ its Magic extraction.
        geometry was compared polygon by polygon before and after the split
        and found identical.
      - ``tests/test_layout.py`` (fingerprints of both drawn blocks)
+   * - H1
+     - The startup row was quoted as a ready time, but the clamp's knee
+       reference settles later; a step soon after power-up fails the step rows.
+     - a claim that did not hold
+     - The datasheet says what startup counts and when the clamp is ready.
+     - doc/datasheet.md
 
 The second integrator is not drawn yet (strix_int2_core). Every whole-circuit
 row runs the first integrator's core and DAC1 extracted, and the rest as

@@ -79,10 +79,12 @@ signoff words every verdict of strix.toml as "on the schematic", although its ru
 | sndr_peak, peak SNDR in 4 kHz | ≥ 70 dB (stretch 80 dB) | 61.7 dB | tt | model, from the block results of the CI run at tt (the model bench itself stopped there on loop_coeff's negative edge charge, since accepted), **not met** |
 | burst_loss, −6 dBFS tone with 20 µs bursts at 3 × FS | ≤ 3 dB | 0.47 dB | tt | model, the same block results |
 | transfer, density error at −3, −1, 0, 2, 3 µA | ≤ 0.02 | 0 | tt | CI, extracted |
-| startup | ≤ 100 µs | 6.56 µs | ss | CI, extracted |
+| startup, from a 10 µs supply ramp until the bias, the common modes and the ones density are right | ≤ 100 µs | 6.56 µs | ss | CI, extracted |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | RTL and gate level | CI |
 | flow_slow_slack, flow_fast_slack, flow_violations | ≥ 0, ≥ 0, 0 | 1.515 ns, 0.441 ns, 0 | slow and fast Liberty | CI |
 | limiter_leak at 0.875 FS (project row) | ≤ 2 nA | 0.037 nA at ff; tt and ss not read | ff | CI, extracted |
+
+The clamp's knee reference settles later than the startup row counts, and a step past full scale before it has settled fails the step rows, so allow the startup row's 100 µs after the supply ramp before relying on them.
 
 Before DAC1 was drawn, the model's peak SNDR with the comparator's delay applied against the second state's overdrive was 80.04, 78.47 and 80.17 dB at tt, ss and ff. On the extracted DAC1, loop_coeff measures charge-equivalent edge delays of −2.9 and −6.9 ns on the two transitions (3.4 ns on both with the schematic DAC1), and the model's peak SNDR at tt falls to 61.7 dB; with equal delays the same block results give 80.6 dB. The edge charge's source in the drawing is not traced. A −3 dBFS tone through the transistor modulator over 4,096 cycles gives 78.5, 70.3 and 85.2 dB at tt, ss and ff (doc/tone.rst). At tt and ss this lies below everything the noiseless model gives on the same record, and the transistors carry a second harmonic that the model lacks.
 
