@@ -14,6 +14,12 @@ xcore vdd 0 vgp vgn v1p v1n rst vmid nbias ncas pbias pcas
 + v1p v1n v1p v1n vgp vgn cmfb1_top cmfb1_gate target target_gate
 + knee_error knee_error knee_ref strix_int1_core
 
+* DC path around the integrator: a 10 MOhm resistor beside each C1 holds the outputs within
+* some 0.25 V of each other under mismatch, so the loops are read at the converting point and
+* not with the integrator run into its clamp. Against C1's 27 pF it adds a pole near 0.6 Hz.
+r_dc_p v1n vgp 10meg
+r_dc_n v1p vgn 10meg
+
 * tian probes
 * The first-stage loop is broken at the gates of the folding sources, the output loop at
 * the first-stage cmfb's reference gates; each run switches on one source.
@@ -34,8 +40,9 @@ let first_ugf_hz = -1
 let first_crossings = 0
 let output_ugf_hz = -1
 let output_crossings = 0
-save v(cmfb1_top) v(cmfb1_gate) i(v_first) v(target) v(target_gate) i(v_output)
+save v(cmfb1_top) v(cmfb1_gate) i(v_first) v(target) v(target_gate) i(v_output) v(v1p) v(v1n)
 op
+let v1_diff_op = 1000*(v(v1p) - v(v1n))
 
 * first-stage loop
 ac dec 20 1 1g
@@ -84,7 +91,9 @@ let pm_deg = pm_first_deg
 if pm_output_deg < pm_first_deg
   let pm_deg = pm_output_deg
 end
+let v1_diff_mv = op1.v1_diff_op
 print first_ugf_hz first_crossings output_ugf_hz output_crossings
+print v1_diff_mv
 print pm_first_deg pm_output_deg pm_deg
 .endc
 

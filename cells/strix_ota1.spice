@@ -67,9 +67,9 @@ XM30 cmfb1_dump target_gate cmfb1_tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2
 XM31 cmfb1_tail_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
 XM32 cmfb1_sense bottom_n cmfb1_tail_n vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XM29
 XM33 cmfb1_dump target_gate cmfb1_tail_n vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XM29
-XM34 cmfb1_sense cmfb1_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit diode, 0.5 uA at balance
-XM35 cmfb1_dump cmfb1_dump vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the drain voltage of XM34
-XM16 cmfb1_top cmfb1_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit mirror
+XM34 cmfb1_sense cmfb1_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 units, 0.5 uA at balance; two units halve the mirror error that target must absorb
+XM35 cmfb1_dump cmfb1_dump vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the drain voltage of XM34
+XM16 cmfb1_top cmfb1_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XM34, 1:1
 XM17 cmfb1_top cmfb1_top vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode, 1:8 into XM4 and XM5
 
 * output common-mode sense
@@ -82,17 +82,18 @@ XC5 outp output_cm sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF, several 
 XC6 outn output_cm sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ matched to XC5
 
 * output cmfb
-* Two pairs on one tail node compare the output mean with vmid; the degeneration of the first
-* cut was removed for loop gain, and with it the reason for separate tails. Target gets the vmid halves' current less half the sense halves', in one
-* finger of the output nmos, so a high output common mode raises target.
-XM36 cmfb2_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
+* One pair compares the output mean with vmid. Target takes the vmid half's current less a
+* fixed sink of half the tail, so only the pair's difference current leaves target, through
+* XM45 into a diode that a fixed source biases. The loop's gain is that difference current times
+* XM45's resistance and the diode's, so it does not hang on what current mismatch leaves in a
+* diode. A high output common mode raises target.
+XM36 cmfb2_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source, 0.5 uA
 XM37 cmfb2_dump output_cm cmfb2_tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ 0.25 uA, gm/ID 16
 XM38 target vmid cmfb2_tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ matched to XM37
-XM39 cmfb2_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
-XM40 cmfb2_dump output_cm cmfb2_tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ matched to XM37
-XM41 target vmid cmfb2_tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ matched to XM37
-XM42 target target vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ one finger of XM19, 0.25 uA at balance
-XM43 cmfb2_dump cmfb2_dump vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 m=2 mult=2 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ two fingers, 0.5 uA at balance
-XM44 target cmfb2_dump vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ takes half the sense current from target, three times the gain
+XM43 cmfb2_dump cmfb2_dump vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds XM37's drain where XM38's sits
+XM44 target nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA, half the tail, so target carries only the pair's difference
+XM45 target vdd target_diode vss sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ in triode, L/W = 14, most of target's resistance
+XM46 target_diode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source, 0.5 uA into the diode
+XM42 target_diode target_diode vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=4 ad=0.7 as=0.7 pd=5.6 ps=5.6 $ at 0.5 uA it sits where the output nmos gates rest at idle; 9.6 um2 for matching
 
 .ends strix_ota1

@@ -366,6 +366,11 @@ its Magic extraction.
      - a claim that did not hold
      - The datasheet says what startup counts and when the clamp is ready.
      - doc/datasheet.md
+   * - H2
+     - Under mismatch OTA1's common-mode loops fell to 19 to 29 degrees.
+     - blocks cmfb1_pm
+     - Target's load is a triode resistor and a fixed-bias diode.
+     - ``cmfb1_loop`` with a DC path; row cmfb1_pm_mismatch
 
 The second integrator is not drawn yet (strix_int2_core). Every whole-circuit
 row runs the first integrator's core and DAC1 extracted, and the rest as

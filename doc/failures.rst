@@ -90,6 +90,36 @@ Phase margin of 413 degrees at ss (int1_loop)
    The unwrapped phase had turned a whole cycle. The phase is now wrapped
    relative to its value at 10 kHz.
 
+Common-mode loops at 19 to 29 degrees over mismatch (cmfb1_loop, tt and ss, extracted core)
+   cmfb1_loop had no DC path round the integrator, so a mismatch sample ran
+   it into the clamp and its loops were read there. With 10 MOhm beside
+   each C1 the bench holds the outputs near rest, and ten samples read
+   29.3 degrees at tt and 19.4 at ss (nominal 60.5 and 54.6). Across samples
+   both loops' gain moved together over some 15 dB: the output loop's load
+   was a weak-inversion diode at target (0.72/0.5) carrying the difference of
+   the output cmfb pair's current and a mirrored half of its dump side, so
+   any offset that target had to absorb, from the first-stage mirrors
+   (XM34, XM16, XM17 to XM4 and XM5), the cmfb pair or the class-AB
+   replicas, changed that diode's current, its gm and the loop gain; where
+   the shift exceeded the diode's range the output loop stopped regulating.
+   Attempts, each over fixed-seed samples: (1) target's diode and mirror at
+   L=4 (2/4 and 1.6/4): extracted nominal 54.3/48.4 degrees, worst 19.8 at
+   tt; (2) half of each folding source on pbias and half on the cmfb:
+   extracted worst 50.6 over ten samples and 32.1 over thirty, and the
+   operating point of a variant latched with both inputs at 0.2 V and the
+   outputs at 0.08 V, as the fixed sources of the first cut did, so it was
+   dropped; (3) a capacitor from the output sense node to vss to slow the
+   output loop: the first-stage loop lost the output loop's help above 1 MHz
+   and fell to 25 to 52 degrees nominal (schematic). Fix: target takes only
+   the cmfb pair's difference current (one pair, a fixed sink of half its
+   tail), through a triode nfet into a diode biased by a fixed unit source,
+   so the output loop's gain is set by that resistance and no longer by the
+   diode's leftover current; the sense diode and mirror XM34/XM16 are two
+   units each. At L/W = 19 the triode device left 46.5 degrees at ss over
+   thirty samples; at L/W = 14, thirty samples at each of tt, ss and ff read
+   at least 58.8, 56.6 and 61.6 degrees (extracted core, scratch run of
+   cmfb1_loop with --samples 30).
+
 Clamp, input common-mode loop and DAC
 -------------------------------------
 

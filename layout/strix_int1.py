@@ -505,11 +505,10 @@ OTA1_UNITS = {
     "m32": (1, 2, "cmfb1_sense", "bottom_n", "cmfb1_tail_n"),
     "m33": (1, 2, "cmfb1_dump", "target_gate", "cmfb1_tail_n"),
     "m34": (1, 2, "cmfb1_sense", "cmfb1_sense", "vss"), "m35": (1, 2, "cmfb1_dump", "cmfb1_dump", "vss"),
-    "m36": (2, 2, "cmfb2_tail", "pbias", "vdd"), "m39": (2, 2, "cmfb2_tail", "pbias", "vdd"),
+    "m36": (2, 2, "cmfb2_tail", "pbias", "vdd"), "m46": (2, 2, "target_diode", "pbias", "vdd"),
     "m37": (2.7, 1, "cmfb2_dump", "output_cm", "cmfb2_tail"), "m38": (2.7, 1, "target", "vmid", "cmfb2_tail"),
-    "m40": (2.7, 1, "cmfb2_dump", "output_cm", "cmfb2_tail"), "m41": (2.7, 1, "target", "vmid", "cmfb2_tail"),
-    "m42": (0.72, 0.5, "target", "target", "vss"), "m43": (0.72, 0.5, "cmfb2_dump", "cmfb2_dump", "vss"),
-    "m44": (0.72, 0.5, "target", "cmfb2_dump", "vss"),
+    "m42": (2.4, 4, "target_diode", "target_diode", "vss"), "m43": (2, 4, "cmfb2_dump", "cmfb2_dump", "vss"),
+    "m44": (1, 5, "target", "nbias", "vss"), "m45": (0.5, 7, "target", "vdd", "target_diode"),
 }
 # Rows from the bottom: the input pair between the halves of its tail, and the output nmos; the
 # folding sources and the output pmos, with the class-AB control nearest the passives' spines; the
@@ -532,15 +531,15 @@ OTA1_ROWS = (
       ("pfet_01v8_lvt", "vdd", "d m9 m11 m23 m22 d")),
      ("top_p vdd top_n cmfb1_gate pbias nbias vss float_p float_n replica_top replica_bottom").split(),
      ("top_p float_n vdd replica_top top_n replica_bottom bottom_p vss bottom_n float_p outp outn").split(), False),
-    ((("nfet_01v8", "vss", "d m43 m42 m44 m43 d"),
-      ("pfet_01v8", "vdd", "m36 m39 m28 m31 m17"),
-      ("pfet_01v8_lvt", "vdd", "d m37 m38 m41 m40 d"),
+    ((("nfet_01v8", "vss", "m43 m42 m44 m45"),
+      ("pfet_01v8", "vdd", "m36 m46 m28 m31 m17"),
+      ("pfet_01v8_lvt", "vdd", "d m37 m38 d"),
       ("nfet_01v8", "vss", "d m14 m15 m15 m14 d"),
       ("nfet_01v8", "vss", "d m12 m13 m13 m12 d"),
-      ("nfet_01v8", "vss", "m35 m16 m34"),
+      ("nfet_01v8", "vss", "m35 m16 m34 m34 m16 m35"),
       ("pfet_01v8_lvt", "vdd", "d m29 m30 m33 m32 d")),
-     ("bottom_p cmfb2_dump vdd vmid bottom_n target vss output_cm target_gate cmfb1_sense cmfb1_dump pbias "
-      "cmfb1_top nbias ncas").split(),
+     ("bottom_p cmfb2_dump vdd vmid bottom_n vss output_cm target_gate cmfb1_sense cmfb1_dump pbias "
+      "cmfb1_top nbias ncas target_diode").split(),
      ("vss sink_p sink_n cmfb2_dump target cmfb2_tail cmfb1_tail_p cmfb1_tail_n").split(), True),
 )
 OTA1_POWER = ("vdd", "vss")
