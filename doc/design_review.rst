@@ -396,6 +396,6 @@ the places where a margin is smallest.
   labelled inside the core, where the nets leave OTA1's devices, because a
   route to the core's edge loaded both common-mode loops with some 50 fF a
   net. The level above must join each pair there with a short strap.
-- cmfb1_pm keeps 47.7 degrees at the crossing of slow transistors with low R
-  and C at 1.62 V and 0 C (extracted, after the CMFB pairs were widened for
-  headroom), 2.7 degrees above its limit.
+- cmfb1_pm has not been run at the crossings since target's load became a
+  triode resistor and a biased diode. The resistor's value moves with the
+  supply, so its lowest margin is expected at 1.62 V.

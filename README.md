@@ -21,24 +21,26 @@ Strix converts while the first state stays within about three units. Past a full
 
 Figures are the worst over the locked corners (tt; ss at 1.62 V and 0 C with high R and C; ff at 1.98 V and 100 C with low R and C) and the locked mismatch samples. Every whole-circuit bench simulates the extracted first-integrator core and the extracted DAC1 (capacitance only), with the other blocks as schematics; signoff words each verdict of strix.toml as "on the schematic", although its decks carry both extractions. clamp_leak holds two clamp cells alone as schematics. The runs behind each figure:
 
-- **CI**: the `signoff run` of strix.toml inside `.ci/run` on a clean clone of commit fafd23f (the circuits as committed here; later commits change documents, how the model bench reads two block results, and the step bench's time limit).
-- **sim**: `signoff sim signoff/strix.toml BENCH` on the same design, one bench at the corners named.
-- **int1**, **dac1**: `signoff run` of signoff/strix_int1.toml and signoff/strix_dac1.toml in that CI run, both SIGNOFF PASS.
+- **CI**: the `signoff run` of strix.toml inside `.ci/run` on a clean clone of commit fafd23f. Since then OTA1's output common-mode load at target has changed (a triode resistor into a biased diode, and two-unit XM34 and XM16), so rows marked CI describe the earlier OTA1 except where a row names **CI 6305d5b**: the partial run of `.ci/run` on a clean clone of commit 6305d5b, whose clamp_leak, clamp_loop, density and ota1_ac benches had finished when these figures were read.
+- **sim**: `signoff sim signoff/strix.toml BENCH` on the design of fafd23f, one bench at the corners named; **sim 6305d5b**: the same on the present design, extracted core.
+- **int1**, **dac1**: `signoff run` of signoff/strix_int1.toml and signoff/strix_dac1.toml in the CI run of 6305d5b, both SIGNOFF PASS.
 
 | row | limit | worst | where | run | status |
 |---|---|---|---|---|---|
-| clamp_leak, injection as I_d at the linear swing limit | ≤ 2 nA | 0.256 nA | ff, 100 C, sample 2 of 5 | CI | met |
+| clamp_leak, injection as I_d at the linear swing limit | ≤ 2 nA | 0.256 nA | ff, 100 C, sample 2 of 5 | CI 6305d5b | met |
 | clamp_leak_temp (project row) | ≤ 2 nA | 0.866 nA | ss, 0 C | sim, schematic clamp cells | met |
-| clamp_pm (both configurations) | ≥ 55° (stretch 65°) | 72.3° | ss | CI, int1 | met |
-| ota1_gain (both configurations) | ≥ 55 dB | 68.6 dB | ff | CI, int1 | met |
-| density_quarter, ones-density error at 1/4 FS | ≤ 0.02 | 0 | every corner | CI | met |
-| density_quarter_mismatch | ≤ 0.02 | 0 | tt, 5 samples | CI | met |
-| supply_current | ≤ 60 µA | 44.97 µA | tt | CI | met |
+| clamp_pm (both configurations) | ≥ 55° (stretch 65°) | 70.8° | ss | CI 6305d5b, int1 | met |
+| ota1_gain (both configurations) | ≥ 55 dB | 71.7 dB | ss | CI 6305d5b, int1 | met |
+| density_quarter, ones-density error at 1/4 FS | ≤ 0.02 | 0 | every corner | CI 6305d5b | met |
+| density_quarter_mismatch | ≤ 0.02 | 0.005 | tt sample 1 of 5 | CI 6305d5b | met |
+| supply_current | ≤ 60 µA | 45.02 µA | tt | CI 6305d5b | met |
 | step_hold, both polarities and landings | ≤ 20 mV | 14.54 mV | tt sample 1 | CI | met |
 | step_recovery | ≤ 20 cycles | 18 | tt, ss | CI | met |
 | step_recovery_hot_high_cap (project row) | ≤ 20 cycles | 17 | ss, 100 C | sim, schematic core | met |
 | step_recovery_mismatch (project row) | ≤ 20 cycles | 21 | tt sample 2 of 5 | CI | missed, pending |
-| int1_pm, cmfb1_pm, icmfb_pm | ≥ 45° | 59.8°, 54.4°, 51.3° | ss, ss, ff | sim | met |
+| int1_pm, icmfb_pm | ≥ 45° | 59.8°, 51.3° | ss, ff | sim | met |
+| cmfb1_pm, both common-mode loops of OTA1 | ≥ 45° | 64.0° | ss and ff | sim 6305d5b | met |
+| cmfb1_pm_mismatch (project row), the same over 30 fixed-seed samples at each of tt, ss and ff | ≥ 45° | 56.6° | ss sample 28 | sim 6305d5b (the row itself runs 10 samples at tt and ss) | met |
 | knee_pm (project row) | ≥ 45° | 77.0° | ss | CI | met |
 | headroom (project row) | ≥ 50 mV | 86.7 mV | ss | CI | met |
 | noise_snr, .noise estimate (project row) | ≥ 76 dB (stretch 83 dB) | 82.65 dB | ff | CI | met, stretch missed at ff |

@@ -47,9 +47,9 @@ The input currents flow straight into the first integrator's virtual grounds, a 
 
 Each row gives the specification's limit, the worst figure over the locked corners and samples, where it occurs, and the run behind it. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 100 C, low R and C). "Extracted" means the Magic extractions of the first integrator's core and of DAC1 (capacitance only) with every other block as a schematic. The runs:
 
-- **CI**: the `signoff run` of strix.toml inside `.ci/run` on a clean clone of commit fafd23f. Later commits change documents, how the model bench reads two block results, and the step bench's time limit, but no circuit.
+- **CI**: the `signoff run` of strix.toml inside `.ci/run` on a clean clone of commit fafd23f. Commit 6305d5b changed OTA1's output common-mode load at target (a triode resistor into a biased diode) and made XM34 and XM16 two units each, so rows marked CI describe that earlier OTA1; they were not rerun on the present one except where a row says **sim 6305d5b** (`signoff sim` of that bench on the present design, extracted core).
 - **sim**: `signoff sim signoff/strix.toml BENCH` on the same design, at the corners named.
-- **int1**, **dac1**: the `signoff run` of strix_int1.toml and strix_dac1.toml in that CI run, both SIGNOFF PASS.
+- **int1**, **dac1**: the `signoff run` of strix_int1.toml and strix_dac1.toml inside `.ci/run` on a clean clone of 6305d5b, both SIGNOFF PASS (int1: clamp_pm 70.8°, ota1_gain 71.7 dB, both worst at ss).
 - **before**: a row whose bench was not rerun on this design keeps the figure of the clean-clone run of commit b342d83, before the clamp's new knee, the overload release and the drawn DAC1, and says so.
 
 signoff words every verdict of strix.toml as "on the schematic", although its runs simulate the extractions.
@@ -68,7 +68,8 @@ signoff words every verdict of strix.toml as "on the schematic", although its ru
 | step_recovery_hot_high_cap (project row) | ≤ 20 | 17 | ss, 100 C | sim, schematic core |
 | step_recovery_mismatch (project row) | ≤ 20 | 21 | tt sample 2 of 5 | CI, extracted, **not met** |
 | int1_pm | ≥ 45° | 59.8° | ss | sim, extracted |
-| cmfb1_pm | ≥ 45° | 54.6° | ss | CI, extracted |
+| cmfb1_pm | ≥ 45° | 64.0° | ss and ff | sim 6305d5b, extracted |
+| cmfb1_pm_mismatch (project row), over fixed-seed samples | ≥ 45° | 56.6° | ss, sample 28 of 30 | sim 6305d5b, extracted, 30 samples at each of tt, ss and ff |
 | icmfb_pm | ≥ 45° | 51.3° | ff | CI, extracted |
 | cmfb2_pm | ≥ 45° | 82.9° | tt and ss run | CI, extracted |
 | knee_pm (project row) | ≥ 45° | 77.0° | ss | CI, extracted |
