@@ -27,7 +27,7 @@ build/logic/strix_logic.spice: rtl/strix_logic.sv scripts/synth_logic.tcl strixl
 # the drawn blocks: the first integrator's core and DAC1
 layout: build/gds/strix_int1_core.gds build/gds/strix_dac1.gds
 
-build/gds/strix_int1_core.gds: layout/strix_int1.py layout/kit.py
+build/gds/strix_int1_core.gds: layout/strix_int1.py layout/strix_ota1.py layout/kit.py
 	$(PYTHON) layout/strix_int1.py --out build/gds
 
 build/gds/strix_dac1.gds: layout/strix_dac1.py layout/kit.py

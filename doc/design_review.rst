@@ -356,7 +356,8 @@ its Magic extraction.
      - layout/strix_int1.py was 1,682 lines.
      - the layout stops being a short script a block
      - layout/kit.py holds the kit's layers, rules and primitives;
-       strix_int1.py and strix_dac1.py are one script a block. The core's
+       strix_int1.py, strix_ota1.py (OTA1, placed by strix_int1.py) and
+       strix_dac1.py are one script a block. The core's
        geometry was compared polygon by polygon before and after the split
        and found identical.
      - ``tests/test_layout.py`` (fingerprints of both drawn blocks)

@@ -78,6 +78,7 @@ RES_SPACE = 0.5            # between the segments of a chain, clear of the 0.35 
 
 # MIM capacitor
 PLATE_OVER_CAPM = 0.2
+MIM_SPACE = 2.0             # capm to capm between separate capacitors
 TOP_INSET = 0.1
 VIA3_INSET = 0.2
 FINGER = 1.0

@@ -89,7 +89,7 @@ DAC1's reference, inside the drawn DAC1, copies iref four times into its eight u
 
 Two blocks are drawn, each by one gdstk script over `layout/kit.py`, the kit's layers, rules and drawing primitives. `make layout` writes both to build/gds/, and `make fingerprint` rewrites the polygon fingerprints that tests/test_layout.py holds the drawings to.
 
-The first integrator's core (strix_int1_core, `layout/strix_int1.py`) is 511 by 336 µm. C1 and XCD share one grid of 48 MIM units inside a ring of dummies. C1's two arrays interleave with a common centroid, and XCD's halves have their plates swapped so that both virtual grounds see the same plate parasitics. OTA1's input pair is common-centroid between the halves of its tail, and its folding sources, output devices and common-mode pairs are interleaved with dummies at the ends of each row. The clamp's units are interleaved about their replica, and the input common-mode loop's sinks and resistors are matched the same way. OTA1's loop-break ports (cmfb1_top with cmfb1_gate, target with target_gate) are labelled where the nets leave OTA1's devices, inside the core, and the level above must join each pair there with a short strap.
+The first integrator's core (strix_int1_core, `layout/strix_int1.py`, which places OTA1's devices and passives drawn by `layout/strix_ota1.py`) is 511 by 336 µm. C1 and XCD share one grid of 48 MIM units inside a ring of dummies. C1's two arrays interleave with a common centroid, and XCD's halves have their plates swapped so that both virtual grounds see the same plate parasitics. OTA1's input pair is common-centroid between the halves of its tail, and its folding sources, output devices and common-mode pairs are interleaved with dummies at the ends of each row. The clamp's units are interleaved about their replica, and the input common-mode loop's sinks and resistors are matched the same way. OTA1's loop-break ports (cmfb1_top with cmfb1_gate, target with target_gate) are labelled where the nets leave OTA1's devices, inside the core, and the level above must join each pair there with a short strap.
 
 DAC1 (strix_dac1, `layout/strix_dac1.py`) is 77 by 212 µm and holds the eight unit sinks and the reference that mirrors iref into them. The ten sinks (eight units and the reference's two) and their cascodes stand in one row ordered d 0 4 1 5 r r 6 2 7 3 d, so both halves and the reference share a centroid, with dummies at the ends. Each 440 kΩ resistor is cut into four segments, mirrored in pairs about the array's middle. The switches and drivers sit above their units in the same order. The nets of units 0 and 4 are labelled, so that benches can probe them in the extraction.
 
