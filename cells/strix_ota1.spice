@@ -84,7 +84,8 @@ XC6 outn output_cm sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ matched to XC5
 * output cmfb
 * One pair compares the output mean with vmid. Target takes the vmid half's current less a
 * fixed sink of half the tail, so only the pair's difference current leaves target, through
-* XM45 into a diode that a fixed source biases. The loop's gain is that difference current times
+* XM45 into a replica of the output nmos (two fingers of XM19) that a fixed source biases, so
+* target follows those gates over corners. The loop's gain is that difference current times
 * XM45's resistance and the diode's, so it does not hang on what current mismatch leaves in a
 * diode. A high output common mode raises target.
 XM36 cmfb2_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source, 0.5 uA
@@ -94,6 +95,6 @@ XM43 cmfb2_dump cmfb2_dump vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.
 XM44 target nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA, half the tail, so target carries only the pair's difference
 XM45 target vdd target_diode vss sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ in triode, L/W = 14, most of target's resistance
 XM46 target_diode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source, 0.5 uA into the diode
-XM42 target_diode target_diode vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=4 ad=0.7 as=0.7 pd=5.6 ps=5.6 $ at 0.5 uA it sits where the output nmos gates rest at idle; 9.6 um2 for matching
+XM42 target_diode target_diode vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 m=2 mult=2 ad=0.21 as=0.21 pd=2.02 ps=2.02 $ two fingers of XM19 at 0.25 uA each, so target tracks the output nmos gates over corners
 
 .ends strix_ota1

@@ -116,9 +116,38 @@ Common-mode loops at 19 to 29 degrees over mismatch (cmfb1_loop, tt and ss, extr
    so the output loop's gain is set by that resistance and no longer by the
    diode's leftover current; the sense diode and mirror XM34/XM16 are two
    units each. At L/W = 19 the triode device left 46.5 degrees at ss over
-   thirty samples; at L/W = 14, thirty samples at each of tt, ss and ff read
-   at least 58.8, 56.6 and 61.6 degrees (extracted core, scratch run of
-   cmfb1_loop with --samples 30).
+   thirty samples; at L/W = 14, with target's diode a 2.4/4 device (commit
+   6305d5b), thirty samples at each of tt, ss and ff read at least 58.8,
+   56.6 and 61.6 degrees (extracted core, scratch run of cmfb1_loop with
+   --samples 30). With the diode two fingers of XM19 (next entry), the same
+   thirty samples read at least 63.9 at tt and 55.4 at ss over samples 1 to
+   10, but sample 26 reads 30.8 at tt and 28.6 at ff: the output loop's
+   range is bounded by the triode device's resistance, and in that sample
+   the offset it must absorb runs it out of range. That weakness is open
+   (doc/design_review.rst, H2).
+
+Startup missed at ff after target's new load (startup, ff)
+   The clean-clone run of 6305d5b gave startup 108.5 us at ff (extracted).
+   target's diode had become a 2.4/4 device at a fixed 0.5 uA, which no
+   longer tracks the output nmos gates over corners, and the output common
+   mode sat 34 mV below vmid at ff (schematic operating point of
+   cmfb1_loop) where the replica finger of the first cut left it 27 mV
+   above. The diode is now two fingers of XM19 again, at 0.25 uA each, so
+   target follows those gates; the common mode sits 29 mV above vmid at ff
+   and startup at ff read 2.21 us (scratch runs, schematic operating point
+   and extracted core).
+
+Limiter leak at ff from the loop's start (limiter_leak, ff)
+   The same run gave limiter_leak 6.50 nA at ff, against 0.037 nA before
+   the change. With the diode two fingers of XM19 it read 10.1 nA (scratch
+   run, extracted core), and the schematic 1.10 nA. The peak lies at
+   23.5 us, in cycle 23: after reset the loop at 0.875 of full scale has not
+   settled, v1 ramps by 0.4 V over some 20 cycles, and the second state
+   swings to 1.13 V, where the limiter conducts. The output common mode stays
+   29 mV above vmid all through (same run), so the common-mode loop is not
+   the cause; the path of the loop's start from reset moves with small
+   changes in the first integrator and in the simulator's settings. Not
+   fixed; the row is on signoff/pending.
 
 Clamp, input common-mode loop and DAC
 -------------------------------------

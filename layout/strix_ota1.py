@@ -38,7 +38,7 @@ OTA1_UNITS = {
     "m34": (1, 2, "cmfb1_sense", "cmfb1_sense", "vss"), "m35": (1, 2, "cmfb1_dump", "cmfb1_dump", "vss"),
     "m36": (2, 2, "cmfb2_tail", "pbias", "vdd"), "m46": (2, 2, "target_diode", "pbias", "vdd"),
     "m37": (2.7, 1, "cmfb2_dump", "output_cm", "cmfb2_tail"), "m38": (2.7, 1, "target", "vmid", "cmfb2_tail"),
-    "m42": (2.4, 4, "target_diode", "target_diode", "vss"), "m43": (2, 4, "cmfb2_dump", "cmfb2_dump", "vss"),
+    "m42": (0.72, 0.5, "target_diode", "target_diode", "vss"), "m43": (2, 4, "cmfb2_dump", "cmfb2_dump", "vss"),
     "m44": (1, 5, "target", "nbias", "vss"), "m45": (0.5, 7, "target", "vdd", "target_diode"),
 }
 # Rows from the bottom: the input pair between the halves of its tail, and the output nmos; the
@@ -62,7 +62,7 @@ OTA1_ROWS = (
       ("pfet_01v8_lvt", "vdd", "d m9 m11 m23 m22 d")),
      ("top_p vdd top_n cmfb1_gate pbias nbias vss float_p float_n replica_top replica_bottom").split(),
      ("top_p float_n vdd replica_top top_n replica_bottom bottom_p vss bottom_n float_p outp outn").split(), False),
-    ((("nfet_01v8", "vss", "m43 m42 m44 m45"),
+    ((("nfet_01v8", "vss", "m43 m42 m42 m44 m45"),
       ("pfet_01v8", "vdd", "m36 m46 m28 m31 m17"),
       ("pfet_01v8_lvt", "vdd", "d m37 m38 d"),
       ("nfet_01v8", "vss", "d m14 m15 m15 m14 d"),
@@ -71,7 +71,7 @@ OTA1_ROWS = (
       ("pfet_01v8_lvt", "vdd", "d m29 m30 m33 m32 d")),
      ("bottom_p cmfb2_dump vdd vmid bottom_n vss output_cm target_gate cmfb1_sense cmfb1_dump pbias "
       "cmfb1_top nbias ncas target_diode").split(),
-     ("vss sink_p sink_n cmfb2_dump target cmfb2_tail cmfb1_tail_p cmfb1_tail_n").split(), True),
+     ("vss sink_p sink_n cmfb2_dump target cmfb2_tail cmfb1_tail_p cmfb1_tail_n target_diode").split(), True),
 )
 OTA1_POWER = ("vdd", "vss")
 # nets joined between the two lower rows: the side in the lower row and in the upper one
