@@ -8,9 +8,9 @@ KIT_SPICE = $(HD)/spice/sky130_fd_sc_hd.spice
 CONFIG = signoff/strix.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables logic layout fingerprint sim blocks crossings test signoff check clean
+.PHONY: all tables logic layout extracted fingerprint sim blocks crossings test signoff check clean
 
-all: tables logic layout
+all: tables logic layout extracted
 
 tables: build/gmid/nfet_01v8.csv
 
@@ -32,6 +32,14 @@ build/gds/strix_int1_core.gds: layout/strix_int1.py layout/strix_ota1.py layout/
 
 build/gds/strix_dac1.gds: layout/strix_dac1.py layout/kit.py
 	$(PYTHON) layout/strix_dac1.py --out build/gds
+
+# the first integrator's core as Magic extracts it, with its parallel fingers merged and its
+# shorted dummies dropped: the netlist that the whole-modulator benches in $(CONFIG) simulate
+extracted: build/extracted/strix_int1_core.merged.spice
+
+build/extracted/strix_int1_core.merged.spice: build/gds/strix_int1_core.gds scripts/merge_parallel.py cells/strix_int1.spice
+	signoff extract signoff/strix_int1.toml strix_int1_core
+	$(PYTHON) scripts/merge_parallel.py build/extracted/strix_int1_core.spice $@
 
 # the drawn blocks' fingerprints that tests/test_layout.py compares, rewritten after a deliberate change
 fingerprint: layout

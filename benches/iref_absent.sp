@@ -25,9 +25,10 @@ x_mirror iin_p iin_n 0 sense_mirror
 
 xdut vdd 0 iin_p iin_n iref clk rst_n bs strix_top
 
-* the StrongARM regenerates in a few ns; a tight truncation error keeps its decisions right
-.option reltol=1e-4 trtol=1
-.tran 10n 138.5u 0 10n
+* the StrongARM regenerates in a few ns: trtol=1 keeps the truncation error there tight;
+* reltol=1e-3 and a 50 ns step elsewhere ran 2.7 times faster than 1e-4 and 10 ns (doc/failures.rst)
+.option reltol=1e-3 trtol=1
+.tran 10n 138.5u 0 50n
 
 .control
 set num_threads=1

@@ -2,9 +2,10 @@ Strix second integrator limiter at the largest normal swing
 .param idc_ua=3.5
 .include benches/lib/convert_circuit.sp
 
-* the StrongARM regenerates in a few ns; a tight truncation error keeps its decisions right
-.option reltol=1e-4 trtol=1
-.tran 10n 202.2u 0 10n
+* the StrongARM regenerates in a few ns: trtol=1 keeps the truncation error there tight;
+* reltol=1e-3 and a 50 ns step elsewhere ran 2.7 times faster than 1e-4 and 10 ns (doc/failures.rst)
+.option reltol=1e-3 trtol=1
+.tran 10n 202.2u 0 50n
 
 .control
 set num_threads=1

@@ -8,9 +8,10 @@ Strix load step to three times full scale
 i_p 0 iin_p pwl(0 {icm} {tstep} {icm} {tstep+1n} {icm+polarity*6u} {tstep+20u} {icm+polarity*6u} {tstep+20u+1n} {icm+polarity*1u})
 i_n 0 iin_n pwl(0 {icm} {tstep} {icm} {tstep+1n} {icm-polarity*6u} {tstep+20u} {icm-polarity*6u} {tstep+20u+1n} {icm-polarity*1u})
 
-* the StrongARM regenerates in a few ns; a tight truncation error keeps its decisions right
-.option reltol=1e-4 trtol=1
-.tran 10n 146.5u 0 10n
+* the StrongARM regenerates in a few ns: trtol=1 keeps the truncation error there tight;
+* reltol=1e-3 and a 50 ns step elsewhere ran 2.7 times faster than 1e-4 and 10 ns (doc/failures.rst)
+.option reltol=1e-3 trtol=1
+.tran 10n 146.5u 0 50n
 
 .control
 set num_threads=1

@@ -9,9 +9,10 @@ Strix tone through the whole modulator
 i_p 0 iin_p sin({icm} {amplitude/2} {ftone} 0 0 0)
 i_n 0 iin_n sin({icm} {-amplitude/2} {ftone} 0 0 0)
 
-* the StrongARM regenerates in a few ns; a tight truncation error keeps its decisions right
-.option reltol=1e-4 trtol=1
-.tran 10n 4.0696m 0 10n
+* the StrongARM regenerates in a few ns: trtol=1 keeps the truncation error there tight;
+* reltol=1e-3 and a 50 ns step elsewhere ran 2.7 times faster than 1e-4 and 10 ns (doc/failures.rst)
+.option reltol=1e-3 trtol=1
+.tran 10n 4.0696m 0 50n
 
 .control
 set num_threads=1

@@ -370,8 +370,23 @@ its Magic extraction.
    * - H2
      - Under mismatch OTA1's common-mode loops fell to 19 to 29 degrees.
      - blocks cmfb1_pm
-     - Target's load is a triode resistor and a fixed-bias diode.
+     - Target's load is a triode resistor and a diode of two XM19 fingers
+       at a fixed bias. Open: over thirty samples one (seed 26) reads 30.8
+       degrees at tt and 28.6 at ff, where the triode device's range runs
+       out (doc/failures.rst).
      - ``cmfb1_loop`` with a DC path; row cmfb1_pm_mismatch
+   * - H3
+     - A clean-clone CI run took 216 minutes; another was stopped at its
+       120-minute limit. The whole-modulator transients (step, density,
+       transfer, limiter_leak, startup and the model's own runs) took nearly
+       all of it.
+     - CI does not finish
+     - The whole-modulator benches simulate Magic's extraction of the core
+       with its parallel fingers merged and its shorted dummies dropped
+       (scripts/merge_parallel.py; 284 transistors to 76), and run at
+       reltol=1e-3 with a 50 ns step limit, trtol=1 kept. A 20 us
+       quarter-scale run at tt took 182 s before and 45 s after.
+     - ``.ci/run`` prints its elapsed time; tests/test_merge_parallel.py
 
 The second integrator is not drawn yet (strix_int2_core). Every whole-circuit
 row runs the first integrator's core and DAC1 extracted, and the rest as

@@ -146,8 +146,12 @@ Limiter leak at ff from the loop's start (limiter_leak, ff)
    swings to 1.13 V, where the limiter conducts. The output common mode stays
    29 mV above vmid all through (same run), so the common-mode loop is not
    the cause; the path of the loop's start from reset moves with small
-   changes in the first integrator and in the simulator's settings. Not
-   fixed; the row is on signoff/pending.
+   changes in the first integrator. At ff and 0 C the second state reaches
+   only 0.86 V and the limiter still carries 5.84 nA, while tt and ss stay
+   under 0.06 nA at 0 and 100 C (signoff sim limiter_leak --at temp=0,100,
+   core extracted with fingers merged): at ff the limiter's knee lies close
+   to the second state's normal swing. Not fixed; the row is on
+   signoff/pending.
 
 Clamp, input common-mode loop and DAC
 -------------------------------------
@@ -346,6 +350,23 @@ Reference source impedance took 3% of full scale (density, tt)
    With 20 MOhm to ground across the 1 uA reference, the 0.64 V at iref took
    32 nA from it. The benches now feed iref from a cascoded source (1 GOhm),
    and the datasheet states that requirement.
+
+CI out of time (.ci/run, clean clone of 6305d5b)
+   The run took 216 minutes here, and on the CI machine it was stopped at
+   its 120-minute limit before strix.toml's spec check ended. The
+   whole-modulator transients took nearly all of it: nine step runs of four
+   146.5 us transients, eight density and five transfer runs, three each of
+   limiter_leak and startup, and the model bench's own runs. The extracted
+   core alone held 284 of the modulator's 680 transistors, one device a
+   finger, 26 of them dummies with all four terminals on one net. Fix: the whole-modulator benches simulate the
+   extraction with parallel fingers merged into one device of m=N mult=N
+   and those dummies dropped (scripts/merge_parallel.py, 76 transistors;
+   OTA1's gain and output offset at tt agree to the printed digit with the
+   unmerged extraction), and run at reltol=1e-3 with a 50 ns step limit,
+   keeping trtol=1. A 20 us quarter-scale run at tt took 182 s before,
+   120 s merged and 45 s with both. At ff and 100 C limiter_leak read
+   10.133 nA both before and after; the step at tt read 16 cycles and
+   11.8 mV after.
 
 Loop coefficients
 -----------------

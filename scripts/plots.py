@@ -71,7 +71,10 @@ def netlist_source(folder):
     cells = Path(folder) / "cells.spice"
     if not cells.exists():
         raise PlotError(f"{cells} is missing, so the run's netlist is unknown")
-    if "extracted by Magic" in cells.read_text(errors="replace"):
+    text = cells.read_text(errors="replace")
+    if "strix_int1_core, extracted by the project" in text:
+        return "extracted int1 core (fingers merged), other blocks schematic"
+    if "strix_int1_core, extracted by Magic" in text:
         return "extracted int1 core, other blocks schematic"
     return "schematic"
 

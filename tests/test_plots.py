@@ -89,6 +89,8 @@ def test_figures_missing_log_fails(tmp_path):
 def test_source_from_cells(tmp_path):
     (tmp_path / "cells.spice").write_text("* The cells of bench x\n* strix_int1_core, extracted by Magic\n")
     assert plots.netlist_source(tmp_path).startswith("extracted")
+    (tmp_path / "cells.spice").write_text("* strix_dac1, extracted by Magic\n* strix_int1_core, extracted by the project\n")
+    assert "fingers merged" in plots.netlist_source(tmp_path)
     (tmp_path / "cells.spice").write_text("* The cells of bench x\n* strix_bias\n")
     assert plots.netlist_source(tmp_path) == "schematic"
     (tmp_path / "cells.spice").unlink()
