@@ -385,7 +385,10 @@ its Magic extraction.
        with its parallel fingers merged and its shorted dummies dropped
        (scripts/merge_parallel.py; 284 transistors to 76), and run at
        reltol=1e-3 with a 50 ns step limit, trtol=1 kept. A 20 us
-       quarter-scale run at tt took 182 s before and 45 s after.
+       quarter-scale run at tt took 182 s before and 45 s after. The model
+       bench runs four decks at a time. Open: the 45-minute target; the
+       clean-clone run of 887a3a4 took over 100 minutes on a shared
+       machine.
      - ``.ci/run`` prints its elapsed time; tests/test_merge_parallel.py
 
 The second integrator is not drawn yet (strix_int2_core). Every whole-circuit

@@ -153,6 +153,17 @@ Limiter leak at ff from the loop's start (limiter_leak, ff)
    to the second state's normal swing. Not fixed; the row is on
    signoff/pending.
 
+Startup at ff and 0 C past 100 us (startup, ff, 0 C)
+   Run at 0 and 100 C at each corner (signoff sim startup, core extracted
+   with fingers merged), startup read 106.5 us at ff and 0 C, against
+   2.21 us at ff and 100 C, the row's own corner, and at most 6.5 us at tt
+   and ss. The bits were right from the first 16-cycle window. The first
+   integrator's output common mode sits 34 mV above VDD/2 there, and its
+   ripple at the clock edges touched the bench's 50 mV bound until
+   116.5 us. The first cut's OTA1 left 27 mV at ff and 100 C (schematic
+   operating point); the source of the offset was not traced. Not fixed;
+   on signoff/pending (startup_ff_0c).
+
 Clamp, input common-mode loop and DAC
 -------------------------------------
 
@@ -365,8 +376,25 @@ CI out of time (.ci/run, clean clone of 6305d5b)
    unmerged extraction), and run at reltol=1e-3 with a 50 ns step limit,
    keeping trtol=1. A 20 us quarter-scale run at tt took 182 s before,
    120 s merged and 45 s with both. At ff and 100 C limiter_leak read
-   10.133 nA both before and after; the step at tt read 16 cycles and
-   11.8 mV after.
+   10.133 nA with both settings. The step at tt and at tt and 100 C read
+   16 cycles in every transient with both settings, and the largest hold
+   11.6 and 13.5 mV before (three of the four transients, as the fourth ran
+   past the bench's 75 minutes on the loaded machine) against 11.8 and
+   13.8 mV after (signoff sim step, merged core). The power-up state at
+   reset release came out the other way at reltol=1e-3, so the bit
+   patterns are complements before the step. Two more savings were tried
+   and dropped: the default trtol=7 on top of these took the step's
+   recovery at tt to 27 cycles and at tt and 100 C to 103 (one polarity
+   stuck), against 16 with trtol=1, which confirms that the StrongARM's
+   regeneration needs the tight truncation error; and a 10 ns step limit in
+   comp_dc moved the comparator's offset at tt from -0.487 to -0.319 mV and
+   its hysteresis from -0.878 to -0.545 mV (signoff sim, tt), so comp_dc
+   keeps 1 ns. The clean-clone run of 887a3a4, with these changes, spent
+   78 minutes in strix.toml's spec check on a machine that also ran up to
+   five other simulations, and then some 28 minutes on the planted OTA2
+   fault alone, which reruns the model bench at three corners while the
+   other cores stand idle. The model bench now runs four of its decks at a
+   time, longest first, so a corner takes about as long as loop_coeff.
 
 Loop coefficients
 -----------------

@@ -29,16 +29,17 @@ DECKS = {
     "loop_coeff": ["u1_mv", "k2_term_mv", "k1", "k2", "k3", "delay_up_ns", "delay_down_ns",
                    "dac_one_ua", "dac_zero_ua"],
     "density": [],
-    "ota1_ac": ["gain_db"],
-    "ota2_dc": ["gm_us"],
-    "clamp_curve": ["release_mv"],
-    "limiter_curve": [],
     "comp_dc": ["offset_mv", "hysteresis_mv", "delay_10mv_ns", "delay_1mv_ns", "delay_0p1mv_ns"],
+    "clamp_curve": ["release_mv"],
     "noise": ["i_dac_low_na", "i_dac_high_na", "i_floor_low_na", "i_floor_high_na", "snr_noise_db"],
+    "limiter_curve": [],
+    "ota2_dc": ["gm_us"],
+    "ota1_ac": ["gain_db"],
 }
 
-# two decks at a time, each a single-threaded ngspice in its own folder
-WORKERS = 2
+# four decks at a time, each a single-threaded ngspice in its own folder: the three longest
+# start together, so a corner takes about as long as loop_coeff alone
+WORKERS = 4
 
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
               "set ngbehavior=hsa"]

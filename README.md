@@ -19,36 +19,41 @@ Strix converts while the first state stays within about three units. Past a full
 
 ## Results
 
-Figures are the worst over the locked corners (tt; ss at 1.62 V and 0 C with high R and C; ff at 1.98 V and 100 C with low R and C) and the locked mismatch samples. Every whole-circuit bench simulates the extracted first-integrator core and the extracted DAC1 (capacitance only), with the other blocks as schematics; signoff words each verdict of strix.toml as "on the schematic", although its decks carry both extractions. clamp_leak holds two clamp cells alone as schematics. The runs behind each figure:
+Figures are the worst over the locked corners (tt; ss at 1.62 V and 0 C with high R and C; ff at 1.98 V and 100 C with low R and C) and the locked mismatch samples. Every whole-circuit bench of strix.toml simulates Magic's extraction of the first-integrator core with its parallel fingers merged and its shorted dummies dropped (`make extracted`), and the extracted DAC1 (capacitance only), with the other blocks as schematics; signoff words each verdict of strix.toml as "on the schematic", although its decks carry both extractions. clamp_leak holds two clamp cells alone as schematics. The runs behind each figure:
 
-- **CI**: the `signoff run` of strix.toml inside `.ci/run` on a clean clone of commit fafd23f. Since then OTA1's output common-mode load at target has changed (a triode resistor into a biased diode, and two-unit XM34 and XM16), so rows marked CI describe the earlier OTA1 except where a row names **CI 6305d5b**: the partial run of `.ci/run` on a clean clone of commit 6305d5b, whose clamp_leak, clamp_loop, density and ota1_ac benches had finished when these figures were read.
-- **sim**: `signoff sim signoff/strix.toml BENCH` on the design of fafd23f, one bench at the corners named; **sim 6305d5b**: the same on the present design, extracted core.
-- **int1**, **dac1**: `signoff run` of signoff/strix_int1.toml and signoff/strix_dac1.toml in the CI run of 6305d5b, both SIGNOFF PASS.
+- **CI**: the `signoff run` of strix.toml inside `.ci/run` on a clean clone of commit 887a3a4 (SIGNOFF OPEN for its spec check: 27 of 30 items met, the three misses on `signoff/pending`).
+- **int1**, **dac1**: `signoff run` of signoff/strix_int1.toml and signoff/strix_dac1.toml in the same run, on Magic's extraction as it comes.
+- **sim**: `signoff sim signoff/strix.toml BENCH` on the design of 887a3a4, at the corners and temperatures named.
 
 | row | limit | worst | where | run | status |
 |---|---|---|---|---|---|
-| clamp_leak, injection as I_d at the linear swing limit | ≤ 2 nA | 0.256 nA | ff, 100 C, sample 2 of 5 | CI 6305d5b | met |
-| clamp_leak_temp (project row) | ≤ 2 nA | 0.866 nA | ss, 0 C | sim, schematic clamp cells | met |
-| clamp_pm (both configurations) | ≥ 55° (stretch 65°) | 70.8° | ss | CI 6305d5b, int1 | met |
-| ota1_gain (both configurations) | ≥ 55 dB | 71.7 dB | ss | CI 6305d5b, int1 | met |
-| density_quarter, ones-density error at 1/4 FS | ≤ 0.02 | 0 | every corner | CI 6305d5b | met |
-| density_quarter_mismatch | ≤ 0.02 | 0.005 | tt sample 1 of 5 | CI 6305d5b | met |
-| supply_current | ≤ 60 µA | 45.02 µA | tt | CI 6305d5b | met |
-| step_hold, both polarities and landings | ≤ 20 mV | 14.54 mV | tt sample 1 | CI | met |
-| step_recovery | ≤ 20 cycles | 18 | tt, ss | CI | met |
-| step_recovery_hot_high_cap (project row) | ≤ 20 cycles | 17 | ss, 100 C | sim, schematic core | met |
-| step_recovery_mismatch (project row) | ≤ 20 cycles | 21 | tt sample 2 of 5 | CI | missed, pending |
-| int1_pm, icmfb_pm | ≥ 45° | 59.8°, 51.3° | ss, ff | sim | met |
-| cmfb1_pm, both common-mode loops of OTA1 | ≥ 45° | 64.0° | ss and ff | sim 6305d5b | met |
-| cmfb1_pm_mismatch (project row), the same over 30 fixed-seed samples at each of tt, ss and ff | ≥ 45° | 56.6° | ss sample 28 | sim 6305d5b (the row itself runs 10 samples at tt and ss) | met |
+| clamp_leak, injection as I_d at the linear swing limit | ≤ 2 nA | 0.256 nA | ff, 100 C, sample 2 of 5 | CI | met |
+| clamp_leak_temp (project row) | ≤ 2 nA | 0.866 nA | ss, 0 C | CI, schematic clamp cells | met |
+| clamp_pm (both configurations) | ≥ 55° (stretch 65°) | 71.2° | ss | CI | met |
+| ota1_gain (both configurations) | ≥ 55 dB | 69.2 dB | ff | CI | met |
+| density_quarter, ones-density error at 1/4 FS | ≤ 0.02 | 0 | every corner | CI | met |
+| density_quarter_mismatch | ≤ 0.02 | 0 | tt, 5 samples | CI | met |
+| supply_current | ≤ 60 µA | 44.97 µA | tt | CI | met |
+| step_hold, both polarities and landings | ≤ 20 mV | 17.48 mV | ss | CI | met |
+| step_hold_mismatch | ≤ 20 mV | 14.70 mV | tt sample 1 of 3 (19.44 mV in sample 4 of the recovery row's five) | CI | met |
+| step_recovery | ≤ 20 cycles | 18 | ss | CI | met |
+| step_recovery_hot_high_cap (project row) | ≤ 20 cycles | 16 | ss, 100 C | CI | met |
+| step_recovery_mismatch (project row) | ≤ 20 cycles | 22 | tt samples 2 and 5 of 5 (21 in sample 4) | CI | missed, pending |
+| int1_pm, icmfb_pm | ≥ 45° | 60.0°, 58.8° | ss, ff | CI | met |
+| cmfb1_pm, both common-mode loops of OTA1 | ≥ 45° | 66.1° | ss | CI | met |
+| cmfb1_pm_mismatch (project row), 10 fixed-seed samples at tt and at ss | ≥ 45° | 63.2° | ss sample 3 | CI | met |
+| cmfb2_pm | ≥ 45° | 80.5° | ff | CI | met |
 | knee_pm (project row) | ≥ 45° | 77.0° | ss | CI | met |
-| headroom (project row) | ≥ 50 mV | 86.7 mV | ss | CI | met |
+| headroom (project row) | ≥ 50 mV | 85.1 mV | ss | CI | met |
 | noise_snr, .noise estimate (project row) | ≥ 76 dB (stretch 83 dB) | 82.65 dB | ff | CI | met, stretch missed at ff |
-| dac1_full_scale, dac1_levels (DAC1's own rows) | ±3 %, ±0.5 % | 0.0083 %, 8.5e-5 % | ff, ss | dac1 | met |
-| sndr_peak (model) | ≥ 70 dB (stretch 80 dB) | 61.7 dB | tt | model, from the CI run's block results at tt | missed, pending |
-| burst_loss (model) | ≤ 3 dB | 0.47 dB | tt | model, from the same block results | met at tt |
+| transfer, density error at −3, −1, 0, 2, 3 µA | ≤ 0.02 | 0 | tt | CI | met |
+| startup, from a 10 µs supply ramp | ≤ 100 µs | 6.52 µs | ss | CI | met; 106.5 µs at ff and 0 C (sim), pending |
+| limiter_leak at 0.875 FS (project row) | ≤ 2 nA | 10.13 nA | ff | CI | missed, pending |
+| dac1_full_scale, dac1_levels (DAC1's own rows) | ±3 %, ±0.5 % | +0.0083 %, 8.5e-5 % | ff, ss | dac1 | met |
+| sndr_peak (model) | ≥ 70 dB (stretch 80 dB) | 58.3 dB | ss | CI, model bench | missed, pending |
+| burst_loss (model) | ≤ 3 dB | 0.72 dB | tt | CI, model bench | met |
 
-strix_int1.toml and strix_dac1.toml pass DRC (Magic and KLayout), LVS (netgen) and extraction, catch their planted layout faults and end SIGNOFF PASS. The CI run's strix.toml part had not finished when these figures were read, so the rows above marked CI are those it had finished, and its verdict is not quoted here. Every row known to fail stands on `signoff/pending`. The model's peak SNDR falls from 80 dB to 61.7 dB at tt because loop_coeff, run on the extracted DAC1, measures edge charges of -2.9 and -6.9 ns (charge-equivalent delays) on the two transitions where the schematic DAC1 gave 3.4 ns on both, and the difference acts as an even-order error on every transition. With equal delays the same block results give 80.6 dB. The source of the edge charge in the drawing has not been traced, and the row stands on `signoff/pending`. The remaining loop, limiter and logic rows are listed with their corners in doc/datasheet.md.
+strix_int1.toml and strix_dac1.toml pass DRC (Magic and KLayout), LVS (netgen) and extraction, catch their planted layout faults and end SIGNOFF PASS. Every row known to fail stands on `signoff/pending`, with three more findings of runs outside CI: startup at ff and 0 C, the limiter's leak at ff and 0 C, and one mismatch sample of thirty (seed 26) in which cmfb1_loop read 30.8° at tt and 28.6° at ff (scratch run with `--samples 30` on Magic's unmerged extraction; doc/failures.rst). The model's peak SNDR falls from 80 dB to about 60 dB because loop_coeff, run on the extracted DAC1, measures edge charges of -2.9 and -6.9 ns (charge-equivalent delays) on the two transitions where the schematic DAC1 gave 3.4 ns on both, and the difference acts as an even-order error on every transition. With equal delays the same block results give 80.6 dB. The source of the edge charge in the drawing has not been traced. The remaining loop, limiter and logic rows are listed with their corners in doc/datasheet.md.
 
 ## Ports
 
@@ -93,7 +98,7 @@ The first integrator's core (strix_int1_core, `layout/strix_int1.py`, which plac
 
 DAC1 (strix_dac1, `layout/strix_dac1.py`) is 77 by 212 µm and holds the eight unit sinks and the reference that mirrors iref into them. The ten sinks (eight units and the reference's two) and their cascodes stand in one row ordered d 0 4 1 5 r r 6 2 7 3 d, so both halves and the reference share a centroid, with dummies at the ends. Each 440 kΩ resistor is cut into four segments, mirrored in pairs about the array's middle. The switches and drivers sit above their units in the same order. The nets of units 0 and 4 are labelled, so that benches can probe them in the extraction.
 
-Both blocks are DRC clean in Magic and KLayout and matched by netgen, and signoff extracts them with capacitance only. Every whole-circuit bench of strix.toml simulates both extractions, with the other blocks as schematics. The second integrator is not drawn yet.
+Both blocks are DRC clean in Magic and KLayout and matched by netgen, and signoff extracts them with capacitance only. Every whole-circuit bench of strix.toml simulates both extractions, the core's with its parallel fingers merged into one device each (`scripts/merge_parallel.py`, 284 transistors to 76, which runs the benches about a third faster with the same operating point), with the other blocks as schematics. The second integrator is not drawn yet.
 
 ![strix_int1_core](doc/strix_int1_layout.png)
 
