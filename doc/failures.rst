@@ -395,6 +395,12 @@ CI out of time (.ci/run, clean clone of 6305d5b)
    fault alone, which reruns the model bench at three corners while the
    other cores stand idle. The model bench now runs four of its decks at a
    time, longest first, so a corner takes about as long as loop_coeff.
+   The same run lost a planted fault: knee_inputs_swapped, a drawing with
+   the knee amplifier's inputs exchanged, rebuilt only the GDS, so the
+   benches simulated the merged netlist of the clean drawing and knee_pm
+   passed. Its build is now make extracted, but signoff extract writes no
+   netlist for a drawing that does not match its schematic, so the fault's
+   build stops there and the fault stays open on signoff/pending.
 
 Loop coefficients
 -----------------
