@@ -21,7 +21,7 @@ Strix converts while the first state stays within about three units. Past a full
 
 Figures are the worst over the locked corners (tt; ss at 1.62 V and 0 C with high R and C; ff at 1.98 V and 100 C with low R and C) and the locked mismatch samples. Every whole-circuit bench of strix.toml simulates Magic's extraction of the first-integrator core with its parallel fingers merged and its shorted dummies dropped (`make extracted`), and the extracted DAC1 (capacitance only), with the other blocks as schematics; signoff words each verdict of strix.toml as "on the schematic", although its decks carry both extractions. clamp_leak holds two clamp cells alone as schematics. The runs behind each figure:
 
-- **CI**: the `signoff run` of strix.toml inside `.ci/run` on a clean clone of commit 887a3a4 (SIGNOFF OPEN for its spec check: 27 of 30 items met, the three misses on `signoff/pending`).
+- **CI**: the `signoff run` of strix.toml inside `.ci/run` on a clean clone of commit 887a3a4. Its spec check ended OPEN (27 of 30 items met, the three misses on `signoff/pending`); its faults check failed on knee_inputs_swapped, which is now listed there too, so that run ended SIGNOFF FAIL.
 - **int1**, **dac1**: `signoff run` of signoff/strix_int1.toml and signoff/strix_dac1.toml in the same run, on Magic's extraction as it comes.
 - **sim**: `signoff sim signoff/strix.toml BENCH` on the design of 887a3a4, at the corners and temperatures named.
 
@@ -125,4 +125,4 @@ Both blocks are DRC clean in Magic and KLayout and matched by netgen, and signof
 
 `signoff/strix.toml` includes `signoff/strix.limits.toml`, the locked limits, and lists the leaf blocks, the two drawn blocks with their layouts, the benches and the kit's standard-cell SPICE for the logic. It adds its own rows: the clamp's leak at 0 and 100 C, the step at 100 C with high capacitance, recovery over five mismatch samples, the noise-limited SNR, the headroom of the converting core, the clamp's knee loop and the second integrator's limiter. `signoff/strix_int1.toml` (kind analog) includes `signoff/strix_int1.limits.toml` and judges the drawn first-integrator core with DRC, LVS, extraction, the clamp loop and OTA1's gain. `signoff/strix_dac1.toml` (kind analog) judges the drawn DAC1 with DRC, LVS, extraction and its full scale and two levels from a DC bench.
 
-Five faults are planted, each a patch applied to a copy: the knee reference's inputs exchanged in the drawing (strix.toml, caught by knee_pm), OTA2's degeneration resistor drawn too wide (strix.toml, caught by sndr_peak through the model), the bitstream retimed on the rising edge (strix.toml, caught by logic_bench), the vias of OTA1's inputs left out (strix_int1.toml, caught by lvs) and a DAC1 dummy drawn onto a unit's tail (strix_dac1.toml, caught by lvs). Every row that is not met, and every part of the design that is not built yet, stands on `signoff/pending` with its best figure and its reason. `make check` prints that list before the verdicts, and runs the drawn blocks' configurations beside the whole modulator's.
+Five faults are planted, each a patch applied to a copy: the knee reference's inputs exchanged in the drawing (strix.toml, meant for knee_pm; open since the benches simulate the merged extraction, which `signoff extract` does not write for a drawing that fails LVS), OTA2's degeneration resistor drawn too wide (strix.toml, caught by sndr_peak through the model), the bitstream retimed on the rising edge (strix.toml, caught by logic_bench), the vias of OTA1's inputs left out (strix_int1.toml, caught by lvs) and a DAC1 dummy drawn onto a unit's tail (strix_dac1.toml, caught by lvs). Every row that is not met, and every part of the design that is not built yet, stands on `signoff/pending` with its best figure and its reason. `make check` prints that list before the verdicts, and runs the drawn blocks' configurations beside the whole modulator's.

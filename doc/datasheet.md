@@ -171,7 +171,7 @@ The saturation-control paper (1.2 V, 90 nm) puts its clamp on a single-stage fol
 
 | fault | what it changes | caught by |
 |---|---|---|
-| knee_inputs_swapped | the knee amplifier's inputs exchanged in the drawn core | knee_pm |
+| knee_inputs_swapped | the knee amplifier's inputs exchanged in the drawn core | meant for knee_pm; **open**: the drawing fails LVS, so `make extracted` writes no merged netlist for it (`signoff/pending`) |
 | ota2_resistor_wide | OTA2's degeneration resistor drawn 1 µm wide, Gm2 about 2.6 times too large (k3 0.57) | sndr_peak, through the model (58.35 dB at tt, `signoff sim` on a patched copy) |
 | input_vias_missing | the vias of OTA1's inputs left out of the layout | lvs (strix_int1.toml) |
 | dac1_dummy_on_tail | a DAC1 dummy sink's drain drawn onto unit 0's tail | lvs (strix_dac1.toml) |
