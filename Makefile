@@ -37,7 +37,7 @@ build/gds/strix_dac1.gds: layout/strix_dac1.py layout/kit.py
 # shorted dummies dropped: the netlist that the whole-modulator benches in $(CONFIG) simulate
 extracted: build/extracted/strix_int1_core.merged.spice
 
-build/extracted/strix_int1_core.merged.spice: build/gds/strix_int1_core.gds scripts/merge_parallel.py cells/strix_int1.spice
+build/extracted/strix_int1_core.merged.spice: build/gds/strix_int1_core.gds scripts/merge_parallel.py $(wildcard cells/*.spice)
 	signoff extract signoff/strix_int1.toml strix_int1_core
 	$(PYTHON) scripts/merge_parallel.py build/extracted/strix_int1_core.spice $@
 
