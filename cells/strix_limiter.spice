@@ -15,23 +15,22 @@ XMRE limit_gate limit_gate knee vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=15 mult=1
 XCG limit_gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds the gate against the outputs' swing
 
 * knee reference
-* The drop is 11 poly segments at the core's current, against the clamp's 7, so the knee sits
-* beyond the second state's largest normal swing.
-XPKN1 top pbias stack1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four unit sources in series, 0.125 uA
-XPKN2 stack1 pbias stack2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full-size units match the core's mirror
-XPKN3 stack2 pbias stack3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPKN4 stack3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRK1 top r1 vss sky130_fd_pr__res_high_po w=0.35 l=367 $ 11 x 0.37 MOhm
+* The string hangs from VDD, so the knee sits 0.375 VDD below vmid, flat over temperature:
+* beyond ff's normal swing when cold, with room for XMKS at 1.62 V when hot.
+XRS1 vdd s1 vss sky130_fd_pr__res_high_po w=0.35 l=367 $ 8 x 0.37 MOhm from VDD, about 0.3 uA
+XRS2 s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l=367
+XRS3 s2 s3 vss sky130_fd_pr__res_high_po w=0.35 l=367
+XRS4 s3 s4 vss sky130_fd_pr__res_high_po w=0.35 l=367
+XRS5 s4 s5 vss sky130_fd_pr__res_high_po w=0.35 l=367
+XRS6 s5 s6 vss sky130_fd_pr__res_high_po w=0.35 l=367
+XRS7 s6 s7 vss sky130_fd_pr__res_high_po w=0.35 l=367
+XRS8 s7 top vss sky130_fd_pr__res_high_po w=0.35 l=367
+XRK1 top r1 vss sky130_fd_pr__res_high_po w=0.35 l=367 $ 6 of the same segments, drop 6/8 of VDD - vmid
 XRK2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=367
 XRK3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=367
 XRK4 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=367
 XRK5 r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=367
-XRK6 r5 r6 vss sky130_fd_pr__res_high_po w=0.35 l=367
-XRK7 r6 r7 vss sky130_fd_pr__res_high_po w=0.35 l=367
-XRK8 r7 r8 vss sky130_fd_pr__res_high_po w=0.35 l=367
-XRK9 r8 r9 vss sky130_fd_pr__res_high_po w=0.35 l=367
-XRK10 r9 r10 vss sky130_fd_pr__res_high_po w=0.35 l=367
-XRK11 r10 knee vss sky130_fd_pr__res_high_po w=0.35 l=367
+XRK6 r5 knee vss sky130_fd_pr__res_high_po w=0.35 l=367
 XMKS knee knee_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the knee node, gate from the error amplifier
 
 * error amplifier, holds top at vmid
@@ -48,9 +47,6 @@ Cw_limit_gate limit_gate vss 5f
 Cw_knee knee vss 2f
 Cw_top top vss 2f
 Cw_tail tail vss 1f
-Cw_stack1 stack1 vss 1f
-Cw_stack2 stack2 vss 1f
-Cw_stack3 stack3 vss 1f
 Cw_sense sense vss 1f
 Cw_knee_error knee_error vss 1f
 Cw_knee_zero knee_zero vss 1f

@@ -239,19 +239,18 @@ extracted first integrator.
        DAC1 edge moved the virtual ground by 8 to 10 mV.
      - distortion near full scale; v2 near the rail; hold margin
      - The limiter is a cell of its own, two source-coupled devices that
-       add no common-mode current, with a knee held to 2 nA at 3.5 uA DC
-       (0.875 of full scale). Near 0.94 of full scale the second state grows
-       towards the overload edge and the limiter acts there by design. OTA2
-       senses its common mode with complementary degenerated followers, odd
-       about vmid, so v2's common mode moves 8 mV while limited at tt and
-       ss, and 34 to 40 mV where the limiter lets v2 past 0.6 V a side (ff, and
-       ss at 100 C, step bench). The DAC edge moves the virtual ground 4.9 mV
+       add no common-mode current, with a knee 0.375 VDD below vmid that
+       holds it to 2 nA at 3.5 uA DC (0.875 of full scale). It acts only
+       past that swing, where the second state heads for the overload edge.
+       OTA2 senses its common mode with complementary degenerated
+       followers, odd about vmid, so a large second state moves its common
+       mode little. The DAC edge moves the virtual ground 4.9 mV
        at tt (ota1_hold, extracted core, signoff sim) and 2.7 to 4.9 mV over
        the corners on the schematic before the core was drawn.
      - ``limiter_leak`` at every corner (row ``limiter_leak``, 2 nA at
        3.5 uA); ``step`` prints v2_cm_mv and v2_peak_mv; ``cmfb2_loop``
        prints cm_swing_mv at +-0.6 V a side; ``ota1_hold`` prints
-       dac_edge_mv
+       dac_edge_mv; ``limiter_knee_loop`` (row ``limiter_knee_pm``)
 
 Review of the built design
 --------------------------
@@ -417,6 +416,10 @@ the places where a margin is smallest.
   labelled inside the core, where the nets leave OTA1's devices, because a
   route to the core's edge loaded both common-mode loops with some 50 fF a
   net. The level above must join each pair there with a short strap.
+- The limiter's knee is a share of the supply while the second state's swing
+  is fixed in volts, so at the crossing of ff, 100 C and 1.62 V the knee
+  (about 0.2 V) lies close to that swing at 0.875 of full scale. That
+  crossing has not been run with this knee.
 - cmfb1_pm has not been run at the crossings since target's load became a
   triode resistor and a biased diode. The resistor's value moves with the
   supply, so its lowest margin is expected at 1.62 V.

@@ -137,21 +137,30 @@ Startup missed at ff after target's new load (startup, ff)
    and startup at ff read 2.21 us (scratch runs, schematic operating point
    and extracted core).
 
-Limiter leak at ff from the loop's start (limiter_leak, ff)
+Limiter conducting at ff after OTA1's target load changed (limiter_leak, ff)
    The same run gave limiter_leak 6.50 nA at ff, against 0.037 nA before
-   the change. With the diode two fingers of XM19 it read 10.1 nA (scratch
-   run, extracted core), and the schematic 1.10 nA. The peak lies at
-   23.5 us, in cycle 23: after reset the loop at 0.875 of full scale has not
-   settled, v1 ramps by 0.4 V over some 20 cycles, and the second state
-   swings to 1.13 V, where the limiter conducts. The output common mode stays
-   29 mV above vmid all through (same run), so the common-mode loop is not
-   the cause; the path of the loop's start from reset moves with small
-   changes in the first integrator. At ff and 0 C the second state reaches
-   only 0.86 V and the limiter still carries 5.84 nA, while tt and ss stay
-   under 0.06 nA at 0 and 100 C (signoff sim limiter_leak --at temp=0,100,
-   core extracted with fingers merged): at ff the limiter's knee lies close
-   to the second state's normal swing. Not fixed; the row is on
-   signoff/pending.
+   the change, and with the diode two fingers of XM19 it read 10.13 nA
+   (core extracted with fingers merged). At ff and 100 C the peak lies in
+   cycle 23, in the second state's first wide swing after reset (1.13 V
+   differential; the next one, near cycle 55, reaches 0.87 V), and which
+   swings a run meets moves with small changes in the first integrator.
+   At ff and 0 C the limiter carried 5.84 nA at a swing of only 0.86 V
+   (signoff sim limiter_leak --at temp=0,100). The knee was a drop of
+   eleven poly segments at the core's PTAT current: 0.486 V below vmid at
+   ff and 0 C and 0.620 V at 100 C (operating point of the whole
+   modulator; tt and ss alike within 24 mV), while the second state's
+   swing in volts grows far less with temperature. A longer string could
+   not clear ff's swing when cold without taking the knee to the rail at
+   ss and 100 C (fifteen segments put it 0.81 V below vmid at 1.62 V).
+   Fix: the string hangs from VDD through eight segments and six more set
+   the knee, so the knee sits 0.375 VDD below vmid, 0.205 V at ss, 0.228 V
+   at tt and 0.251 V at ff, within 1 mV from 0 to 100 C. limiter_leak
+   reads 0.437 nA at ff and 100 C (peak swing 1.14 V) and 4e-4 nA at ff and
+   0 C (signoff sim, core extracted with fingers merged). The step bench's
+   second state peaks at 0.75 V at ff, since the overload release holds
+   it, so the knee does not enter the recovery. The knee loop now has a
+   row of its own (limiter_knee_pm): 86.3 degrees at ss, against 67.7 for
+   the former string.
 
 Startup at ff and 0 C past 100 us (startup, ff, 0 C)
    Run at 0 and 100 C at each corner (signoff sim startup, core extracted

@@ -23,8 +23,10 @@ SHEET_OHM = 317.4
 RESISTOR_WEFF_UM = 0.326
 SEGMENT_L_UM = 367
 CLAMP_SEGMENTS = 7
-LIMITER_SEGMENTS = 11
+LIMITER_SOURCE_SEGMENTS = 8    # VDD to top
+LIMITER_SEGMENTS = 6           # top to knee
 LIMITER_UNITS = 8
+VDD_NOMINAL = 1.8
 
 # knee loop zero
 ZERO_L_UM = 860
@@ -78,9 +80,13 @@ def main():
     print("limiter: the clamp's unit and replica at the knee current, no mirror")
     limiter = gmid.size("nfet_01v8", 2, 23.3, FULL_CLAMP_A)
     row("XLN, XLP", limiter, LIMITER_UNITS)
-    limiter_drop = LIMITER_SEGMENTS * segment * RESISTOR_CURRENT_A
+    # The string hangs from VDD, so the drop is a fixed share of VDD - vmid.
+    ratio = LIMITER_SEGMENTS / LIMITER_SOURCE_SEGMENTS
+    string_current = VDD_NOMINAL / 2 / (LIMITER_SOURCE_SEGMENTS * segment)
+    limiter_drop = ratio * VDD_NOMINAL / 2
     limiter_unit = KNEE_CURRENT_A / REPLICA_UNITS
-    print(f"limiter knee: {LIMITER_SEGMENTS} x {segment / 1e6:.3f} MOhm, {limiter_drop:.3f} V below vmid, "
+    print(f"limiter knee: {LIMITER_SEGMENTS} of {LIMITER_SOURCE_SEGMENTS} x {segment / 1e6:.3f} MOhm, "
+          f"{string_current * 1e6:.2f} uA, {limiter_drop:.3f} V below vmid ({ratio / 2:.3f} VDD), "
           f"so it starts near {2 * limiter_drop:.2f} V of differential swing")
     print(f"limiter at the knee: {limiter_unit * 1e9:.2f} nA per unit, "
           f"{LIMITER_UNITS * limiter_unit * 1e9:.1f} nA through each {LIMITER_UNITS}-unit device")

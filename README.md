@@ -23,7 +23,7 @@ Figures are the worst over the locked corners (tt; ss at 1.62 V and 0 C with hig
 
 - **CI**: the `signoff run` of strix.toml inside `.ci/run` on a clean clone of commit 887a3a4. Its spec check ended OPEN (27 of 30 items met, the three misses on `signoff/pending`); its faults check failed on knee_inputs_swapped, which is now listed there too, so that run ended SIGNOFF FAIL.
 - **int1**, **dac1**: `signoff run` of signoff/strix_int1.toml and signoff/strix_dac1.toml in the same run, on Magic's extraction as it comes.
-- **sim**: `signoff sim signoff/strix.toml BENCH` on the design of 887a3a4, at the corners and temperatures named.
+- **sim**: `signoff sim signoff/strix.toml BENCH` at the corners and temperatures named, on the design of 887a3a4, and for the two limiter rows on the present design.
 
 | row | limit | worst | where | run | status |
 |---|---|---|---|---|---|
@@ -48,12 +48,13 @@ Figures are the worst over the locked corners (tt; ss at 1.62 V and 0 C with hig
 | noise_snr, .noise estimate (project row) | ≥ 76 dB (stretch 83 dB) | 82.65 dB | ff | CI | met, stretch missed at ff |
 | transfer, density error at −3, −1, 0, 2, 3 µA | ≤ 0.02 | 0 | tt | CI | met |
 | startup, from a 10 µs supply ramp | ≤ 100 µs | 6.52 µs | ss | CI | met; 106.5 µs at ff and 0 C (sim), pending |
-| limiter_leak at 0.875 FS (project row) | ≤ 2 nA | 10.13 nA | ff | CI | missed, pending |
+| limiter_leak at 0.875 FS (project row) | ≤ 2 nA | 0.437 nA | ff (4e-4 nA at ff and 0 C) | sim | met |
+| limiter_knee_pm (project row) | ≥ 45° | 86.3° | ss | sim | met |
 | dac1_full_scale, dac1_levels (DAC1's own rows) | ±3 %, ±0.5 % | +0.0083 %, 8.5e-5 % | ff, ss | dac1 | met |
 | sndr_peak (model) | ≥ 70 dB (stretch 80 dB) | 58.3 dB | ss | CI, model bench | missed, pending |
 | burst_loss (model) | ≤ 3 dB | 0.72 dB | tt | CI, model bench | met |
 
-strix_int1.toml and strix_dac1.toml pass DRC (Magic and KLayout), LVS (netgen) and extraction, catch their planted layout faults and end SIGNOFF PASS. Every row known to fail stands on `signoff/pending`, with three more findings of runs outside CI: startup at ff and 0 C, the limiter's leak at ff and 0 C, and one mismatch sample of thirty (seed 26) in which cmfb1_loop read 30.8° at tt and 28.6° at ff (scratch run with `--samples 30` on Magic's unmerged extraction; doc/failures.rst). The model's peak SNDR falls from 80 dB to about 60 dB because loop_coeff, run on the extracted DAC1, measures edge charges of -2.9 and -6.9 ns (charge-equivalent delays) on the two transitions where the schematic DAC1 gave 3.4 ns on both, and the difference acts as an even-order error on every transition. With equal delays the same block results give 80.6 dB. The source of the edge charge in the drawing has not been traced. The remaining loop, limiter and logic rows are listed with their corners in doc/datasheet.md.
+strix_int1.toml and strix_dac1.toml pass DRC (Magic and KLayout), LVS (netgen) and extraction, catch their planted layout faults and end SIGNOFF PASS. Every row known to fail stands on `signoff/pending`, with two more findings of runs outside CI: startup at ff and 0 C, and one mismatch sample of thirty (seed 26) in which cmfb1_loop read 30.8° at tt and 28.6° at ff (scratch run with `--samples 30` on Magic's unmerged extraction; doc/failures.rst). The model's peak SNDR falls from 80 dB to about 60 dB because loop_coeff, run on the extracted DAC1, measures edge charges of -2.9 and -6.9 ns (charge-equivalent delays) on the two transitions where the schematic DAC1 gave 3.4 ns on both, and the difference acts as an even-order error on every transition. With equal delays the same block results give 80.6 dB. The source of the edge charge in the drawing has not been traced. The remaining loop, limiter and logic rows are listed with their corners in doc/datasheet.md.
 
 ## Ports
 
@@ -123,6 +124,6 @@ Both blocks are DRC clean in Magic and KLayout and matched by netgen, and signof
 
 ## Signoff
 
-`signoff/strix.toml` includes `signoff/strix.limits.toml`, the locked limits, and lists the leaf blocks, the two drawn blocks with their layouts, the benches and the kit's standard-cell SPICE for the logic. It adds its own rows: the clamp's leak at 0 and 100 C, the step at 100 C with high capacitance, recovery over five mismatch samples, the noise-limited SNR, the headroom of the converting core, the clamp's knee loop and the second integrator's limiter. `signoff/strix_int1.toml` (kind analog) includes `signoff/strix_int1.limits.toml` and judges the drawn first-integrator core with DRC, LVS, extraction, the clamp loop and OTA1's gain. `signoff/strix_dac1.toml` (kind analog) judges the drawn DAC1 with DRC, LVS, extraction and its full scale and two levels from a DC bench.
+`signoff/strix.toml` includes `signoff/strix.limits.toml`, the locked limits, and lists the leaf blocks, the two drawn blocks with their layouts, the benches and the kit's standard-cell SPICE for the logic. It adds its own rows: the clamp's leak at 0 and 100 C, the step at 100 C with high capacitance, recovery over five mismatch samples, the noise-limited SNR, the headroom of the converting core, the clamp's knee loop, and the second integrator's limiter and its knee loop. `signoff/strix_int1.toml` (kind analog) includes `signoff/strix_int1.limits.toml` and judges the drawn first-integrator core with DRC, LVS, extraction, the clamp loop and OTA1's gain. `signoff/strix_dac1.toml` (kind analog) judges the drawn DAC1 with DRC, LVS, extraction and its full scale and two levels from a DC bench.
 
 Five faults are planted, each a patch applied to a copy: the knee reference's inputs exchanged in the drawing (strix.toml, meant for knee_pm; open since the benches simulate the merged extraction, which `signoff extract` does not write for a drawing that fails LVS), OTA2's degeneration resistor drawn too wide (strix.toml, caught by sndr_peak through the model), the bitstream retimed on the rising edge (strix.toml, caught by logic_bench), the vias of OTA1's inputs left out (strix_int1.toml, caught by lvs) and a DAC1 dummy drawn onto a unit's tail (strix_dac1.toml, caught by lvs). Every row that is not met, and every part of the design that is not built yet, stands on `signoff/pending` with its best figure and its reason. `make check` prints that list before the verdicts, and runs the drawn blocks' configurations beside the whole modulator's.

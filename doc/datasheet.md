@@ -15,7 +15,7 @@ Strix is a current-input telemetry front end for a processor die, in SKY130 at 1
  BIAS: constant-gm core with start-up, cascode biases, vmid = VDD/2, knee_ref = VDD/3
 ```
 
-The input currents flow straight into the first integrator's virtual grounds, a two-stage Miller integrator on MIM capacitors with an input common-mode loop (ICMFB) that removes the sense pair's common-mode current. The second integrator is a degenerated Gm-C stage. A StrongARM comparator decides on the rising clock edge, and its SR latch drives both NRZ current-steering DACs for the whole period through the overload release, which passes the bit unchanged while the first state stays within VDD/3. The logic retimes the bit on the falling edge and synchronises the release of reset.
+The input currents flow straight into the first integrator's virtual grounds, a two-stage Miller integrator on MIM capacitors with an input common-mode loop (ICMFB) that removes the sense pair's common-mode current. The second integrator is a degenerated Gm-C stage. Its limiter, two source-coupled devices across its outputs, conducts only when an output falls 0.375 VDD below vmid, beyond the second state's swing in normal operation. A StrongARM comparator decides on the rising clock edge, and its SR latch drives both NRZ current-steering DACs for the whole period through the overload release, which passes the bit unchanged while the first state stays within VDD/3. The logic retimes the bit on the falling edge and synchronises the release of reset.
 
 ## Ports
 
@@ -83,7 +83,8 @@ signoff words every verdict of strix.toml as "on the schematic", although its ru
 | startup, from a 10 µs supply ramp until the bias, the common modes and the ones density are right | ≤ 100 µs | 6.52 µs | ss | CI, extracted; 106.5 µs at ff and 0 C (sim), **not met there** |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | RTL and gate level | CI |
 | flow_slow_slack, flow_fast_slack, flow_violations | ≥ 0, ≥ 0, 0 | 1.515 ns, 0.441 ns, 0 | slow and fast Liberty | CI |
-| limiter_leak at 0.875 FS (project row) | ≤ 2 nA | 10.13 nA | ff (5.84 nA at ff and 0 C, sim) | CI, extracted, **not met** |
+| limiter_leak at 0.875 FS (project row) | ≤ 2 nA | 0.437 nA | ff (4e-4 nA at ff and 0 C) | sim, extracted |
+| limiter_knee_pm (project row) | ≥ 45° | 86.3° | ss | sim, schematic limiter |
 
 OTA1's common-mode loops were also run over thirty fixed-seed samples at each of tt, ss and ff (`signoff sim ... cmfb1_loop --samples 30` on Magic's unmerged extraction of the same core): nominal 69.3°, 66.1° and 67.1°, samples 1 to 10 at least 63.9° at tt and 55.4° at ss, but sample 26 reads 30.8° at tt and 28.6° at ff, where the output loop runs out of range (doc/failures.rst).
 
@@ -93,7 +94,7 @@ Before DAC1 was drawn, the model's peak SNDR with the comparator's delay applied
 
 ### Not met
 
-Recovery after the step over mismatch samples at tt reaches 22 cycles in samples 2 and 5 of 5 and 21 in sample 4 (15 and 17 in the others and 16 nominal), against 20. The overload release took the nominal recovery at ss and 100 C from 24 to 17 cycles, after three sizings and the model's remedies had failed (doc/failures.rst). The limiter leaks 10.1 nA at ff and 100 C, in the loop's start from reset, and 5.8 nA at ff and 0 C, against 2 nA. Startup at ff and 0 C takes 106.5 µs, as the first integrator's output common mode, 34 mV above VDD/2, touches the bench's 50 mV bound with its ripple. These rows stand on `signoff/pending` with the other open items listed there: the second integrator's core, which is not drawn yet, the tone record's second harmonic, which the model does not reproduce (doc/tone.rst), and the crossing record, which was rerun only where it had missed.
+Recovery after the step over mismatch samples at tt reaches 22 cycles in samples 2 and 5 of 5 and 21 in sample 4 (15 and 17 in the others and 16 nominal), against 20. The overload release took the nominal recovery at ss and 100 C from 24 to 17 cycles, after three sizings and the model's remedies had failed (doc/failures.rst). Startup at ff and 0 C takes 106.5 µs, as the first integrator's output common mode, 34 mV above VDD/2, touches the bench's 50 mV bound with its ripple. These rows stand on `signoff/pending` with the other open items listed there: the second integrator's core, which is not drawn yet, the tone record's second harmonic, which the model does not reproduce (doc/tone.rst), and the crossing record, which was rerun only where it had missed.
 
 ## Main curves
 
