@@ -202,8 +202,8 @@ extracted first integrator.
        A zero resistor in the knee loop gives 68.6 to 70.9 degrees.
      - ``clamp_loop``, ``int1_loop``, ``cmfb1_loop``, ``icmfb_loop``,
        ``knee_loop`` (row ``knee_pm``, 45 degrees); the planted fault
-       ``knee_inputs_swapped``, a patch to the layout script, open since
-       the benches simulate the merged extraction (H3)
+       ``knee_inputs_swapped``, a patch to the schematic and the layout
+       script
    * - F5
      - Kit devices written with m=N drew one finger's mismatch for the
        whole array, and step_hold_mismatch read 19.98 mV against 20.
@@ -387,9 +387,7 @@ its Magic extraction.
        reltol=1e-3 with a 50 ns step limit, trtol=1 kept. A 20 us
        quarter-scale run at tt took 182 s before and 45 s after. The model
        bench runs four decks at a time. Open: the 45-minute target; the
-       clean-clone run of 887a3a4 took 111 minutes on a shared machine;
-       and knee_inputs_swapped, whose drawing fails LVS, so that no merged
-       netlist of it reaches knee_pm (doc/failures.rst).
+       clean-clone run of 5161c91 took 92 minutes (doc/failures.rst).
      - ``.ci/run`` prints its elapsed time; tests/test_merge_parallel.py
 
 The second integrator is not drawn yet (strix_int2_core). Every whole-circuit

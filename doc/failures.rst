@@ -146,21 +146,28 @@ Limiter conducting at ff after OTA1's target load changed (limiter_leak, ff)
    swings a run meets moves with small changes in the first integrator.
    At ff and 0 C the limiter carried 5.84 nA at a swing of only 0.86 V
    (signoff sim limiter_leak --at temp=0,100). The knee was a drop of
-   eleven poly segments at the core's PTAT current: 0.486 V below vmid at
-   ff and 0 C and 0.620 V at 100 C (operating point of the whole
-   modulator; tt and ss alike within 24 mV), while the second state's
-   swing in volts grows far less with temperature. A longer string could
-   not clear ff's swing when cold without taking the knee to the rail at
-   ss and 100 C (fifteen segments put it 0.81 V below vmid at 1.62 V).
+   eleven poly segments at the core's current, 0.486 V below vmid at ff
+   and 0 C and 0.620 V at 100 C (operating point of the whole modulator;
+   tt and ss alike within 24 mV), while the second state's swing in volts
+   grows far less with temperature. A longer string could not clear ff's
+   swing when cold without taking the knee to the rail at ss and 100 C:
+   scaled from the same operating points, fifteen segments would put it
+   0.81 V below vmid there, at 1.62 V.
    Fix: the string hangs from VDD through eight segments and six more set
    the knee, so the knee sits 0.375 VDD below vmid, 0.205 V at ss, 0.228 V
    at tt and 0.251 V at ff, within 1 mV from 0 to 100 C. limiter_leak
    reads 0.437 nA at ff and 100 C (peak swing 1.14 V) and 4e-4 nA at ff and
-   0 C (signoff sim, core extracted with fingers merged). The step bench's
-   second state peaks at 0.75 V at ff, since the overload release holds
-   it, so the knee does not enter the recovery. The knee loop now has a
-   row of its own (limiter_knee_pm): 86.3 degrees at ss, against 67.7 for
-   the former string.
+   0 C (signoff sim, core extracted with fingers merged). In the nominal
+   step runs the second state peaks at 0.75 V or less, since the overload
+   release holds it, and the recovery is unchanged: 16 cycles at tt and at
+   tt and 100 C, 17 at ss and at ff, 16 at ss and 100 C (signoff sim step,
+   three or four transients each). In mismatch sample 2 at tt the second
+   state winds up to the knee after the release, 1.38 V against 1.17 V
+   with the former string, and that sample recovers in 23 cycles in its
+   first two transients, against 22 (step_recovery_mismatch, on
+   signoff/pending). The knee loop now has a row of its own
+   (limiter_knee_pm): 86.3 degrees at ss, against 67.7 for the former
+   string.
 
 Startup at ff and 0 C past 100 us (startup, ff, 0 C)
    Run at 0 and 100 C at each corner (signoff sim startup, core extracted
@@ -170,8 +177,9 @@ Startup at ff and 0 C past 100 us (startup, ff, 0 C)
    integrator's output common mode sits 34 mV above VDD/2 there, and its
    ripple at the clock edges touched the bench's 50 mV bound until
    116.5 us. The first cut's OTA1 left 27 mV at ff and 100 C (schematic
-   operating point); the source of the offset was not traced. Not fixed;
-   on signoff/pending (startup_ff_0c).
+   operating point); the source of the offset was not traced. With the
+   limiter's knee at 0.375 VDD it reads 108.5 us (signoff sim, commit
+   5161c91). Not fixed; on signoff/pending (startup_ff_0c).
 
 Clamp, input common-mode loop and DAC
 -------------------------------------
@@ -409,7 +417,11 @@ CI out of time (.ci/run, clean clone of 6305d5b)
    benches simulated the merged netlist of the clean drawing and knee_pm
    passed. Its build is now make extracted, but signoff extract writes no
    netlist for a drawing that does not match its schematic, so the fault's
-   build stops there and the fault stays open on signoff/pending.
+   build stopped there. The patch now exchanges the inputs in the schematic
+   and the layout script alike, as a designer's slip in the schematic
+   would be drawn, so the drawing passes LVS, and knee_pm reads -999
+   degrees at tt, ss and ff (no unity crossing, as the loop latches at a
+   rail; signoff sim knee_loop on the patched copy).
 
 Loop coefficients
 -----------------

@@ -21,38 +21,38 @@ Strix converts while the first state stays within about three units. Past a full
 
 Figures are the worst over the locked corners (tt; ss at 1.62 V and 0 C with high R and C; ff at 1.98 V and 100 C with low R and C) and the locked mismatch samples. Every whole-circuit bench of strix.toml simulates Magic's extraction of the first-integrator core with its parallel fingers merged and its shorted dummies dropped (`make extracted`), and the extracted DAC1 (capacitance only), with the other blocks as schematics; signoff words each verdict of strix.toml as "on the schematic", although its decks carry both extractions. clamp_leak holds two clamp cells alone as schematics. The runs behind each figure:
 
-- **CI**: the `signoff run` of strix.toml inside `.ci/run` on a clean clone of commit 887a3a4. Its spec check ended OPEN (27 of 30 items met, the three misses on `signoff/pending`); its faults check failed on knee_inputs_swapped, which is now listed there too, so that run ended SIGNOFF FAIL.
+- **CI**: the `signoff run` of strix.toml inside `.ci/run` on a clean clone of commit 5161c91. Its spec check ended OPEN (29 of 31 items met, the two misses on `signoff/pending`) and its faults check OPEN (knee_inputs_swapped and ota2_resistor_wide, both listed there then). knee_inputs_swapped has since become a patch to the schematic and the drawing alike, which knee_pm catches in `signoff sim` (doc/failures.rst).
 - **int1**, **dac1**: `signoff run` of signoff/strix_int1.toml and signoff/strix_dac1.toml in the same run, on Magic's extraction as it comes.
-- **sim**: `signoff sim signoff/strix.toml BENCH` at the corners and temperatures named, on the design of 887a3a4, and for the two limiter rows on the present design.
+- **sim**: `signoff sim signoff/strix.toml BENCH` on the design of 5161c91, at the corners and temperatures named.
 
 | row | limit | worst | where | run | status |
 |---|---|---|---|---|---|
 | clamp_leak, injection as I_d at the linear swing limit | ≤ 2 nA | 0.256 nA | ff, 100 C, sample 2 of 5 | CI | met |
 | clamp_leak_temp (project row) | ≤ 2 nA | 0.866 nA | ss, 0 C | CI, schematic clamp cells | met |
-| clamp_pm (both configurations) | ≥ 55° (stretch 65°) | 71.2° | ss | CI | met |
+| clamp_pm (both configurations) | ≥ 55° (stretch 65°) | 71.3° | ss | CI | met |
 | ota1_gain (both configurations) | ≥ 55 dB | 69.2 dB | ff | CI | met |
 | density_quarter, ones-density error at 1/4 FS | ≤ 0.02 | 0 | every corner | CI | met |
 | density_quarter_mismatch | ≤ 0.02 | 0 | tt, 5 samples | CI | met |
-| supply_current | ≤ 60 µA | 44.97 µA | tt | CI | met |
-| step_hold, both polarities and landings | ≤ 20 mV | 17.48 mV | ss | CI | met |
-| step_hold_mismatch | ≤ 20 mV | 14.70 mV | tt sample 1 of 3 (19.44 mV in sample 4 of the recovery row's five) | CI | met |
-| step_recovery | ≤ 20 cycles | 18 | ss | CI | met |
+| supply_current | ≤ 60 µA | 45.15 µA | tt | CI | met |
+| step_hold, both polarities and landings | ≤ 20 mV | 17.41 mV | ss | CI | met |
+| step_hold_mismatch | ≤ 20 mV | 14.71 mV | tt sample 1 of 3 (19.5 mV in sample 4 of the recovery row's five) | CI | met |
+| step_recovery | ≤ 20 cycles | 17 | ss, ff | CI | met |
 | step_recovery_hot_high_cap (project row) | ≤ 20 cycles | 16 | ss, 100 C | CI | met |
-| step_recovery_mismatch (project row) | ≤ 20 cycles | 22 | tt samples 2 and 5 of 5 (21 in sample 4) | CI | missed, pending |
+| step_recovery_mismatch (project row) | ≤ 20 cycles | 23 | tt sample 2 of 5 (22 in sample 5, 21 in sample 4) | CI | missed, pending |
 | int1_pm, icmfb_pm | ≥ 45° | 60.0°, 58.8° | ss, ff | CI | met |
-| cmfb1_pm, both common-mode loops of OTA1 | ≥ 45° | 66.1° | ss | CI | met |
-| cmfb1_pm_mismatch (project row), 10 fixed-seed samples at tt and at ss | ≥ 45° | 63.2° | ss sample 3 | CI | met |
-| cmfb2_pm | ≥ 45° | 80.5° | ff | CI | met |
+| cmfb1_pm, both common-mode loops of OTA1 | ≥ 45° | 66.0° | ss | CI | met |
+| cmfb1_pm_mismatch (project row), 10 fixed-seed samples at tt and at ss | ≥ 45° | 60.3° | ss sample 7 | CI | met |
+| cmfb2_pm | ≥ 45° | 80.3° | ff | CI | met |
 | knee_pm (project row) | ≥ 45° | 77.0° | ss | CI | met |
 | headroom (project row) | ≥ 50 mV | 85.1 mV | ss | CI | met |
 | noise_snr, .noise estimate (project row) | ≥ 76 dB (stretch 83 dB) | 82.65 dB | ff | CI | met, stretch missed at ff |
 | transfer, density error at −3, −1, 0, 2, 3 µA | ≤ 0.02 | 0 | tt | CI | met |
-| startup, from a 10 µs supply ramp | ≤ 100 µs | 6.52 µs | ss | CI | met; 106.5 µs at ff and 0 C (sim), pending |
-| limiter_leak at 0.875 FS (project row) | ≤ 2 nA | 0.437 nA | ff (4e-4 nA at ff and 0 C) | sim | met |
-| limiter_knee_pm (project row) | ≥ 45° | 86.3° | ss | sim | met |
+| startup, from a 10 µs supply ramp | ≤ 100 µs | 6.48 µs | ss | CI | met; 108.5 µs at ff and 0 C (sim), pending |
+| limiter_leak at 0.875 FS (project row) | ≤ 2 nA | 0.437 nA | ff (4e-4 nA at ff and 0 C, sim) | CI | met |
+| limiter_knee_pm (project row) | ≥ 45° | 86.3° | ss | CI, schematic limiter | met |
 | dac1_full_scale, dac1_levels (DAC1's own rows) | ±3 %, ±0.5 % | +0.0083 %, 8.5e-5 % | ff, ss | dac1 | met |
-| sndr_peak (model) | ≥ 70 dB (stretch 80 dB) | 58.3 dB | ss | CI, model bench | missed, pending |
-| burst_loss (model) | ≤ 3 dB | 0.72 dB | tt | CI, model bench | met |
+| sndr_peak (model) | ≥ 70 dB (stretch 80 dB) | 58.1 dB | ss | CI, model bench | missed, pending |
+| burst_loss (model) | ≤ 3 dB | 0.28 dB | ff | CI, model bench | met |
 
 strix_int1.toml and strix_dac1.toml pass DRC (Magic and KLayout), LVS (netgen) and extraction, catch their planted layout faults and end SIGNOFF PASS. Every row known to fail stands on `signoff/pending`, with two more findings of runs outside CI: startup at ff and 0 C, and one mismatch sample of thirty (seed 26) in which cmfb1_loop read 30.8° at tt and 28.6° at ff (scratch run with `--samples 30` on Magic's unmerged extraction; doc/failures.rst). The model's peak SNDR falls from 80 dB to about 60 dB because loop_coeff, run on the extracted DAC1, measures edge charges of -2.9 and -6.9 ns (charge-equivalent delays) on the two transitions where the schematic DAC1 gave 3.4 ns on both, and the difference acts as an even-order error on every transition. With equal delays the same block results give 80.6 dB. The source of the edge charge in the drawing has not been traced. The remaining loop, limiter and logic rows are listed with their corners in doc/datasheet.md.
 
@@ -126,4 +126,4 @@ Both blocks are DRC clean in Magic and KLayout and matched by netgen, and signof
 
 `signoff/strix.toml` includes `signoff/strix.limits.toml`, the locked limits, and lists the leaf blocks, the two drawn blocks with their layouts, the benches and the kit's standard-cell SPICE for the logic. It adds its own rows: the clamp's leak at 0 and 100 C, the step at 100 C with high capacitance, recovery over five mismatch samples, the noise-limited SNR, the headroom of the converting core, the clamp's knee loop, and the second integrator's limiter and its knee loop. `signoff/strix_int1.toml` (kind analog) includes `signoff/strix_int1.limits.toml` and judges the drawn first-integrator core with DRC, LVS, extraction, the clamp loop and OTA1's gain. `signoff/strix_dac1.toml` (kind analog) judges the drawn DAC1 with DRC, LVS, extraction and its full scale and two levels from a DC bench.
 
-Five faults are planted, each a patch applied to a copy: the knee reference's inputs exchanged in the drawing (strix.toml, meant for knee_pm; open since the benches simulate the merged extraction, which `signoff extract` does not write for a drawing that fails LVS), OTA2's degeneration resistor drawn too wide (strix.toml, caught by sndr_peak through the model), the bitstream retimed on the rising edge (strix.toml, caught by logic_bench), the vias of OTA1's inputs left out (strix_int1.toml, caught by lvs) and a DAC1 dummy drawn onto a unit's tail (strix_dac1.toml, caught by lvs). Every row that is not met, and every part of the design that is not built yet, stands on `signoff/pending` with its best figure and its reason. `make check` prints that list before the verdicts, and runs the drawn blocks' configurations beside the whole modulator's.
+Five faults are planted, each a patch applied to a copy: the knee reference's inputs exchanged in the schematic and the drawing (strix.toml, caught by knee_pm), OTA2's degeneration resistor drawn too wide (strix.toml, meant for sndr_peak through the model, and open while sndr_peak fails without it), the bitstream retimed on the rising edge (strix.toml, caught by logic_bench), the vias of OTA1's inputs left out (strix_int1.toml, caught by lvs) and a DAC1 dummy drawn onto a unit's tail (strix_dac1.toml, caught by lvs). Every row that is not met, and every part of the design that is not built yet, stands on `signoff/pending` with its best figure and its reason. `make check` prints that list before the verdicts, and runs the drawn blocks' configurations beside the whole modulator's.

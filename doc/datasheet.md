@@ -47,9 +47,9 @@ The input currents flow straight into the first integrator's virtual grounds, a 
 
 Each row gives the specification's limit, the worst figure over the locked corners and samples, where it occurs, and the run behind it. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 100 C, low R and C). "Extracted" means Magic's extraction of the first integrator's core, with its parallel fingers merged into one device each and its shorted dummies dropped (`make extracted`), and of DAC1 (capacitance only), with every other block as a schematic. The runs:
 
-- **CI**: the `signoff run` of strix.toml inside `.ci/run` on a clean clone of commit 887a3a4.
-- **int1**, **dac1**: the `signoff run` of strix_int1.toml and strix_dac1.toml in the same `.ci/run`, both SIGNOFF PASS, on Magic's extraction as it comes (int1: clamp_pm 71.2° at ss, ota1_gain 69.2 dB at ff).
-- **sim**: `signoff sim signoff/strix.toml BENCH` on the design of 887a3a4, at the corners and temperatures named.
+- **CI**: the `signoff run` of strix.toml inside `.ci/run` on a clean clone of commit 5161c91.
+- **int1**, **dac1**: the `signoff run` of strix_int1.toml and strix_dac1.toml in the same `.ci/run`, both SIGNOFF PASS, on Magic's extraction as it comes (int1: clamp_pm 71.3° at ss, ota1_gain 69.2 dB at ff).
+- **sim**: `signoff sim signoff/strix.toml BENCH` on the design of 5161c91, at the corners and temperatures named.
 
 signoff words every verdict of strix.toml as "on the schematic", although its runs simulate the extractions.
 
@@ -57,34 +57,34 @@ signoff words every verdict of strix.toml as "on the schematic", although its ru
 |---|---|---|---|---|
 | clamp_leak, injection as I_d at the linear swing limit | ≤ 2 nA | 0.256 nA | ff, 100 C, sample 2 of 5 | CI, schematic clamp cells |
 | clamp_leak_temp, the same at 0 and 100 C (project row) | ≤ 2 nA | 0.866 nA | ss, 0 C | CI, schematic clamp cells |
-| clamp_pm, clamp loop phase margin, worse side | ≥ 55° (stretch 65°) | 71.2° | ss | CI and int1, extracted |
+| clamp_pm, clamp loop phase margin, worse side | ≥ 55° (stretch 65°) | 71.3° | ss | CI and int1, extracted |
 | ota1_gain, first OTA DC gain | ≥ 55 dB | 69.2 dB | ff | CI and int1, extracted |
 | density_quarter, ones-density error at 1/4 FS | ≤ 0.02 | 0 | every corner | CI, extracted |
 | density_quarter_mismatch | ≤ 0.02 | 0 | tt, 5 samples | CI, extracted |
-| supply_current | ≤ 60 µA | 44.97 µA | tt | CI, extracted |
-| step_hold, both polarities, each in a 0-bit and a 1-bit cycle | ≤ 20 mV | 17.48 mV | ss | CI, extracted |
-| step_hold_mismatch | ≤ 20 mV | 14.70 mV | tt sample 1 of 3; 19.44 mV in sample 4 of the recovery row's five | CI, extracted |
-| step_recovery | ≤ 20 | 18 | ss | CI, extracted |
+| supply_current | ≤ 60 µA | 45.15 µA | tt | CI, extracted |
+| step_hold, both polarities, each in a 0-bit and a 1-bit cycle | ≤ 20 mV | 17.41 mV | ss | CI, extracted |
+| step_hold_mismatch | ≤ 20 mV | 14.71 mV | tt sample 1 of 3; 19.5 mV in sample 4 of the recovery row's five | CI, extracted |
+| step_recovery | ≤ 20 | 17 | ss, ff | CI, extracted |
 | step_recovery_hot_high_cap (project row) | ≤ 20 | 16 | ss, 100 C | CI, extracted |
-| step_recovery_mismatch (project row) | ≤ 20 | 22 | tt samples 2 and 5 of 5, 21 in sample 4 | CI, extracted, **not met** |
+| step_recovery_mismatch (project row) | ≤ 20 | 23 | tt sample 2 of 5, 22 in sample 5, 21 in sample 4 | CI, extracted, **not met** |
 | int1_pm | ≥ 45° | 60.0° | ss | CI, extracted |
-| cmfb1_pm | ≥ 45° | 66.1° | ss | CI, extracted |
-| cmfb1_pm_mismatch (project row), 10 fixed-seed samples at tt and at ss | ≥ 45° | 63.2° | ss sample 3 | CI, extracted; see below for thirty samples |
+| cmfb1_pm | ≥ 45° | 66.0° | ss | CI, extracted |
+| cmfb1_pm_mismatch (project row), 10 fixed-seed samples at tt and at ss | ≥ 45° | 60.3° | ss sample 7 | CI, extracted; see below for thirty samples |
 | icmfb_pm | ≥ 45° | 58.8° | ff | CI, extracted |
-| cmfb2_pm | ≥ 45° | 80.5° | ff | CI, extracted |
+| cmfb2_pm | ≥ 45° | 80.3° | ff | CI, extracted |
 | knee_pm (project row) | ≥ 45° | 77.0° | ss | CI, extracted |
 | headroom, least vds − vdsat (project row) | ≥ 50 mV | 85.1 mV | ss | CI, extracted |
 | noise_snr, −3 dBFS tone against the noise (project row, .noise estimate) | ≥ 76 dB (stretch 83 dB) | 82.65 dB | ff | CI, extracted; the 83 dB stretch is missed at ff |
 | dac1_full_scale, DAC1 against 4·iref (DAC1's own row) | ±3 % | +0.0083 % | ff | dac1, extracted |
 | dac1_levels, difference of DAC1's two levels | ±0.5 % | 8.5e-5 % | ss | dac1, extracted |
-| sndr_peak, peak SNDR in 4 kHz | ≥ 70 dB (stretch 80 dB) | 58.3 dB | ss (62.6 dB at best) | CI, model bench, **not met** |
-| burst_loss, −6 dBFS tone with 20 µs bursts at 3 × FS | ≤ 3 dB | 0.72 dB | tt | CI, model bench |
+| sndr_peak, peak SNDR in 4 kHz | ≥ 70 dB (stretch 80 dB) | 58.1 dB | ss (62.5 dB at best) | CI, model bench, **not met** |
+| burst_loss, −6 dBFS tone with 20 µs bursts at 3 × FS | ≤ 3 dB | 0.28 dB | ff | CI, model bench |
 | transfer, density error at −3, −1, 0, 2, 3 µA | ≤ 0.02 | 0 | tt | CI, extracted |
-| startup, from a 10 µs supply ramp until the bias, the common modes and the ones density are right | ≤ 100 µs | 6.52 µs | ss | CI, extracted; 106.5 µs at ff and 0 C (sim), **not met there** |
+| startup, from a 10 µs supply ramp until the bias, the common modes and the ones density are right | ≤ 100 µs | 6.48 µs | ss | CI, extracted; 108.5 µs at ff and 0 C (sim), **not met there** |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | RTL and gate level | CI |
 | flow_slow_slack, flow_fast_slack, flow_violations | ≥ 0, ≥ 0, 0 | 1.515 ns, 0.441 ns, 0 | slow and fast Liberty | CI |
-| limiter_leak at 0.875 FS (project row) | ≤ 2 nA | 0.437 nA | ff (4e-4 nA at ff and 0 C) | sim, extracted |
-| limiter_knee_pm (project row) | ≥ 45° | 86.3° | ss | sim, schematic limiter |
+| limiter_leak at 0.875 FS (project row) | ≤ 2 nA | 0.437 nA | ff (4e-4 nA at ff and 0 C, sim) | CI, extracted |
+| limiter_knee_pm (project row) | ≥ 45° | 86.3° | ss | CI, schematic limiter |
 
 OTA1's common-mode loops were also run over thirty fixed-seed samples at each of tt, ss and ff (`signoff sim ... cmfb1_loop --samples 30` on Magic's unmerged extraction of the same core): nominal 69.3°, 66.1° and 67.1°, samples 1 to 10 at least 63.9° at tt and 55.4° at ss, but sample 26 reads 30.8° at tt and 28.6° at ff, where the output loop runs out of range (doc/failures.rst).
 
@@ -94,7 +94,7 @@ Before DAC1 was drawn, the model's peak SNDR with the comparator's delay applied
 
 ### Not met
 
-Recovery after the step over mismatch samples at tt reaches 22 cycles in samples 2 and 5 of 5 and 21 in sample 4 (15 and 17 in the others and 16 nominal), against 20. The overload release took the nominal recovery at ss and 100 C from 24 to 17 cycles, after three sizings and the model's remedies had failed (doc/failures.rst). Startup at ff and 0 C takes 106.5 µs, as the first integrator's output common mode, 34 mV above VDD/2, touches the bench's 50 mV bound with its ripple. These rows stand on `signoff/pending` with the other open items listed there: the second integrator's core, which is not drawn yet, the tone record's second harmonic, which the model does not reproduce (doc/tone.rst), and the crossing record, which was rerun only where it had missed.
+Recovery after the step over mismatch samples at tt reaches 23 cycles in sample 2 of 5, 22 in sample 5 and 21 in sample 4 (14 and 18 in the others and 16 nominal), against 20. In sample 2 the second state winds up to the limiter's knee after the overload release. The overload release took the nominal recovery at ss and 100 C from 24 to 17 cycles, after three sizings and the model's remedies had failed (doc/failures.rst). Startup at ff and 0 C takes 108.5 µs, as the first integrator's output common mode, 34 mV above VDD/2, touches the bench's 50 mV bound with its ripple. These rows stand on `signoff/pending` with the other open items listed there: the second integrator's core, which is not drawn yet, the tone record's second harmonic, which the model does not reproduce (doc/tone.rst), and the crossing record, which was rerun only where it had missed.
 
 ## Main curves
 
@@ -172,8 +172,8 @@ The saturation-control paper (1.2 V, 90 nm) puts its clamp on a single-stage fol
 
 | fault | what it changes | caught by |
 |---|---|---|
-| knee_inputs_swapped | the knee amplifier's inputs exchanged in the drawn core | meant for knee_pm; **open**: the drawing fails LVS, so `make extracted` writes no merged netlist for it (`signoff/pending`) |
-| ota2_resistor_wide | OTA2's degeneration resistor drawn 1 µm wide, Gm2 about 2.6 times too large (k3 0.57) | sndr_peak, through the model (58.35 dB at tt, `signoff sim` on a patched copy) |
+| knee_inputs_swapped | the knee amplifier's inputs exchanged in the schematic and the drawn core | knee_pm |
+| ota2_resistor_wide | OTA2's degeneration resistor drawn 1 µm wide, Gm2 about 2.6 times too large (k3 0.57) | sndr_peak, through the model (58.35 dB at tt, `signoff sim` on a patched copy); **open** while sndr_peak fails without it (`signoff/pending`) |
 | input_vias_missing | the vias of OTA1's inputs left out of the layout | lvs (strix_int1.toml) |
 | dac1_dummy_on_tail | a DAC1 dummy sink's drain drawn onto unit 0's tail | lvs (strix_dac1.toml) |
 | retime_on_rising_edge | bs clocked on the rising edge | logic_bench |
