@@ -387,7 +387,7 @@ its Magic extraction.
        reltol=1e-3 with a 50 ns step limit, trtol=1 kept. A 20 us
        quarter-scale run at tt took 182 s before and 45 s after. The model
        bench runs four decks at a time. Open: the 45-minute target; the
-       clean-clone run of 5161c91 took 92 minutes (doc/failures.rst).
+       clean-clone runs of 5161c91 and 196bae7 took 92 and 98 minutes (doc/failures.rst).
      - ``.ci/run`` prints its elapsed time; tests/test_merge_parallel.py
 
 The second integrator is not drawn yet (strix_int2_core). Every whole-circuit

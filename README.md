@@ -21,9 +21,9 @@ Strix converts while the first state stays within about three units. Past a full
 
 Figures are the worst over the locked corners (tt; ss at 1.62 V and 0 C with high R and C; ff at 1.98 V and 100 C with low R and C) and the locked mismatch samples. Every whole-circuit bench of strix.toml simulates Magic's extraction of the first-integrator core with its parallel fingers merged and its shorted dummies dropped (`make extracted`), and the extracted DAC1 (capacitance only), with the other blocks as schematics; signoff words each verdict of strix.toml as "on the schematic", although its decks carry both extractions. clamp_leak holds two clamp cells alone as schematics. The runs behind each figure:
 
-- **CI**: the `signoff run` of strix.toml inside `.ci/run` on a clean clone of commit 5161c91. Its spec check ended OPEN (29 of 31 items met, the two misses on `signoff/pending`) and its faults check OPEN (knee_inputs_swapped and ota2_resistor_wide, both listed there then). knee_inputs_swapped has since become a patch to the schematic and the drawing alike, which knee_pm catches in `signoff sim` (doc/failures.rst).
+- **CI**: the `signoff run` of strix.toml inside `.ci/run` on a clean clone of commit 196bae7 (97 minutes; a run of 5161c91 gave the same figures). Its spec check ended OPEN (29 of 31 items met, the two misses on `signoff/pending`) and its faults check OPEN (2 of 3 caught; ota2_resistor_wide is listed there, since sndr_peak fails without it).
 - **int1**, **dac1**: `signoff run` of signoff/strix_int1.toml and signoff/strix_dac1.toml in the same run, on Magic's extraction as it comes.
-- **sim**: `signoff sim signoff/strix.toml BENCH` on the design of 5161c91, at the corners and temperatures named.
+- **sim**: `signoff sim signoff/strix.toml BENCH` on the design of 5161c91 and 196bae7, at the corners and temperatures named.
 
 | row | limit | worst | where | run | status |
 |---|---|---|---|---|---|

@@ -47,9 +47,9 @@ The input currents flow straight into the first integrator's virtual grounds, a 
 
 Each row gives the specification's limit, the worst figure over the locked corners and samples, where it occurs, and the run behind it. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 100 C, low R and C). "Extracted" means Magic's extraction of the first integrator's core, with its parallel fingers merged into one device each and its shorted dummies dropped (`make extracted`), and of DAC1 (capacitance only), with every other block as a schematic. The runs:
 
-- **CI**: the `signoff run` of strix.toml inside `.ci/run` on a clean clone of commit 5161c91.
+- **CI**: the `signoff run` of strix.toml inside `.ci/run` on a clean clone of commit 196bae7, whose figures equal those of 5161c91.
 - **int1**, **dac1**: the `signoff run` of strix_int1.toml and strix_dac1.toml in the same `.ci/run`, both SIGNOFF PASS, on Magic's extraction as it comes (int1: clamp_pm 71.3° at ss, ota1_gain 69.2 dB at ff).
-- **sim**: `signoff sim signoff/strix.toml BENCH` on the design of 5161c91, at the corners and temperatures named.
+- **sim**: `signoff sim signoff/strix.toml BENCH` on the design of 5161c91 and 196bae7, at the corners and temperatures named.
 
 signoff words every verdict of strix.toml as "on the schematic", although its runs simulate the extractions.
 
