@@ -168,6 +168,11 @@ Limiter conducting at ff after OTA1's target load changed (limiter_leak, ff)
    signoff/pending). The knee loop now has a row of its own
    (limiter_knee_pm): 86.3 degrees at ss, against 67.7 for the former
    string.
+   Over mismatch samples the knee is still too close at ff and 100 C:
+   sample 6 reads 4.16 nA at a peak swing of 1.25 V and sample 1 reads
+   1.46 nA (signoff sim limiter_leak --corner ff --samples 20 on commit
+   a9f4dcb; samples 1 to 8 finished). Not fixed; on signoff/pending
+   (limiter_leak_mismatch).
 
 Startup at ff and 0 C past 100 us (startup, ff, 0 C)
    Run at 0 and 100 C at each corner (signoff sim startup, core extracted
