@@ -83,7 +83,7 @@ signoff words every verdict of strix.toml as "on the schematic", although its ru
 | startup, from a 10 µs supply ramp until the bias, the common modes and the ones density are right | ≤ 100 µs | 6.48 µs | ss | CI, extracted; 108.5 µs at ff and 0 C (sim), **not met there** |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | RTL and gate level | CI |
 | flow_slow_slack, flow_fast_slack, flow_violations | ≥ 0, ≥ 0, 0 | 1.515 ns, 0.441 ns, 0 | slow and fast Liberty | CI |
-| limiter_leak at 0.875 FS (project row) | ≤ 2 nA | 0.437 nA | ff (4e-4 nA at ff and 0 C, sim) | CI, extracted; 4.16 nA in mismatch sample 6 at ff (sim), **not met there** |
+| limiter_leak at 0.875 FS (project row) | ≤ 2 nA | 0.437 nA | ff (4e-4 nA at ff and 0 C, sim) | CI, extracted; 24.05 nA in mismatch sample 9 at ff (sim), **not met there** |
 | limiter_knee_pm (project row) | ≥ 45° | 86.3° | ss | CI, schematic limiter |
 
 OTA1's common-mode loops were also run over thirty fixed-seed samples at each of tt, ss and ff (`signoff sim ... cmfb1_loop --samples 30` on Magic's unmerged extraction of the same core): nominal 69.3°, 66.1° and 67.1°, samples 1 to 10 at least 63.9° at tt and 55.4° at ss, but sample 26 reads 30.8° at tt and 28.6° at ff, where the output loop runs out of range (doc/failures.rst).
