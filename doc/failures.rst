@@ -169,10 +169,9 @@ Limiter conducting at ff after OTA1's target load changed (limiter_leak, ff)
    (limiter_knee_pm): 86.3 degrees at ss, against 67.7 for the former
    string.
    Over mismatch samples the knee is still too close at ff and 100 C:
-   four of samples 1 to 15 exceed 2 nA, the worst 24.05 nA in sample 9,
+   five of twenty samples exceed 2 nA, the worst 24.05 nA in sample 9,
    and sample 6 reads 4.16 nA at a peak swing of 1.25 V (signoff sim
-   limiter_leak --corner ff --samples 20 on commit a9f4dcb; samples 16 to
-   20 had not finished). Not fixed; on signoff/pending
+   limiter_leak --corner ff --samples 20 on commit a9f4dcb). Not fixed; on signoff/pending
    (limiter_leak_mismatch).
 
 Startup at ff and 0 C past 100 us (startup, ff, 0 C)

@@ -54,7 +54,7 @@ Figures are the worst over the locked corners (tt; ss at 1.62 V and 0 C with hig
 | sndr_peak (model) | ≥ 70 dB (stretch 80 dB) | 58.1 dB | ss | CI, model bench | missed, pending |
 | burst_loss (model) | ≤ 3 dB | 0.28 dB | ff | CI, model bench | met |
 
-strix_int1.toml and strix_dac1.toml pass DRC (Magic and KLayout), LVS (netgen) and extraction, catch their planted layout faults and end SIGNOFF PASS. Every row known to fail stands on `signoff/pending`, with three more findings of runs outside CI: startup at ff and 0 C, the limiter's leak at ff in four of fifteen mismatch samples (24.05 nA at worst against 2, `signoff sim --samples 20`, extracted core), and one mismatch sample of thirty (seed 26) in which cmfb1_loop read 30.8° at tt and 28.6° at ff (scratch run with `--samples 30` on Magic's unmerged extraction; doc/failures.rst). The model's peak SNDR falls from 80 dB to about 60 dB because loop_coeff, run on the extracted DAC1, measures edge charges of -2.9 and -6.9 ns (charge-equivalent delays) on the two transitions where the schematic DAC1 gave 3.4 ns on both, and the difference acts as an even-order error on every transition. With equal delays the same block results give 80.6 dB. The source of the edge charge in the drawing has not been traced. The remaining loop, limiter and logic rows are listed with their corners in doc/datasheet.md.
+strix_int1.toml and strix_dac1.toml pass DRC (Magic and KLayout), LVS (netgen) and extraction, catch their planted layout faults and end SIGNOFF PASS. Every row known to fail stands on `signoff/pending`, with three more findings of runs outside CI: startup at ff and 0 C, the limiter's leak at ff in five of twenty mismatch samples (24.05 nA at worst against 2, `signoff sim --samples 20`, extracted core), and one mismatch sample of thirty (seed 26) in which cmfb1_loop read 30.8° at tt and 28.6° at ff (scratch run with `--samples 30` on Magic's unmerged extraction; doc/failures.rst). The model's peak SNDR falls from 80 dB to about 60 dB because loop_coeff, run on the extracted DAC1, measures edge charges of -2.9 and -6.9 ns (charge-equivalent delays) on the two transitions where the schematic DAC1 gave 3.4 ns on both, and the difference acts as an even-order error on every transition. With equal delays the same block results give 80.6 dB. The source of the edge charge in the drawing has not been traced. The remaining loop, limiter and logic rows are listed with their corners in doc/datasheet.md.
 
 ## Ports
 
